@@ -1,0 +1,1 @@
+"""Rulix, a row-cell synthesiser for IHP SG13G2."""
