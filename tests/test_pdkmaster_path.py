@@ -11,6 +11,7 @@ from rulix.pdkmaster_path import PathStopped, build
 
 ROOT = Path(__file__).resolve().parents[1]
 NAND3 = ROOT / "cells" / "ru_culg_nand3_1.toml"
+TWO_WIDTHS = ROOT / "tests" / "cases" / "pdkmaster_nand3_two_widths.toml"
 TIME_LIMIT = 20.0
 
 TEMPLATE = {
@@ -93,7 +94,7 @@ def test_device_moved_off_its_column_stops_naming_it():
 def test_stricter_poly_space_than_the_technology_stops():
     rules = copy.deepcopy(RULES)
     rules["values"]["Gat.b"] = 0.25
-    assert "Gat.b" in stopped(load(NAND3), rules=rules)
+    assert "Gat.b" in stopped(load(TWO_WIDTHS), rules=rules)
 
 
 def widened(cell, names, width):
@@ -104,9 +105,9 @@ def widened(cell, names, width):
 
 
 def test_pmos_wider_than_the_row_stops_naming_it():
-    message = stopped(widened(load(NAND3), ("py", "py_n"), 2.0))
+    message = stopped(widened(load(TWO_WIDTHS), ("py", "py_n"), 2.0))
     assert "needs 2 um" in message and ("py " in message or "py_n " in message)
 
 
 def test_third_pmos_width_stops():
-    assert "0.15, 1.12, 2 um" in stopped(widened(load(NAND3), ("py",), 2.0))
+    assert "0.15, 1.12, 2 um" in stopped(widened(load(TWO_WIDTHS), ("py",), 2.0))
