@@ -35,7 +35,7 @@ netlists: | setup
 
 cells: netlists build/template.json build/rules.json
 	$(STEP) layout $(PYTHON) -m rulix.layout --template build/template.json --rules build/rules.json \
-	  --gds build/gds --lef build/lef $(TOMLS)
+	  --gds build/gds --lef build/lef --record build/layout_paths.json $(TOMLS)
 
 verilog: | setup
 	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --out build/verilog

@@ -194,3 +194,21 @@ def test_missing_output_inverter_fails():
     changed = replace(cell(), devices=cell().devices[:2])
     with pytest.raises(BenchError):
         delay.output_inverter(changed)
+
+
+def test_extracted_netlist_is_read(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* extracted\n.subckt ru_culg_nand3_1 A A_N VDD VSS\n.ends\n")
+    assert ".subckt ru_culg_nand3_1" in ratio.read_netlist(path, "ru_culg_nand3_1")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt ru_culg_nand3_10 A VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="no subcircuit ru_culg_nand3_1"):
+        ratio.read_netlist(path, "ru_culg_nand3_1")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing.spice"):
+        ratio.read_netlist(tmp_path / "missing.spice", "ru_culg_nand3_1")

@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import re
 import sys
 from pathlib import Path
 
@@ -83,6 +84,16 @@ def table(results: dict, corners: list, temperatures: list, trees: list, detail:
     return lines
 
 
+def read_netlist(path: Path, name: str) -> str:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.M | re.I):
+        raise BenchError(f"{path} has no subcircuit {name}")
+    return text
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ratio.py")
     parser.add_argument("--cell", type=Path, default=Path("cells/ru_culg_nand3_1.toml"))
@@ -97,11 +108,15 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, default=Path("build/sizing"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--detail", action="store_true", help="show every case, not the worst of each tree")
+    parser.add_argument("--netlist", type=Path, help="simulate this netlist, such as the extracted one, in place of the cell's")
     args = parser.parse_args(argv)
 
     try:
         cell = netlist.load(args.cell)
         parameters = parameter_settings(args.set)
+        netlist_text = read_netlist(args.netlist, cell.name) if args.netlist else ""
+        if netlist_text and (args.series or args.parallel):
+            raise BenchError("--netlist fixes the widths, so --series and --parallel cannot go with it")
     except (netlist.NetlistError, BenchError) as error:
         print(f"ratio.py: {error}", file=sys.stderr)
         return 2
@@ -113,14 +128,16 @@ def main(argv=None) -> int:
     for series, parallel in itertools.product(series_widths, parallel_widths):
         sized = {name: series for name in TREES["series"]} | {name: parallel for name in TREES["parallel"]}
         settings = "".join(f"_{name}_{value}" for name, value in parameters.items())
-        folder = args.out / args.deck.stem / f"series_{series:g}_parallel_{parallel:g}{settings}"
+        source = f"_{args.netlist.stem}_{args.netlist.parent.name}" if args.netlist else ""
+        folder = args.out / args.deck.stem / f"series_{series:g}_parallel_{parallel:g}{settings}{source}"
         for corner, temperature in itertools.product(args.corners, args.temperatures):
             plans.append(((series, parallel), corner, temperature, sized, folder / f"{corner}_{temperature:g}C"))
 
     try:
         runs = [
             Run(args.deck, corner, temperature, run_folder, with_widths(cell, sized),
-                f"{args.cell.as_posix()} with tree widths from benches/sizing/ratio.py", parameters=parameters)
+                f"{args.cell.as_posix()} with tree widths from benches/sizing/ratio.py", parameters=parameters,
+                netlist_text=netlist_text)
             for _, corner, temperature, sized, run_folder in plans
         ]
         outputs = simulate_all(runs, args.jobs)

@@ -35,6 +35,7 @@ class Run:
     cell_source: str
     extra: dict = field(default_factory=dict)
     parameters: dict = field(default_factory=dict)
+    netlist_text: str = ""
 
 
 def kit_folder() -> Path:
@@ -142,7 +143,8 @@ def prepare(run: Run) -> list[str]:
     spiceinit = (kit_folder() / ".spiceinit").read_text()
     (run.folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
 
-    (run.folder / f"{run.cell.name}.spice").write_text(netlist.spice(run.cell, run.cell_source))
+    text = run.netlist_text or netlist.spice(run.cell, run.cell_source)
+    (run.folder / f"{run.cell.name}.spice").write_text(text)
     for name, text in run.extra.items():
         (run.folder / name).write_text(text)
     (run.folder / run.deck.name).write_text(deck_text(template, run.deck.name, run.corner, run.temperature, run.parameters))

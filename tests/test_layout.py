@@ -1,0 +1,261 @@
+import copy
+import json
+import math
+import random
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from rulix import layout, place
+from rulix.layout import build_klayout, grow_bar
+from rulix.netlist import load
+from rulix.route import Fixed, Router, RoutingFailed, Shape, Terminal, distance
+from rulix.tech import LayoutError, Rules, Template
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NAND3 = ROOT / "cells" / "ru_culg_nand3_1.toml"
+TEMPLATE = json.loads((CASES / "layout_template.json").read_text())
+RULES = json.loads((CASES / "layout_rules.json").read_text())
+GRID = 5
+
+
+def rules_with(name, value):
+    table = copy.deepcopy(RULES)
+    if value is None:
+        del table["values"][name]
+    else:
+        table["values"][name] = value
+    return table
+
+
+def region(built, name):
+    index = built.find_layer(*TEMPLATE["layers"][name])
+    return db.Region() if index is None else db.Region(built.top_cell().begin_shapes_rec(index))
+
+
+@pytest.fixture(scope="module")
+def nand3():
+    cell = load(NAND3)
+    return cell, build_klayout(cell, TEMPLATE, RULES, GRID)
+
+
+@pytest.fixture(scope="module")
+def nand3_low_space():
+    return build_klayout(load(NAND3), TEMPLATE, rules_with("M1.b", 0.09), GRID)
+
+
+# ROW TEMPLATE
+def test_nand3_follows_the_template(nand3):
+    _, built = nand3
+    boundary = region(built, "prBoundary").bbox()
+    width = boundary.width()
+    assert (boundary.left, boundary.bottom, boundary.top) == (0, 0, 3780)
+    assert width % 480 == 0
+    assert region(built, "NWell").bbox() == db.Box(-240, 1750, width + 240, 4170)
+    psd = region(built, "pSD")
+    assert not (psd & db.Region(db.Box(-70, 1760, width + 70, 3600))).is_empty()
+    assert (db.Region(db.Box(-70, -180, width + 70, 180)) - psd).is_empty()
+    activ = region(built, "Activ")
+    for low, high in ((-150, 150), (3630, 3930)):
+        assert (db.Region(db.Box(0, low, width, high)) - activ).is_empty()
+    metal1 = region(built, "Metal1")
+    for y in (0, 3780):
+        assert (db.Region(db.Box(0, y - 220, width, y + 220)) - metal1).is_empty()
+
+
+def test_nand3_is_on_the_grid(nand3):
+    _, built = nand3
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "pSD", "NWell"):
+        for polygon in region(built, name).each():
+            for point in polygon.each_point_hull():
+                assert point.x % GRID == 0 and point.y % GRID == 0, (name, point)
+
+
+def test_nand3_labels_every_port_on_its_pin(nand3):
+    cell, built = nand3
+    top = built.top_cell()
+    pins = region(built, "Metal1.pin")
+    metal1 = region(built, "Metal1")
+    assert (pins - metal1).is_empty()
+    labels = {}
+    for shape in top.shapes(built.find_layer(*TEMPLATE["layers"]["Metal1.text"])).each():
+        labels[shape.text_string] = shape.text_pos
+    assert set(labels) == set(cell.ports)
+    width = region(built, "prBoundary").bbox().width()
+    for net, point in labels.items():
+        bar = pins.interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
+        assert not bar.empty(), net
+        if net not in ("VDD", "VSS"):
+            track = round(bar.center().x / 480) * 480
+            assert 0 < track < width and abs(bar.center().x - track) <= 80, net
+
+
+def test_nand3_is_rebuilt_the_same(nand3):
+    _, built = nand3
+    again = build_klayout(load(NAND3), TEMPLATE, RULES, GRID)
+    for name in ("Activ", "GatPoly", "Metal1", "Metal1.pin", "Metal2"):
+        assert (region(built, name) ^ region(again, name)).is_empty(), name
+
+
+# RULE TABLE
+def test_a_pin_ends_one_metal1_space_from_a_rail(nand3):
+    _, built = nand3
+    width = region(built, "prBoundary").bbox().width()
+    bars = [b for b in (p.bbox() for p in region(built, "Metal1.pin").each()) if b.width() < width]
+    gaps = {bar.bottom - 220 for bar in bars} | {3780 - 220 - bar.top for bar in bars}
+    assert 180 in gaps
+
+
+def test_lowered_metal1_space_changes_nand3(nand3, nand3_low_space):
+    _, built = nand3
+    assert not (region(built, "Metal1") ^ region(nand3_low_space, "Metal1")).is_empty()
+
+
+def test_lowered_metal1_space_is_drawn(nand3_low_space):
+    metal1 = region(nand3_low_space, "Metal1").merged()
+    assert metal1.space_check(90).is_empty()
+    assert not metal1.space_check(90 + GRID).is_empty()
+
+
+def test_missing_rule_stops_the_build():
+    with pytest.raises(LayoutError, match=r"Cnt\.f"):
+        build_klayout(load(NAND3), TEMPLATE, rules_with("Cnt.f", None), GRID)
+
+
+def test_rule_that_is_no_length_stops_the_build():
+    with pytest.raises(LayoutError, match=r"M1\.b"):
+        Rules(rules_with("M1.b", "0.18"))["M1.b"]
+
+
+def test_garbled_template_stops_the_build():
+    broken = copy.deepcopy(TEMPLATE)
+    broken["height"] = "3.78 um"
+    with pytest.raises(LayoutError, match="height"):
+        build_klayout(load(NAND3), broken, RULES, GRID)
+    broken = copy.deepcopy(TEMPLATE)
+    del broken["nwell"]
+    with pytest.raises(LayoutError, match="nwell"):
+        Template.parse(broken)
+    broken = copy.deepcopy(TEMPLATE)
+    broken["psd"]["pmos"] = [3.6, 1.76]
+    with pytest.raises(LayoutError, match="psd.pmos"):
+        Template.parse(broken)
+
+
+def test_command_fails_on_a_template_that_is_no_json(tmp_path):
+    template = tmp_path / "template.json"
+    template.write_text('{"generator": "rulix.template", "height": ')
+    arguments = ["--template", str(template), "--rules", str(CASES / "layout_rules.json"),
+                 "--gds", str(tmp_path), "--lef", str(tmp_path), str(NAND3)]
+    assert layout.main(arguments) == 1
+    assert not list(tmp_path.glob("*.gds"))
+
+
+# PLACEMENT
+def test_trails_use_every_device_once():
+    cell = load(NAND3)
+    nmos = [d for d in cell.devices if d.type == "nmos"]
+    for seed in range(5):
+        chains = place.trails(nmos, random.Random(seed))
+        # q, q_n, Y and Y_N are the odd nets, so two trails is the least
+        assert len(chains) == 2
+        assert sorted(link.device.name for chain in chains for link in chain) == sorted(d.name for d in nmos)
+        for chain in chains:
+            for first, second in zip(chain, chain[1:]):
+                assert first.right == second.left
+
+
+def test_alignment_pairs_gates_of_one_net():
+    cell = load(NAND3)
+    by_name = {d.name: d for d in cell.devices}
+    lower = (place.Link(by_name["ny"], "Y", "VSS"),)
+    upper = (place.Link(by_name["pq_n"], "q_n", "VDD"), place.Link(by_name["py"], "Y", "VDD"))
+    _, columns = place.align(lower, upper)
+    assert [(a and a.device.name, b and b.device.name) for a, b in columns] == [(None, "pq_n"), ("ny", "py")]
+
+
+def test_series_stack_shares_uncontacted_diffusion():
+    cell = load(NAND3)
+    rules, template = Rules(RULES), Template.parse(TEMPLATE)
+    best = place.candidates(cell, rules, template, GRID)[0]
+    inner = [(index, column) for index, column in enumerate(best.diffusions["nmos"]) if column.net in ("n1", "n2")]
+    assert len(inner) == 2 and not any(column.contacted for _, column in inner)
+    for index, _ in inner:
+        # Gates on both sides of an uncontacted diffusion sit a pad and a space apart
+        assert best.gate_x(index) - best.gate_x(index - 1) == 480
+
+
+# PIN BARS
+RULE_TABLE = Rules(RULES)
+TEMPLATE_OBJECT = Template.parse(TEMPLATE)
+
+
+def grow(start, foreign):
+    return grow_bar(start, foreign, RULE_TABLE, TEMPLATE_OBJECT, GRID)
+
+
+def test_bar_stops_one_space_below_a_shape_above():
+    bar = grow((0, 0, 210, 430), [(-100, 1000, 400, 1200)])
+    assert bar[3] == 1000 - 180
+
+
+def test_bar_keeps_euclidean_space_to_a_corner():
+    bar = grow((0, 0, 210, 430), [(310, 1000, 500, 1200)])
+    assert bar[3] == 1000 - math.ceil(math.sqrt(180 ** 2 - 100 ** 2) / GRID) * GRID
+
+
+def test_bar_ignores_a_shape_one_space_aside():
+    assert grow((0, 0, 210, 430), [(390, 1000, 500, 1200)])[3] == 2 * 3780
+    assert grow((0, 0, 210, 430), [(385, 1000, 500, 1200)])[3] < 2 * 3780
+
+
+def test_bar_keeps_wide_space_beside_a_wide_shape():
+    bar = grow((0, 0, 210, 430), [(410, 1000, 810, 1400)])
+    assert bar[3] == 1000 - math.ceil(math.sqrt(220 ** 2 - 200 ** 2) / GRID) * GRID
+
+
+def test_bar_stops_at_the_nearest_shape_in_either_order():
+    near, far = (-100, 1000, 400, 1200), (-100, 2000, 400, 2200)
+    assert grow((0, 0, 210, 430), [near, far])[3] == grow((0, 0, 210, 430), [far, near])[3] == 820
+    low, lower = (-100, -600, 400, -400), (-100, -1600, 400, -1400)
+    assert grow((0, 0, 210, 430), [low, lower])[1] == grow((0, 0, 210, 430), [lower, low])[1] == -220
+
+
+def test_bar_on_foreign_metal_fails():
+    with pytest.raises(RoutingFailed):
+        grow((0, 0, 210, 430), [(100, 200, 300, 300)])
+
+
+# ROUTER
+def small_router(fixed):
+    xs = [400, 800, 1200, 1600]
+    ys = [600, 1000, 1400]
+    return Router(xs, ys, RULE_TABLE, fixed, [], {}, use_metal2=False)
+
+
+def test_distance_is_euclidean_between_corners():
+    assert distance((0, 0, 10, 10), (13, 14, 20, 20)) == 5
+    assert distance((0, 0, 10, 10), (5, 5, 20, 20)) == 0
+    assert distance((0, 0, 10, 10), (10, 0, 20, 10)) == 0
+
+
+def test_router_joins_two_strips_on_metal1():
+    fixed = [Fixed("a", Shape("m1", (320, 520, 480, 680))), Fixed("a", Shape("m1", (1520, 520, 1680, 680)))]
+    router = small_router(fixed)
+    left = router.add_terminal(Terminal("a", "left", [(router.node(1, 0, 0), (), 0.0)]))
+    right = router.add_terminal(Terminal("a", "right", [(router.node(1, 3, 0), (), 0.0)]))
+    router.close()
+    paths = router.route({"a": [left, right]})
+    assert {router.edges[i].kind for i in paths["a"]} == {"m1", "access"}
+
+
+def test_router_fails_behind_a_wall():
+    wall = [Fixed(None, Shape(layer, (900, 0, 1100, 2000))) for layer in ("m1", "poly")]
+    router = small_router(wall)
+    left = router.add_terminal(Terminal("a", "left", [(router.node(1, 0, 0), (), 0.0)]))
+    right = router.add_terminal(Terminal("a", "right", [(router.node(1, 3, 0), (), 0.0)]))
+    router.close()
+    with pytest.raises(RoutingFailed, match="no path"):
+        router.route({"a": [left, right]})
