@@ -21,7 +21,21 @@ signoff/rulix.limits.toml is the specification's part and is a locked copy. sign
 
 ## Cells
 
-CELL_TABLE
+| cell | function | status | layout path | what stopped the PDKMaster path |
+|---|---|---|---|---|
+| ru_culg_nand3_1 | Y = !(A&B&C), Y_N = A&B&C | built, 11 sites | klayout.db | c4m-flexcell sizes a transistor only at the canvas minimum or the row maximum, and the cell has three NMOS widths (0.25, 0.56 and 0.65 um). With every NMOS at one width (tests/cases/pdkmaster_nand3_two_widths.toml) it places the 12 devices in 19 active columns, 8.64 um wide, and our column plan leaves q and q_n unwired. |
+| ru_culg_xor3_1 | Y = A^B^C | not built | | |
+| ru_culg_lat_1 | two-phase latch | not built | | |
+| ru_cnt_bit_1 | counter bit | not built | | |
+| ru_tg_lut3_1 | TG 3-LUT | not built | | |
+| ru_dcvspg_lut3_1 | DCVSPG 3-LUT | not built | | |
+| ru_culg_mux2_1 | Y = S ? A1 : A0 | not built | | |
+| ru_culg_dff_1 | two-phase flip-flop | not built | | |
+| ru_hit_lat_1 | hit latch, RST dominant | not built | | |
+| ru_nolap_clk_1 | non-overlapping clock | not built | | |
+| ru_cvsl_buf_2 | dual-rail buffer, drive 2 | not built | | |
+
+`make cells` tries the PDKMaster path first for every cell and writes build/layout_paths.json with the path that built each cell and the message that stopped the other. The klayout.db path chains the devices along shared diffusion, aligns gates of one net across the rows, and routes with a negotiated-congestion router on GatPoly and Metal1, offering Metal2 (declared as OBS in the LEF) only when Metal1 cannot close. ru_culg_nand3_1 routes on GatPoly and Metal1 alone. Its B pin ends exactly one table Metal1 space (M1.b) above the VSS rail, so a lowered table value changes the cell.
 
 ## Layout
 
@@ -37,4 +51,4 @@ Rules come from c4m-pdk-ihpsg13g2 and the kit's DRC rule values, merged into one
 | benches/ | ngspice decks |
 | signoff/ | rulix.toml, rulix.limits.toml (locked copy), pending |
 | tests/ | pytest, with cases/ for our own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
-| doc/ | design_review.rst, rules.md, results.md, sizing.md |
+| doc/ | design_review.rst, rules.md (generated), results.md (generated), sizing.md |

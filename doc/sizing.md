@@ -120,6 +120,19 @@ The locked tt and ss corners do not judge mos_sf, so we compared the three-high 
 
 At the chosen width mos_sf is about 20 % slower than mos_ss. The gap widens quickly as the stack narrows, because the fast PMOS of mos_sf moves the width at which the stack stops winning.
 
+### After extraction, mos_sf against mos_ss
+
+The same deck was run on the netlist that `signoff extract signoff/rulix.toml ru_culg_nand3_1` writes from the drawn cell, with 5 fF still added on each node. Times are worst cases in ns, made by `python benches/sizing/ratio.py --netlist build/extracted/ru_culg_nand3_1.spice --corners mos_sf mos_ss --temperatures -40 125`.
+
+| tree | corner | -40 C | 125 C |
+|---|---|---|---|
+| series | mos_sf | 0.34 (all) | 0.26 (all) |
+| series | mos_ss | 0.27 (all) | 0.23 (all) |
+| parallel | mos_sf | 0.23 (a) | 0.21 (a) |
+| parallel | mos_ss | 0.21 (a) | 0.20 (a) |
+
+Extraction adds 0.07 ns to the worst case, which stays at mos_sf and -40 C and within a third of the 1 ns bound. The locked ratio rows judge only the tt and ss corners, so the ratio bench will carry a row of our own on mos_sf.
+
 ### Delay cold and hot at mos_ss
 
 The propagation delay from A (with A_N) to Y and Y_N was measured in benches/sizing/culg_nand3_delay.sp with B and C held high, 100 ps input edges and 5 fF on each output, at mos_ss and 1.08 V. Times are 50 % to 50 % in ns, made by `python benches/sizing/delay.py`.
@@ -135,6 +148,6 @@ The cell is slower cold than hot on every edge, by 2 to 25 %. Its slowest edge, 
 
 ## Limits of these figures
 
-- They come from the schematic netlist. Extraction adds wiring capacitance and contact resistance, which the load runs above only stand in for.
+- Apart from the run after extraction, they come from the schematic netlist. Signoff's extraction here gives wiring capacitance only, with no contact or wire resistance.
 - The bench uses the corner sections without local mismatch. The minimum-width loads have the largest mismatch in the cell, and a strong load on one side moves the stack towards the width at which it stops winning.
 - Inside the cell the output edges are set more by the slope of q and q_n than by the inverter. In the cold delay run above, Y rises in 0.093 ns and falls in 0.067 ns (20 to 80 %), although the inverter alone is balanced.
