@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,33 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - high
      - ru_nolap_clk_1 sits on the measured supply of the CULG counter, and both counters take the same single-phase CLK from the stimulus, for the peak, RMS and dI/dt figures.
      - Not built yet. The counter bench (pending ``plan:bench:counter_clock_on_dut_supply``).
+   * - S4
+     - After S3 the eight sg13g2_dfrbp_1 still take the ideal test clock, whose edge rate is a free bench setting. A probe on eight toggling flip-flops at tt gave a peak dI/dt of 97, 57 and 37 mA/ns for 30, 100 and 300 ps clock edges, so the stimulus alone moves the locked ratio by about 2.6 times.
+     - high
+     - Every counter version takes its clock through the same kit clock buffer on the measured supply, loaded as in the block, and only that buffer's input sees the test clock.
+     - Not built yet. Counter windows with 30 and 300 ps test-clock edges must agree within 5 % (pending ``plan:bench:counter_clock_buffer``).
+   * - S5
+     - The cold corner of S2 adds about 30 core-minutes of characterisation and 15 to 25 of cold count runs, which takes the 2-core run to roughly 135 to 145 minutes against the 120-minute limit.
+     - high
+     - The cold Liberty holds delay, slew and 3 by 3 constraint tables only, the cold count rows run on the 7E and FE window decks of the ratioed versions, and the budget gets a cold row before the work goes in.
+     - Not built yet. CI's step times on two cores (pending ``plan:corner:ss_cold``).
+   * - S6
+     - Near the ratio limit the switching time rises steeply with supply and width. In a stand-in probe at mos_sf and -40 C a stack that switches in 0.82 ns at 1.08 V takes 5.65 ns at 1.03 V, and the complementary node rises after 1 ns.
+     - medium
+     - The sf row of S1 is judged at 1.08 V and 1.03 V on the later of the falling node and the complementary rise. ru_culg_nand3_1 after extraction takes 0.34, 0.53 and 0.87 ns at 1.08, 1.03 and 1.00 V on mos_sf at -40 C.
+     - The extracted runs in ``doc/sizing.md``. The bench row comes with the ratio bench (pending ``plan:bench:ratio_sf``).
+   * - S7
+     - The kit ships no sg13g2_stdcell Liberty at ss, 1.08 V, -40 C, so a cold block corner lacks timing for the kit cells. A probe found kit inverter and NAND3 stage delays within 3 % between -40 and 125 C at ss.
+     - medium
+     - The cold block corner uses our cold Liberty for ru_ cells and the kit's slow_1p08V_125C with a 5 % derate for kit cells.
+     - Not built yet (pending ``plan:corner:ss_cold``).
+   * - S8
+     - With one x1 ru_nolap_clk_1 driving sixteen latch clock inputs, slow edges can leave both phases above the NMOS threshold while the gap between 50 % crossings still reads 30 ps.
+     - medium
+     - The nolap bench measures the gap between 20 % crossings and reports each phase's edge time beside it, on the extracted counter load.
+     - Not built yet (pending ``rulix:spec:nolap_gap_rise`` and ``rulix:spec:nolap_gap_fall``).
+   * - S9
+     - The counter window decks start from an ``.ic`` state, and once ru_nolap_clk_1 is on the measured supply an unset node of it starts with a transient that can set the first cycle's peak current.
+     - low
+     - The window decks take the whole starting state, clock generator included, from the power deck, and count peak figures only after the first full clock cycle.
+     - Not built yet. The first and third cycles' peak dI/dt must agree within 5 % (pending ``plan:bench:counter_windows_start``).

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sizing"))
 
 import delay
+import hand_check
 import ratio
 import spice_run
 from spice_run import BenchError, netlist
@@ -212,3 +213,36 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(BenchError, match="missing.spice"):
         ratio.read_netlist(tmp_path / "missing.spice", "ru_culg_nand3_1")
+
+
+# HAND CHECK
+POINTS = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+q_current 1.08 5.53966E-05 -3.36928E-13
+q_capacitance 1.08 3.23267E-15
+q_current 0.54 5.1842E-05 3.55186E-05
+q_capacitance 0.54 3.5487E-15
+"""
+
+
+def test_operating_points_read():
+    points = hand_check.operating_points(POINTS, -40.0)
+    assert points[1] == hand_check.Point(0.54, 5.1842e-05, 3.55186e-05, 3.5487e-15)
+
+
+def test_garbled_or_missing_point_fails():
+    with pytest.raises(BenchError):
+        hand_check.operating_points(POINTS.replace("5.1842E-05", "5.18.2E-05"), -40.0)
+    with pytest.raises(BenchError):
+        hand_check.operating_points(POINTS.replace("q_capacitance 0.54 3.5487E-15\n", ""), -40.0)
+
+
+def test_constant_current_gives_c_dv_over_i():
+    points = [hand_check.Point(level, 50e-6, 10e-6, 3e-15) for level in (1.08, 0.9, 0.54)]
+    assert hand_check.fall_time(points, 5e-15) == pytest.approx(8e-15 * 0.54 / 40e-6)
+
+
+def test_bench_parameters_read():
+    values = hand_check.deck_parameters(".param vdd=1.08 edge=1n ramp=100p load=5f\n", ["vdd", "ramp", "load"])
+    assert values == pytest.approx({"vdd": 1.08, "ramp": 1e-10, "load": 5e-15})
+    with pytest.raises(BenchError):
+        hand_check.deck_parameters(".param vdd=1.08 ramp=100ps load=5f\n", ["vdd", "ramp", "load"])

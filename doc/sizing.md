@@ -46,6 +46,31 @@ The chosen widths give the following worst case per tree, in ns. The letter name
 
 The lone-input parallel cases b and c are within 10 ps of case a, and the all-fall parallel case takes 0.06 to 0.07 ns.
 
+## Hand check
+
+We checked the series figures above against a hand calculation on node q. The deck benches/sizing/culg_nand3_currents.sp holds the cell's devices on q (na, nb, nc, pq, pq_n, ny_n and py_n), forces q at six levels from 1.08 V down to 0.54 V, and reads the following at each level.
+
+- The stack's current, with A, B and C at 1.08 V.
+- The load's current, with its gate q_n at 0 V as at the start of the fall.
+- The capacitance of q, taken by ngspice from a 100 MHz AC source at the same operating point. It covers the output inverter's gate, the drain junctions and overlaps of na and pq, and the gate of pq_n. Y_N is held at 0 V, so the inverter's gate-drain overlap counts once, without Miller gain.
+
+benches/sizing/hand_check.py adds the bench's 5 fF to this capacitance and integrates C dV / (I_stack - I_load) from VDD to VDD/2 by the trapezoid rule on five steps. Twenty steps give the same time to within 1 ps. The bench starts its clock at the input's 50 % crossing. We take the stack as off until its gates reach the supply and as fully on afterwards, so the estimate adds half the 100 ps ramp, 50 ps. This suits the all-rise case, in which the stack conducts only once all three gates are high. In the bench q is still at 1.09 V when the ramp ends. The script runs culg_nand3_ratio.sp at the same points for the bench figure.
+
+The table is made by `python benches/sizing/hand_check.py`. Currents are in uA, C is the mean over the swing in fF, and times are in ns.
+
+| corner | T (C) | I_stack at VDD | I_load at VDD | I_stack at VDD/2 | I_load at VDD/2 | C | hand | bench | hand / bench |
+|---|---|---|---|---|---|---|---|---|---|
+| mos_sf | -40 | 55.4 | 0.0 | 51.8 | 35.5 | 8.3 | 0.223 | 0.265 | 0.84 |
+| mos_sf | 125 | 54.2 | 0.0 | 49.9 | 31.1 | 8.4 | 0.204 | 0.224 | 0.91 |
+| mos_ss | -40 | 49.9 | 0.0 | 46.8 | 23.7 | 8.2 | 0.195 | 0.224 | 0.87 |
+| mos_ss | 125 | 48.9 | 0.0 | 45.2 | 20.4 | 8.2 | 0.187 | 0.203 | 0.92 |
+
+The devices add 3.2 to 3.5 fF to the 5 fF. As a check on scale, W L Cox of the inverter gate alone is 3.7 fF with the model's oxide of 2.24 nm (NMOS) and 1.97 nm (PMOS). The measured share is smaller because py_n is off at the top of the swing and neither inverter device is strongly inverted at VDD/2.
+
+The hand estimate falls within 16 % of the bench at every point, inside the 35 % beyond which the script exits with 1. A factor of 2 in the current, the capacitance or the bench figure would therefore show. An error of half the ramp (50 ps) in where the bench starts its clock might not, as it moves the ratio by only 0.13 to 0.30.
+
+The estimate is low everywhere, and we take the load's gate to be the main reason. When A_N, B_N and C_N fall together they couple q_n down to about -60 mV, as a copy of the ratio deck with extra measurements showed at mos_sf and -40 C and at mos_ss and 125 C. This drives pq harder than the 0 V of the hand check. With the gate held at -60 mV instead (`python benches/sizing/hand_check.py --set load_gate=-60m`), I_load at VDD/2 rises to 40.3 uA at mos_sf and -40 C and the ratios become 0.96 to 0.99.
+
 ## Widths tried
 
 ### Series tree
@@ -132,6 +157,14 @@ The same deck was run on the netlist that `signoff extract signoff/rulix.toml ru
 | parallel | mos_ss | 0.21 (a) | 0.20 (a) |
 
 Extraction adds 0.07 ns to the worst case, which stays at mos_sf and -40 C and within a third of the 1 ns bound. The locked ratio rows judge only the tt and ss corners, so the ratio bench will carry a row of our own on mos_sf.
+
+Near the bound the switching time rises steeply as the supply falls, so the same extracted netlist was also run on mos_sf at -40 C with `--set vdd=1.03` and `--set vdd=1.0`.
+
+| supply | series worst | parallel worst |
+|---|---|---|
+| 1.08 V | 0.34 (all) | 0.23 (a) |
+| 1.03 V | 0.53 (all) | 0.30 (a) |
+| 1.00 V | 0.87 (all) | 0.36 (a) |
 
 ### Delay cold and hot at mos_ss
 
