@@ -9,7 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ratio import switching_times
-from spice_run import (ANALYSIS_TEMPERATURE, KIT, BenchError, Run, deck_text, kit_folder, netlist, parameter_settings,
+from spice_run import (KIT, BenchError, Run, check_temperature, deck_text, kit_folder, netlist, parameter_settings,
                        simulate)
 
 HERE = Path(__file__).resolve().parent
@@ -96,12 +96,7 @@ def fields(line: str, count: int) -> list[float]:
 
 
 def operating_points(output: str, temperature: float) -> list[Point]:
-    analysed = ANALYSIS_TEMPERATURE.findall(output)
-    if not analysed:
-        raise BenchError("ngspice ran no analysis")
-    for value in analysed:
-        if abs(float(value) - temperature) > 1e-6:
-            raise BenchError(f"ngspice ran at {value} C, not {temperature:g} C")
+    check_temperature(output, temperature)
 
     currents, capacitances = [], []
     for line in output.splitlines():

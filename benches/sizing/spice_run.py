@@ -98,13 +98,17 @@ def parameter_settings(settings: list[str]) -> dict:
     return parameters
 
 
-def measurements(output: str, names: list[str], temperature: float) -> dict:
+def check_temperature(output: str, temperature: float) -> None:
     analysed = ANALYSIS_TEMPERATURE.findall(output)
     if not analysed:
         raise BenchError("ngspice ran no analysis")
     for value in analysed:
         if abs(float(value) - temperature) > 1e-6:
             raise BenchError(f"ngspice ran at {value} C, not {temperature:g} C")
+
+
+def measurements(output: str, names: list[str], temperature: float) -> dict:
+    check_temperature(output, temperature)
 
     values = {}
     failed = set()
