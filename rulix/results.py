@@ -8,7 +8,6 @@ from pathlib import Path
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 NEAREST_KIT_CELL = {"ru_culg_nand3_1": "sg13g2_nand3_1"}
 STEP = re.compile(r"^step (\S+): ([0-9.]+) s \(exit (\d+)\)$")
-MACRO_SIZE = re.compile(r"^MACRO\s+(\S+)\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M | re.S)
 
 
 class ResultsError(Exception):
@@ -46,14 +45,20 @@ def read_steps(path: Path) -> list[tuple[str, float, int]]:
 
 def kit_areas(path: Path) -> dict[str, float]:
     try:
-        text = Path(path).read_text()
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ResultsError(f"{path}: {error}") from error
-    areas = {}
-    for block in re.split(r"^END\s+\S+\s*$", text, flags=re.M):
-        match = MACRO_SIZE.search(block)
-        if match:
-            areas[match[1]] = float(match[2]) * float(match[3])
+    areas, macro = {}, None
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["MACRO"] and len(words) == 2:
+            macro = words[1]
+        elif macro and len(words) == 5 and words[0] == "SIZE" and words[2] == "BY" and words[4] == ";":
+            try:
+                areas[macro] = float(words[1]) * float(words[3])
+            except ValueError as error:
+                raise ResultsError(f"{path}: cannot read the size of {macro}: {line.strip()}") from error
+            macro = None
     return areas
 
 

@@ -137,8 +137,10 @@ class Template:
 
 # MANUFACTURING GRID
 def kit_tech_lef() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
 def manufacturing_grid(path: Path | None = None) -> int:

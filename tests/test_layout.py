@@ -11,7 +11,7 @@ from rulix import layout, place
 from rulix.layout import build_klayout, grow_bar
 from rulix.netlist import load
 from rulix.route import Fixed, Router, RoutingFailed, Shape, Terminal, distance
-from rulix.tech import LayoutError, Rules, Template
+from rulix.tech import LayoutError, Rules, Template, manufacturing_grid
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -259,3 +259,9 @@ def test_router_fails_behind_a_wall():
     router.close()
     with pytest.raises(RoutingFailed, match="no path"):
         router.route({"a": [left, right]})
+
+
+def test_grid_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        manufacturing_grid()

@@ -87,3 +87,8 @@ def test_garbled_step_line_fails(tmp_path):
 def test_empty_steps_fail(tmp_path):
     with pytest.raises(ResultsError, match="no steps"):
         read_steps(write(tmp_path, "s.txt", "\n"))
+
+
+def test_garbled_kit_size_fails(tmp_path):
+    with pytest.raises(ResultsError, match="size of sg13g2_nand3_1"):
+        kit_areas(write(tmp_path, "kit.lef", LEF.replace("SIZE 2.4 BY", "SIZE two BY")))

@@ -1,16 +1,14 @@
 import argparse
 import itertools
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ratio import switching_times
-from spice_run import (KIT, BenchError, Run, check_temperature, deck_text, kit_folder, netlist, parameter_settings,
-                       simulate)
+from spice_run import (BenchError, Run, check_temperature, deck_text, netlist, parameter_settings, run_ngspice,
+                       simulate, write_spiceinit)
 
 HERE = Path(__file__).resolve().parent
 CASE = "series_all"
@@ -146,25 +144,11 @@ def mean_capacitance(points: list[Point], load: float) -> float:
 
 
 def currents(deck: Path, corner: str, temperature: float, folder: Path, cell: netlist.Cell, parameters: dict) -> list[Point]:
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = (kit_folder() / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    write_spiceinit(folder)
     (folder / "q_node.spice").write_text(q_node(cell))
     (folder / deck.name).write_text(deck_text(deck.read_text(), deck.name, corner, temperature, parameters))
 
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        finished = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder, env=environment, capture_output=True, text=True, timeout=600,
-        )
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{folder}: ngspice did not run: {error}") from error
-
-    output = finished.stdout + finished.stderr
-    (folder / "ngspice.log").write_text(output)
-    if finished.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {finished.returncode}")
+    output = run_ngspice(folder, deck.name, timeout=600)
     try:
         return operating_points(output, temperature)
     except BenchError as error:

@@ -140,12 +140,7 @@ def measurements(output: str, names: list[str], temperature: float) -> dict:
 def prepare(run: Run) -> list[str]:
     template = run.deck.read_text()
     names = measure_names(template)
-    run.folder.mkdir(parents=True, exist_ok=True)
-
-    # The kit's .spiceinit loads the PSP OSDI and sets the model path. One
-    # thread per run keeps the parallel runs within their share of the cores.
-    spiceinit = (kit_folder() / ".spiceinit").read_text()
-    (run.folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    write_spiceinit(run.folder)
 
     text = run.netlist_text or netlist.spice(run.cell, run.cell_source)
     (run.folder / f"{run.cell.name}.spice").write_text(text)
@@ -155,21 +150,34 @@ def prepare(run: Run) -> list[str]:
     return names
 
 
-def simulate(run: Run) -> dict:
-    names = prepare(run)
+def write_spiceinit(folder: Path) -> None:
+    # The kit's .spiceinit loads the PSP OSDI and sets the model path. One
+    # thread per run keeps the parallel runs within their share of the cores.
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = (kit_folder() / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+
+def run_ngspice(folder: Path, deck: str, timeout: int = 1800) -> str:
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
         finished = subprocess.run(
-            ["ngspice", "-b", run.deck.name],
-            cwd=run.folder, env=environment, capture_output=True, text=True, timeout=1800,
+            ["ngspice", "-b", deck],
+            cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout,
         )
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{run.folder}: ngspice did not run: {error}") from error
+        raise BenchError(f"{folder}: ngspice did not run: {error}") from error
 
     output = finished.stdout + finished.stderr
-    (run.folder / "ngspice.log").write_text(output)
+    (folder / "ngspice.log").write_text(output)
     if finished.returncode != 0:
-        raise BenchError(f"{run.folder}: ngspice exited with {finished.returncode}")
+        raise BenchError(f"{folder}: ngspice exited with {finished.returncode}")
+    return output
+
+
+def simulate(run: Run) -> dict:
+    names = prepare(run)
+    output = run_ngspice(run.folder, run.deck.name)
     try:
         return measurements(output, names, run.temperature)
     except BenchError as error:
