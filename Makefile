@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/rulix.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells verilog views extract signoff benches pytest test clean
+.PHONY: all setup template rules netlists cells verilog readme views extract signoff benches pytest test clean
 
 all: cells verilog
 
@@ -40,17 +40,21 @@ cells: netlists build/template.json build/rules.json
 verilog: | setup
 	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --out build/verilog
 
-views: cells verilog
+readme: cells
+	$(STEP) readme $(PYTHON) -m rulix.readme --out build/README.md
+
+views: cells verilog readme
 	cp build/netlists/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/doc/rules.md doc/rules.md
+	cp build/README.md README.md
 
 # SIGN-OFF
 extract: cells
 	signoff extract $(SIGNOFF_CONFIG)
 
-signoff: cells verilog
+signoff: cells verilog readme
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)
 
 # TESTS

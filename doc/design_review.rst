@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The ratio rows run at tt and ss only. A weak NMOS stack against a strong PMOS load is worst at sf, so a cell can pass every row at ss and still fail at sf and -40 C after extraction.
      - high
      - The ratio bench will measure each ratioed cell on the mos_sf section at 1.08 V as well, with a row of the project's own at -40 and 125 C. The sizing already covers mos_sf.
-     - The sf probe in ``doc/sizing.md`` on the schematic. The bench row comes with the ratio bench (pending ``plan:bench:ratio_sf``).
+     - The sf probe in ``doc/sizing.md`` on the schematic. The specification now has the sf_cold corner, and its ratio rows come with the ratio bench (pending ``rulix:spec:ratio_*``).
    * - S2
      - Liberty and the count rows use ss at 125 C, but a ratioed carry chain is slowest cold, so static timing and the count rows can pass while the counter misses a carry at -40 C.
      - high
      - Add an ss, 1.08 V, -40 C Liberty and block timing corner, and run the counter count rows there too.
-     - The cold and hot delay probe in ``doc/sizing.md``. The corner comes with characterisation and the counter bench (pending ``plan:corner:ss_cold``).
+     - The cold and hot delay probe in ``doc/sizing.md``. The specification now has the ss_cold corner, and logic on ru_culg_nand3_1 passes there in CI. Liberty and the count rows come with characterisation and the counter bench (pending ``rulix:liberty:run`` and ``rulix:spec:counter_*``).
    * - S3
      - The CULG counter's PHI1 and PHI2 come from the unmeasured stimulus supply, while each sg13g2_dfrbp_1 makes its clock phases from the measured supply, so the dI/dt comparison leaves out the CULG side's clock generator.
      - high
@@ -71,17 +71,17 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The cold corner of S2 adds about 30 core-minutes of characterisation and 15 to 25 of cold count runs, which takes the 2-core run to roughly 135 to 145 minutes against the 120-minute limit.
      - high
      - The cold Liberty holds delay, slew and 3 by 3 constraint tables only, the cold count rows run on the 7E and FE window decks of the ratioed versions, and the budget gets a cold row before the work goes in.
-     - Not built yet. CI's step times on two cores (pending ``plan:corner:ss_cold``).
+     - Not built yet. CI's step times, once characterisation runs at the cold corners (pending ``rulix:liberty:run``).
    * - S6
      - Near the ratio limit the switching time rises steeply with supply and width. In a stand-in probe at mos_sf and -40 C a stack that switches in 0.82 ns at 1.08 V takes 5.65 ns at 1.03 V, and the complementary node rises after 1 ns.
      - medium
      - The sf row of S1 is judged at 1.08 V and 1.03 V on the later of the falling node and the complementary rise. ru_culg_nand3_1 after extraction takes 0.34, 0.53 and 0.87 ns at 1.08, 1.03 and 1.00 V on mos_sf at -40 C.
-     - The extracted runs in ``doc/sizing.md``. The bench row comes with the ratio bench (pending ``plan:bench:ratio_sf``).
+     - The extracted runs in ``doc/sizing.md``. The 1.03 V row of our own configuration comes with the ratio bench (pending ``plan:bench:ratio_guard_1p03v``).
    * - S7
      - The kit ships no sg13g2_stdcell Liberty at ss, 1.08 V, -40 C, so a cold block corner lacks timing for the kit cells. A probe found kit inverter and NAND3 stage delays within 3 % between -40 and 125 C at ss.
      - medium
      - The cold block corner uses our cold Liberty for ru_ cells and the kit's slow_1p08V_125C with a 5 % derate for kit cells.
-     - Not built yet (pending ``plan:corner:ss_cold``).
+     - Replaced by B3, which characterises the block's kit cells at the cold corners instead of derating. Not built yet (pending ``rulix:liberty:run`` and ``rulix:routed:run``).
    * - S8
      - With one x1 ru_nolap_clk_1 driving sixteen latch clock inputs, slow edges can leave both phases above the NMOS threshold while the gap between 50 % crossings still reads 30 ps.
      - medium
@@ -92,3 +92,73 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - low
      - The window decks take the whole starting state, clock generator included, from the power deck, and count peak figures only after the first full clock cycle.
      - Not built yet. The first and third cycles' peak dI/dt must agree within 5 % (pending ``plan:bench:counter_windows_start``).
+   * - B1
+     - With the count rows at every corner, sixteen counter power decks from 01 to FF to 01 would cost at least 212 core-minutes, and CI would pass 60 minutes.
+     - high
+     - The power deck runs at tt only. At ss, ss_cold and sf_cold the count rows are judged on carry windows that start just before each carry length and run two cycles.
+     - Not built yet. CI's step times and a planted wrong carry at bit 7 that the carry windows must catch at ss_cold (pending ``rulix:spec:counter_*`` and ``plan:fault:counter_carry_bit7``).
+   * - B2
+     - The placement search runs in CI and again under every fault that rebuilds layout, and a cell that never closes fails ``make cells`` for all the others.
+     - high
+     - The search becomes a design step that writes the chosen placement into the cell's toml. CI and the faults route that one placement, and a cell that does not close stops alone.
+     - Not built yet. Today ``make cells`` still searches, and ru_culg_nand3_1 closes on the second of its candidate placements, on GatPoly and Metal1. The layout step took 21 s in a local ``make signoff`` run.
+   * - B3
+     - ORFS's ihp-sg13g2 platform times only at its typical Liberty unless CORNERS is set, and the kit has no stdcell Liberty at 1.08 V and -40 C, so the cold carry chain is never timed in the block.
+     - medium
+     - The block sets CORNERS with one list a corner, and our characteriser also runs on the block's kit cells at ss_cold and sf_cold.
+     - Not built yet. OpenSTA's slack at every corner and the median error against the kit's tables (pending ``rulix:routed:run`` and ``rulix:liberty:run``).
+   * - B4
+     - The ratio rows are judged at 1.08 V only, and a stack that switches in 0.82 ns at 1.08 V took 5.65 ns at 1.03 V in a probe.
+     - medium
+     - The locked rows stay at the specification's 1.08 V, and our own configuration judges a 1.03 V row at sf_cold and -40 C.
+     - Not built yet (pending ``plan:bench:ratio_guard_1p03v``).
+   * - C1
+     - Any exception inside PDKMaster could let the klayout.db path build the cell, and a PDKMaster assertion carries no message. The cell then passes every check and the change of path is not seen.
+     - high
+     - The path turns every exception into a stop that names its type, the step of the path and the line that raised it, and build/layout_paths.json records it. The README's cell table is written from that record and is a rebuilt view, so a cell that changes path fails ``rebuilt``. We kept the fallback, which the plan asks for, rather than naming a path in each cell's toml.
+     - ``test_bare_assertion_in_pdkmaster_is_named_in_the_reason``, ``test_nand3_is_built_on_the_pdkmaster_path`` and signoff's ``rebuilt:README.md`` in CI.
+   * - C2
+     - On a 0.15 um device the contact's widened Activ reaches 0.075 um past the gate. With the gate at the band limits, kit DRC reported NW.c and NW.d in the reviewer's probe.
+     - high
+     - None needed in our frame. Every Activ of a row, widened contact diffusion included, is drawn from the row's rail edge inward and lies between the frame's limits (NMOS from 0.48 to 1.44 um, PMOS from 2.06 to 3.30 um). The path also stops where PDKMaster's pSD or NWell leaves the template's bands.
+     - ``test_narrow_and_odd_widths_stay_on_the_grid_and_inside_the_bands`` with 0.15 um devices, and signoff's drc on ru_culg_nand3_1, which has 0.15 and 0.25 um devices.
+   * - C3
+     - PDKMaster ignores a passed GatPoly end cap and takes no parameter for the NWell enclosure of a PMOS or the contact size, so a table value could differ from what is drawn. All these values are equal in c4m and the kit today, so neither branch of the rule is used.
+     - medium
+     - For Gat.c, Cnt.a and NW.c the path stops when the table asks more, and lays out with the technology's value when the table asks less. After export, Activ, GatPoly, Cont and Metal1 must equal what the placement and the router planned.
+     - The ``drawn_rules`` tests a grid step above and below each value, ``test_table_above_the_technology_falls_back_to_klayout_db``, ``test_table_below_the_technology_draws_the_technology_value``, ``test_plan_that_differs_from_pdkmaster_stops`` and ``test_raised_table_value_reaches_the_pdkmaster_drawing`` for Cnt.c, M1.c1 and pSD.i.
+   * - C4
+     - A width that is an odd multiple of 5 nm centres a device off the grid, and the reviewer's probe gave Offgrid errors on Activ, Cont and Metal1.
+     - medium
+     - Devices are placed by their centre, but every edge that is drawn comes from the grid-aligned placement, contact blocks use an even pitch, and any drawn shape that differs from the plan stops the path.
+     - ``test_narrow_and_odd_widths_stay_on_the_grid_and_inside_the_bands`` with widths of 0.155, 0.255, 0.465 and 0.995 um.
+   * - C5
+     - A contact at Cnt.f from the gate of a 0.15 um device leaves its widened Activ 0.04 um from the GatPoly, a Gat.d error.
+     - low
+     - None needed. The placer already spaces a widened contact by the larger of Cnt.f and Gat.d plus Cnt.c, and the router keeps GatPoly Gat.d from every Activ.
+     - Signoff's drc on ru_culg_nand3_1.
+   * - C6
+     - c4m-pdk-ihpsg13g2 imports c4m-flexcell and asks only for ~=0.4.6, so dropping it from pyproject.toml leaves it unpinned.
+     - medium
+     - c4m-flexcell stays pinned beside PDKMaster, pdkmaster-io-klayout, c4m-pdk-ihpsg13g2 and klayout, with a note that the kit package imports it.
+     - ``tests/test_install.py``.
+   * - C7
+     - If the PDKMaster path stopped under the m1_space_low fault, the fallback would build the faulted cell and the fault would still count as caught.
+     - medium
+     - The pytest of R5 builds the lowered table and asserts that the PDKMaster path built it.
+     - ``tests/test_layout.py`` (the ``nand3_low_space`` fixture, ``test_lowered_metal1_space_changes_nand3`` and ``test_lowered_metal1_space_is_drawn``).
+   * - C8
+     - On a stand-in three-high stack the switching time is a cliff at the cold corners (at ss_cold 0.64 um took 4.29 ns and 0.68 um 0.91 ns), and ss_cold, not sf_cold, set the width there.
+     - medium
+     - The sizing script reports the corner that binds and the margin left for parasitics, and the ratio bench prints its margin.
+     - Not built yet. The sizing script and the ratio bench at ss_cold and sf_cold (pending ``rulix:spec:ratio_*``).
+   * - C9
+     - The plan judges the ratio rows at -40 and 125 C at each of the four corners, which repeats the cold corners' own temperature and runs tt at 1.20 V hot and cold, with no stated meaning.
+     - low
+     - The ratio bench will state one list of process, supply and temperature points for its rows.
+     - Not built yet (pending ``rulix:spec:ratio_*``).
+   * - C10
+     - The block's kit cells at ss_cold and sf_cold are characterised by our own tool with no reference at those corners, and the tt and ss comparison with the kit's tables decides nothing.
+     - low
+     - A median delay or slew error against the kit's tables beyond 10 % at tt or ss will be a listed miss with its cause.
+     - Not built yet (pending ``rulix:liberty:run``).

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rulix import lef, pdkmaster_path, place
+from rulix import lef, place
 from rulix.netlist import Cell, NetlistError, load
 from rulix.place import ROWS, Link, Placement
 from rulix.route import WIRE_COST, Fixed, Router, RoutingFailed, Shape, Terminal
@@ -52,13 +52,49 @@ class Connection:
 
 @dataclass
 class Drawing:
+    """Device geometry of a placement, and the template's taps, rails, wells and implant."""
+
     width: int
     activ: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    contacts: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+    tap_activ: list = field(default_factory=list)
+    tap_contacts: list = field(default_factory=list)
     psd: list = field(default_factory=list)
     nwell: list = field(default_factory=list)
-    contacts: list = field(default_factory=list)
     fixed: list[Fixed] = field(default_factory=list)
     connections: list[Connection] = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class ContactColumn:
+    """A contacted diffusion: its net, row, Activ box, contact pitch and Metal1 cover."""
+
+    net: str
+    row: str
+    box: tuple
+    cuts: tuple
+    pitch: int
+    metal: tuple
+
+
+@dataclass
+class Routed:
+    """A placement with its devices drawn as a model and every net routed."""
+
+    cell: Cell
+    placement: Placement
+    rules: Rules
+    template: Template
+    grid: int
+    rows: Frame
+    drawing: Drawing
+    router: Router
+    paths: dict
+    regions: dict
+    pins: dict
+    use_metal2: bool
 
 
 # ROW FRAME
@@ -92,17 +128,24 @@ def row_span(row: str, height: int, rows: Frame) -> tuple[int, int]:
 
 
 # DEVICES
-def contact_rows(low: int, high: int, rules: Rules, grid: int) -> list[int]:
-    """Bottom edges of the contacts that fit on a diffusion from low to high."""
+def contact_rows(low: int, high: int, rules: Rules, grid: int) -> tuple[list[int], int]:
+    """Bottom edges and pitch of the contacts that fit on a diffusion from low to high.
+
+    The contacts are spread over the diffusion and the block is centred on it.
+    The pitch is kept to an even number of grid steps, so that the block's
+    centre is on the grid wherever the diffusion's centre is.
+    """
     cut, space = rules["Cnt.a"], rules["Cnt.b"]
     first, last = low + rules["Cnt.c"], high - rules["Cnt.c"] - cut
     if last < first:
         raise LayoutError("a diffusion is too narrow for a contact")
     count = (last - first) // (cut + space) + 1
-    if count == 1:
-        return [snap_down((first + last) / 2, grid)]
-    pitch = snap_down((last - first) / (count - 1), grid)
-    return [first + k * pitch for k in range(count)]
+    pitch = cut + space
+    if count > 1:
+        pitch = max(pitch, snap_down((last - first) / (count - 1), 2 * grid))
+    block = (count - 1) * pitch + cut
+    start = low + snap_down((high - low - block) / 2, grid)
+    return [start + k * pitch for k in range(count)], pitch
 
 
 def devices(cell: Cell, placement: Placement, rules: Rules, template: Template,
@@ -140,13 +183,17 @@ def devices(cell: Cell, placement: Placement, rules: Rules, template: Template,
                 continue
             x = placement.diffusion_x(index)
             low, high = row_span(row, column.height, rows)
-            drawing.activ.append((x - reach, low, x + reach, high))
-            bottoms = contact_rows(low, high, rules, grid)
+            activ = (x - reach, low, x + reach, high)
+            drawing.activ.append(activ)
+            bottoms, pitch = contact_rows(low, high, rules, grid)
+            cuts = []
             for bottom in bottoms:
                 box = (x - cut // 2, bottom, x + cut // 2, bottom + cut)
+                cuts.append(box)
                 drawing.contacts.append(box)
                 drawing.fixed.append(Fixed(None, Shape("cont", box)))
             strip = [x - strip_half, bottoms[0] - r["M1.c1"], x + strip_half, bottoms[-1] + cut + r["M1.c1"]]
+            drawing.columns.append(ContactColumn(column.net, row, activ, tuple(cuts), pitch, tuple(strip)))
             if column.net == RAIL_OF_ROW[row]:
                 if row == "nmos":
                     strip[1] = 0
@@ -165,6 +212,7 @@ def devices(cell: Cell, placement: Placement, rules: Rules, template: Template,
             half = to_dbu(item.device.length) // 2
             low, high = row_span(row, to_dbu(item.device.width), rows)
             box = (x - half, low - r["Gat.c"], x + half, high + r["Gat.c"])
+            drawing.gates.append(box)
             drawing.fixed.append(Fixed(item.gate, Shape("poly", box)))
             gates.setdefault((index, item.gate), []).append(
                 Connection(item.gate, f"gate of {item.device.name}", "gate", box, row, half))
@@ -189,12 +237,12 @@ def taps_and_wells(drawing: Drawing, rules: Rules, template: Template) -> None:
     rail = t.rail // 2
     cut = r["Cnt.a"]
     for net, (low, high), y in (("VSS", t.vss_activ, 0), ("VDD", t.vdd_activ, t.height)):
-        drawing.activ.append((t.tap_inset, low, width - t.tap_inset, high))
+        drawing.tap_activ.append((t.tap_inset, low, width - t.tap_inset, high))
         x = t.tap_offset
         while x + cut // 2 + r["Cnt.c"] <= width - t.tap_inset:
             if x - cut // 2 - r["Cnt.c"] >= t.tap_inset:
                 box = (x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2)
-                drawing.contacts.append(box)
+                drawing.tap_contacts.append(box)
                 drawing.fixed.append(Fixed(None, Shape("cont", box)))
             x += t.tap_pitch
         # The rails are wide, so anything running along them keeps M1.e
@@ -469,9 +517,8 @@ def fill_areas(regions, rules: Rules, grid: int) -> None:
                 layers[layer] = (layers[layer] + grown).merged()
 
 
-# BUILD
-def build_klayout(cell: Cell, template: dict | Template, rules: dict | Rules,
-                  grid: int | None = None) -> db.Layout:
+# SEARCH AND ROUTING
+def search(cell: Cell, template: dict | Template, rules: dict | Rules, grid: int | None = None) -> Routed:
     template = template if isinstance(template, Template) else Template.parse(template)
     rules = rules if isinstance(rules, Rules) else Rules(rules)
     grid = grid or manufacturing_grid()
@@ -482,20 +529,20 @@ def build_klayout(cell: Cell, template: dict | Template, rules: dict | Rules,
     for sites, use_metal2 in STEPS:
         for placement in placements:
             try:
-                return draw(cell, place.widened(placement, sites, template, grid), rules, template, rows, grid,
-                            use_metal2)
+                return route(cell, place.widened(placement, sites, template, grid), rules, template, rows, grid,
+                             use_metal2)
             except RoutingFailed as error:
                 failure = str(error)
     raise LayoutError(f"{cell.name}: no placement routed ({failure})")
 
 
-def draw(cell: Cell, placement: Placement, rules: Rules, template: Template, rows: Frame, grid: int,
-         use_metal2: bool) -> db.Layout:
+def route(cell: Cell, placement: Placement, rules: Rules, template: Template, rows: Frame, grid: int,
+          use_metal2: bool) -> Routed:
     drawing = devices(cell, placement, rules, template, rows, grid)
     taps_and_wells(drawing, rules, template)
     xs, ys = routing_grid(placement, rules, template, grid)
-    router = Router(xs, ys, rules, drawing.fixed, drawing.activ, bounds(rules, template, drawing.width, grid),
-                    use_metal2)
+    router = Router(xs, ys, rules, drawing.fixed, drawing.activ + drawing.tap_activ,
+                    bounds(rules, template, drawing.width, grid), use_metal2)
 
     connections = list(drawing.connections)
     for rail in RAILS:
@@ -516,49 +563,69 @@ def draw(cell: Cell, placement: Placement, rules: Rules, template: Template, row
     pin_boxes = pins(cell, router, paths, regions, rules, template, grid)
     tidy(regions, rules, grid)
     fill_areas(regions, rules, grid)
-    return write(cell, drawing, regions, pin_boxes, router, paths, template)
+    return Routed(cell, placement, rules, template, grid, rows, drawing, router, paths, regions, pin_boxes,
+                  use_metal2)
 
 
-def write(cell: Cell, drawing: Drawing, regions, pin_boxes: dict, router: Router, paths,
-          template: Template) -> db.Layout:
+def routed_cuts(routed: Routed, layer: str) -> list[tuple]:
+    """Cuts of one layer that the router's chosen edges draw."""
+    cuts = []
+    for used in routed.paths.values():
+        for edge in used:
+            for shape in routed.router.edges[edge].shapes:
+                if shape.layer == layer:
+                    cuts.append(shape.box)
+    return cuts
+
+
+# WRITING
+def boxes(items) -> db.Region:
+    region = db.Region()
+    for box in items:
+        region.insert(db.Box(*box))
+    return region
+
+
+def wiring(routed: Routed, name: str) -> db.Region:
+    """The routed and tidied shapes of one drawn layer, all nets together."""
+    layer = next(key for key, value in DRAWN.items() if value == name)
+    region = db.Region()
+    for layers in routed.regions.values():
+        region += layers.get(layer, db.Region())
+    return region.merged()
+
+
+def frame_shapes(routed: Routed) -> dict[str, db.Region]:
+    """The template's taps, rails, NWell and pSD of a cell of this width."""
+    drawing = routed.drawing
+    return {
+        "Activ": boxes(drawing.tap_activ),
+        "Cont": boxes(drawing.tap_contacts),
+        "pSD": boxes(drawing.psd),
+        "NWell": boxes(drawing.nwell),
+    }
+
+
+def new_layout(routed: Routed) -> tuple[db.Layout, db.Cell, dict]:
     layout = db.Layout()
     layout.dbu = DBU
-    top = layout.create_cell(cell.name)
-    index = {name: layout.layer(*template.layers[name]) for name in template.layers}
+    top = layout.create_cell(routed.cell.name)
+    index = {name: layout.layer(*routed.template.layers[name]) for name in routed.template.layers}
+    return layout, top, index
 
-    def insert(name, region):
+
+def finish(routed: Routed, layout: db.Layout, top: db.Cell, index: dict, layers: dict[str, db.Region]) -> db.Layout:
+    """Writes the merged layers, then the pins, labels and boundary."""
+    for name, region in layers.items():
         top.shapes(index[name]).insert(region.merged())
 
-    def boxes(items):
-        region = db.Region()
-        for box in items:
-            region.insert(db.Box(*box))
-        return region
-
-    insert("Activ", boxes(drawing.activ))
-    insert("pSD", boxes(drawing.psd))
-    insert("NWell", boxes(drawing.nwell))
-    cuts = {"cont": list(drawing.contacts), "via1": []}
-    for used in paths.values():
-        for edge in used:
-            for shape in router.edges[edge].shapes:
-                if shape.layer in cuts:
-                    cuts[shape.layer].append(shape.box)
-    insert("Cont", boxes(cuts["cont"]))
-    insert("Via1", boxes(cuts["via1"]))
-    for layer, name in DRAWN.items():
-        region = db.Region()
-        for layers in regions.values():
-            region += layers.get(layer, db.Region())
-        insert(name, region)
-
-    # Pins and labels
-    width = drawing.width
+    width = routed.drawing.width
+    template = routed.template
     rail = template.rail // 2
-    pin_boxes = dict(pin_boxes)
+    pin_boxes = dict(routed.pins)
     pin_boxes["VSS"] = (0, -rail, width, rail)
     pin_boxes["VDD"] = (0, template.height - rail, width, template.height + rail)
-    for net in cell.ports:
+    for net in routed.cell.ports:
         box = pin_boxes[net]
         top.shapes(index["Metal1.pin"]).insert(db.Box(*box))
         centre = db.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
@@ -568,14 +635,37 @@ def write(cell: Cell, drawing: Drawing, regions, pin_boxes: dict, router: Router
     return layout
 
 
-def build_cell(cell: Cell, raw_template: dict, raw_rules: dict, template: Template, rules: Rules,
-               grid: int) -> tuple[db.Layout, str, str]:
+def write(routed: Routed) -> db.Layout:
+    layout, top, index = new_layout(routed)
+    drawing = routed.drawing
+    layers = frame_shapes(routed)
+    layers["Activ"] += boxes(drawing.activ)
+    layers["Cont"] += boxes(drawing.contacts + routed_cuts(routed, "cont"))
+    layers["Via1"] = boxes(routed_cuts(routed, "via1"))
+    for name in DRAWN.values():
+        layers[name] = wiring(routed, name)
+    return finish(routed, layout, top, index, layers)
+
+
+def build_klayout(cell: Cell, template: dict | Template, rules: dict | Rules,
+                  grid: int | None = None) -> db.Layout:
+    return write(search(cell, template, rules, grid))
+
+
+def build_cell(cell: Cell, template: Template, rules: Rules, grid: int) -> tuple[db.Layout, str, str]:
     """Builds one cell and names the path that built it, with the reason the PDKMaster path stopped."""
+    from rulix import pdkmaster_path
+
+    routed = None
     try:
-        return pdkmaster_path.build(cell, raw_template, raw_rules), "PDKMaster", ""
+        drawn_rules = pdkmaster_path.drawn_rules(rules)
+        routed = search(cell, template, drawn_rules, grid)
+        return pdkmaster_path.write(routed), "PDKMaster", ""
     except pdkmaster_path.PathStopped as stop:
         reason = " ".join(str(stop).split())
-    return build_klayout(cell, template, rules, grid), "klayout.db", reason
+    if routed is None or routed.rules.values != rules.values:
+        routed = search(cell, template, rules, grid)
+    return write(routed), "klayout.db", reason
 
 
 def write_gds(layout: db.Layout, path: Path) -> None:
@@ -614,7 +704,7 @@ def main(argv=None) -> int:
         start = time.monotonic()
         try:
             cell = load(path)
-            layout, built_by, stopped = build_cell(cell, raw_template, raw_rules, template, rules, grid)
+            layout, built_by, stopped = build_cell(cell, template, rules, grid)
             text = lef.text(layout, cell, template, path.as_posix())
         except (NetlistError, LayoutError) as error:
             print(f"rulix.layout: {error}", file=sys.stderr)

@@ -317,7 +317,14 @@ def positions(placement: Placement, rules: Rules, template: Template, grid: int)
                 needs[2 * column_index].append((2 * previous_end, 2 * contact_reach + rules["Act.b"]))
             previous_end = column_index
 
-    margin = max(contact_reach + rules["Act.b"] / 2, contact / 2 + rules["M1.b"] / 2)
+    # A diffusion at the cell side keeps Act.b to its neighbour's, and a P+
+    # one keeps its pSD and NWell enclosures inside the template's overhangs
+    margin = max(
+        contact_reach + rules["Act.b"] / 2,
+        contact / 2 + rules["M1.b"] / 2,
+        contact_reach + rules["pSD.c"] - template.psd_overhang,
+        contact_reach + rules["NW.c"] - template.nwell_overhang,
+    )
     x = [0] * count
     for b in range(count):
         least = margin if b == 0 else x[b - 1] + grid

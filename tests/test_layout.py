@@ -1,5 +1,4 @@
 import copy
-import json
 import math
 import random
 from pathlib import Path
@@ -7,18 +6,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import CASES, GRID, NAND3, RULES, TEMPLATE, build
 from rulix import layout, place
-from rulix.layout import build_klayout, grow_bar
+from rulix.layout import build_klayout, contact_rows, grow_bar
 from rulix.netlist import load
 from rulix.route import Fixed, Router, RoutingFailed, Shape, Terminal, distance
 from rulix.tech import LayoutError, Rules, Template, manufacturing_grid
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-NAND3 = ROOT / "cells" / "ru_culg_nand3_1.toml"
-TEMPLATE = json.loads((CASES / "layout_template.json").read_text())
-RULES = json.loads((CASES / "layout_rules.json").read_text())
-GRID = 5
 
 
 def rules_with(name, value):
@@ -36,14 +29,17 @@ def region(built, name):
 
 
 @pytest.fixture(scope="module")
-def nand3():
-    cell = load(NAND3)
-    return cell, build_klayout(cell, TEMPLATE, RULES, GRID)
+def nand3(nand3_built):
+    built, path, _ = nand3_built
+    assert path == "PDKMaster"
+    return load(NAND3), built
 
 
 @pytest.fixture(scope="module")
 def nand3_low_space():
-    return build_klayout(load(NAND3), TEMPLATE, rules_with("M1.b", 0.09), GRID)
+    built, path, _ = build(NAND3, rules_with("M1.b", 0.09))
+    assert path == "PDKMaster"
+    return built
 
 
 # ROW TEMPLATE
@@ -94,7 +90,7 @@ def test_nand3_labels_every_port_on_its_pin(nand3):
 
 def test_nand3_is_rebuilt_the_same(nand3):
     _, built = nand3
-    again = build_klayout(load(NAND3), TEMPLATE, RULES, GRID)
+    again, _, _ = build(NAND3)
     for name in ("Activ", "GatPoly", "Metal1", "Metal1.pin", "Metal2"):
         assert (region(built, name) ^ region(again, name)).is_empty(), name
 
@@ -185,6 +181,29 @@ def test_series_stack_shares_uncontacted_diffusion():
     for index, _ in inner:
         # Gates on both sides of an uncontacted diffusion sit a pad and a space apart
         assert best.gate_x(index) - best.gate_x(index - 1) == 480
+
+
+# CONTACT ROWS
+def test_diffusion_just_short_of_a_contact_fails():
+    with pytest.raises(LayoutError, match="too narrow"):
+        contact_rows(0, 295, RULE_TABLE, GRID)
+
+
+def test_one_contact_sits_on_the_centre():
+    assert contact_rows(0, 300, RULE_TABLE, GRID) == ([70], 340)
+    assert contact_rows(1000, 1635, RULE_TABLE, GRID)[0] == [1000 + (635 - 160) // 2 // GRID * GRID]
+
+
+def test_second_contact_fits_from_two_cuts_and_a_space():
+    bottoms, pitch = contact_rows(0, 640, RULE_TABLE, GRID)
+    assert bottoms == [70, 410] and pitch == 340
+
+
+def test_contacts_spread_at_an_even_pitch_and_centre():
+    bottoms, pitch = contact_rows(0, 1125, RULE_TABLE, GRID)
+    assert len(bottoms) == 3 and pitch % (2 * GRID) == 0 and pitch >= 340
+    assert bottoms[0] - 0 >= 70 and 1125 - (bottoms[-1] + 160) >= 70
+    assert abs((bottoms[0] - 0) - (1125 - bottoms[-1] - 160)) <= GRID
 
 
 # PIN BARS
