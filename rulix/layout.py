@@ -596,7 +596,7 @@ def wiring(routed: Routed, name: str) -> db.Region:
 
 
 def frame_shapes(routed: Routed) -> dict[str, db.Region]:
-    """The template's taps, rails, NWell and pSD of a cell of this width."""
+    """The template's taps, NWell and pSD of a cell of this width. The rails are routed shapes."""
     drawing = routed.drawing
     return {
         "Activ": boxes(drawing.tap_activ),
@@ -606,16 +606,12 @@ def frame_shapes(routed: Routed) -> dict[str, db.Region]:
     }
 
 
-def new_layout(routed: Routed) -> tuple[db.Layout, db.Cell, dict]:
+def finish(routed: Routed, layers: dict[str, db.Region]) -> db.Layout:
+    """Writes the merged layers, then the pins, labels and boundary."""
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(routed.cell.name)
     index = {name: layout.layer(*routed.template.layers[name]) for name in routed.template.layers}
-    return layout, top, index
-
-
-def finish(routed: Routed, layout: db.Layout, top: db.Cell, index: dict, layers: dict[str, db.Region]) -> db.Layout:
-    """Writes the merged layers, then the pins, labels and boundary."""
     for name, region in layers.items():
         top.shapes(index[name]).insert(region.merged())
 
@@ -636,7 +632,6 @@ def finish(routed: Routed, layout: db.Layout, top: db.Cell, index: dict, layers:
 
 
 def write(routed: Routed) -> db.Layout:
-    layout, top, index = new_layout(routed)
     drawing = routed.drawing
     layers = frame_shapes(routed)
     layers["Activ"] += boxes(drawing.activ)
@@ -644,7 +639,7 @@ def write(routed: Routed) -> db.Layout:
     layers["Via1"] = boxes(routed_cuts(routed, "via1"))
     for name in DRAWN.values():
         layers[name] = wiring(routed, name)
-    return finish(routed, layout, top, index, layers)
+    return finish(routed, layers)
 
 
 def build_klayout(cell: Cell, template: dict | Template, rules: dict | Rules,

@@ -2,9 +2,12 @@ import traceback
 from pathlib import Path
 
 import klayout.db as db
+from pdkmaster.io.klayout import export2db
+from pdkmaster.technology import geometry
+from pdkmaster.technology.property_ import Enclosure
 
 from rulix.layout import (
-    DRAWN, RAIL_OF_ROW, Routed, boxes, finish, frame_shapes, new_layout, routed_cuts, row_span, wiring,
+    DRAWN, RAIL_OF_ROW, Routed, boxes, finish, frame_shapes, routed_cuts, row_span, wiring,
 )
 from rulix.place import ROWS, Link, inside_flags
 from rulix.tech import DBU, Rules, to_dbu
@@ -102,15 +105,11 @@ def um(value: int) -> float:
 
 
 def _rect(box):
-    from pdkmaster.technology import geometry
-
     return geometry.Rect(left=um(box[0]), bottom=um(box[1]), right=um(box[2]), top=um(box[3]))
 
 
 def _diffusion(row: str, rules: Rules, nets: dict, primitives) -> dict:
     """Implant and well of a P+ diffusion, at the table's enclosures."""
-    from pdkmaster.technology.property_ import Enclosure
-
     if row == "nmos":
         return {}
     return {
@@ -123,8 +122,6 @@ def _diffusion(row: str, rules: Rules, nets: dict, primitives) -> dict:
 
 
 def draw_devices(routed: Routed, pdk, layouter, nets: dict, instances: dict) -> None:
-    from pdkmaster.technology.property_ import Enclosure
-
     rules, rows, placement = routed.rules, routed.rows, routed.placement
     primitives = pdk.tech.primitives
     activ = primitives["Activ"]
@@ -171,6 +168,7 @@ def draw_devices(routed: Routed, pdk, layouter, nets: dict, instances: dict) -> 
         diffusion = _diffusion(column.row, rules, nets, primitives)
         layouter.add_wire(net=nets[column.net], wire=activ, shape=_rect(box), **diffusion)
         first, last = column.cuts[0], column.cuts[-1]
+        # A Via takes its bottom's implant and well as bottom_ keys, all but well_net
         layouter.add_wire(
             net=nets[column.net], wire=contact, bottom=activ,
             x=um((first[0] + first[2]) / 2), y=um((first[1] + last[3]) / 2),
@@ -183,8 +181,6 @@ def draw_devices(routed: Routed, pdk, layouter, nets: dict, instances: dict) -> 
 
 def draw_gate_contacts(routed: Routed, pdk, layouter, nets: dict) -> dict[str, list[tuple]]:
     """Draws the contacts that the router put on GatPoly, and returns the shapes it planned for them."""
-    from pdkmaster.technology.property_ import Enclosure
-
     rules = routed.rules
     primitives = pdk.tech.primitives
     edge_enclosure, side_enclosure = rules.um("M1.c1"), rules.um("M1.c")
@@ -211,8 +207,6 @@ def draw_gate_contacts(routed: Routed, pdk, layouter, nets: dict) -> dict[str, l
 
 # EXPORT
 def export(routed: Routed, pdk, layout) -> dict[str, db.Region]:
-    from pdkmaster.io.klayout import export2db
-
     exported = export2db(layout, gds_layers=pdk.gds_layers, cell_name=routed.cell.name, merge=True)
     wanted = {tuple(routed.template.layers[name]): name for name in EXPORTED}
     found = {name: db.Region() for name in EXPORTED}
@@ -281,12 +275,12 @@ def failure(error: Exception) -> str:
 
 def write(routed: Routed) -> db.Layout:
     pdk = technology()
-    from pdkmaster.technology import geometry
-
     try:
         circuit, nets, instances = _circuit(routed, pdk)
         boundary = geometry.Rect(left=0.0, bottom=0.0, right=um(routed.drawing.width),
                                  top=um(routed.template.height))
+        # PDKMaster marks its circuit layouter for removal before 1.0, so
+        # pyproject.toml pins PDKMaster and its klayout export
         layouter = pdk.layoutfab.new_circuitlayouter(circuit=circuit, boundary=boundary)
         draw_devices(routed, pdk, layouter, nets, instances)
         gate_contacts = draw_gate_contacts(routed, pdk, layouter, nets)
@@ -297,11 +291,10 @@ def write(routed: Routed) -> db.Layout:
         raise PathStopped(f"{routed.cell.name}: PDKMaster: {failure(error)}") from error
     check(routed, drawn, gate_contacts)
 
-    layout, top, index = new_layout(routed)
     layers = frame_shapes(routed)
     for name in EXPORTED:
         layers[name] = layers.get(name, db.Region()) + drawn[name]
     for name in DRAWN.values():
         layers[name] = layers.get(name, db.Region()) + wiring(routed, name)
     layers["Via1"] = boxes(routed_cuts(routed, "via1"))
-    return finish(routed, layout, top, index, layers)
+    return finish(routed, layers)

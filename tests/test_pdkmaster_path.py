@@ -199,3 +199,14 @@ def test_narrow_and_odd_widths_stay_on_the_grid_and_inside_the_bands(widths):
 
 def test_nand3_stays_on_the_grid_and_inside_the_bands(nand3_built):
     assert_on_the_grid_and_inside_the_bands(nand3_built[0])
+
+
+def test_layer_that_the_path_does_not_write_stops():
+    from pdkmaster.technology import geometry
+
+    pdk = pdkmaster_path.technology()
+    drawn = pdk.layoutfab.new_layout()
+    drawn.add_shape(layer=pdk.tech.primitives["Metal2"], net=None,
+                    shape=geometry.Rect(left=0.0, bottom=0.0, right=1.0, top=1.0))
+    with pytest.raises(PathStopped, match="drew on layer 10/0"):
+        pdkmaster_path.export(routed_inverter(), pdk, drawn)
