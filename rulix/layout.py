@@ -87,14 +87,12 @@ class Routed:
     placement: Placement
     rules: Rules
     template: Template
-    grid: int
     rows: Frame
     drawing: Drawing
     router: Router
     paths: dict
     regions: dict
     pins: dict
-    use_metal2: bool
 
 
 # ROW FRAME
@@ -563,8 +561,7 @@ def route(cell: Cell, placement: Placement, rules: Rules, template: Template, ro
     pin_boxes = pins(cell, router, paths, regions, rules, template, grid)
     tidy(regions, rules, grid)
     fill_areas(regions, rules, grid)
-    return Routed(cell, placement, rules, template, grid, rows, drawing, router, paths, regions, pin_boxes,
-                  use_metal2)
+    return Routed(cell, placement, rules, template, rows, drawing, router, paths, regions, pin_boxes)
 
 
 def routed_cuts(routed: Routed, layer: str) -> list[tuple]:
@@ -606,8 +603,15 @@ def frame_shapes(routed: Routed) -> dict[str, db.Region]:
     }
 
 
-def finish(routed: Routed, layers: dict[str, db.Region]) -> db.Layout:
-    """Writes the merged layers, then the pins, labels and boundary."""
+def assemble(routed: Routed, devices: dict[str, db.Region]) -> db.Layout:
+    """One cell from the drawn devices, the template's frame and the router's wires and vias."""
+    layers = frame_shapes(routed)
+    for name, region in devices.items():
+        layers[name] = layers.get(name, db.Region()) + region
+    for name in DRAWN.values():
+        layers[name] = layers.get(name, db.Region()) + wiring(routed, name)
+    layers["Via1"] = boxes(routed_cuts(routed, "via1"))
+
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(routed.cell.name)
@@ -615,6 +619,7 @@ def finish(routed: Routed, layers: dict[str, db.Region]) -> db.Layout:
     for name, region in layers.items():
         top.shapes(index[name]).insert(region.merged())
 
+    # Pins and labels
     width = routed.drawing.width
     template = routed.template
     rail = template.rail // 2
@@ -632,14 +637,12 @@ def finish(routed: Routed, layers: dict[str, db.Region]) -> db.Layout:
 
 
 def write(routed: Routed) -> db.Layout:
+    """The klayout.db path: the devices drawn as the placement planned them."""
     drawing = routed.drawing
-    layers = frame_shapes(routed)
-    layers["Activ"] += boxes(drawing.activ)
-    layers["Cont"] += boxes(drawing.contacts + routed_cuts(routed, "cont"))
-    layers["Via1"] = boxes(routed_cuts(routed, "via1"))
-    for name in DRAWN.values():
-        layers[name] = wiring(routed, name)
-    return finish(routed, layers)
+    return assemble(routed, {
+        "Activ": boxes(drawing.activ),
+        "Cont": boxes(drawing.contacts + routed_cuts(routed, "cont")),
+    })
 
 
 def build_klayout(cell: Cell, template: dict | Template, rules: dict | Rules,

@@ -6,9 +6,7 @@ from pdkmaster.io.klayout import export2db
 from pdkmaster.technology import geometry
 from pdkmaster.technology.property_ import Enclosure
 
-from rulix.layout import (
-    DRAWN, RAIL_OF_ROW, Routed, boxes, finish, frame_shapes, routed_cuts, row_span, wiring,
-)
+from rulix.layout import RAIL_OF_ROW, Routed, assemble, boxes, frame_shapes, row_span
 from rulix.place import ROWS, Link, inside_flags
 from rulix.tech import DBU, Rules, to_dbu
 
@@ -290,11 +288,4 @@ def write(routed: Routed) -> db.Layout:
     except Exception as error:
         raise PathStopped(f"{routed.cell.name}: PDKMaster: {failure(error)}") from error
     check(routed, drawn, gate_contacts)
-
-    layers = frame_shapes(routed)
-    for name in EXPORTED:
-        layers[name] = layers.get(name, db.Region()) + drawn[name]
-    for name in DRAWN.values():
-        layers[name] = layers.get(name, db.Region()) + wiring(routed, name)
-    layers["Via1"] = boxes(routed_cuts(routed, "via1"))
-    return finish(routed, layers)
+    return assemble(routed, drawn)
