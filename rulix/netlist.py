@@ -37,6 +37,7 @@ class Cell:
     function: dict
     legal: str
     devices: tuple[Device, ...]
+    latch: dict | None = None
 
     def nets(self) -> list[str]:
         seen = list(self.ports)
@@ -87,9 +88,25 @@ def load(path: Path) -> Cell:
         if rail not in ports:
             raise NetlistError(f"{path}: no {rail} port")
     used = {net for d in devices for net in (d.drain, d.gate, d.source)}
+
+    # SPICE folds case, so an inner q would be joined to a port Q.
+    folded = {}
+    for net in sorted(used | set(ports)):
+        other = folded.setdefault(net.lower(), net)
+        if other != net:
+            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
     for port in ports:
         if port not in used and port not in ("VDD", "VSS"):
             raise NetlistError(f"{path}: port {port} connects to no device")
+
+    latch = data.get("latch")
+    if latch is not None:
+        for key in ("state", "enable", "data"):
+            if key not in latch:
+                raise NetlistError(f"{path}: latch has no '{key}'")
+        for key in ("enable", "data"):
+            if latch[key] not in data.get("inputs", ()):
+                raise NetlistError(f"{path}: latch {key} '{latch[key]}' is not an input")
 
     return Cell(
         name=data["name"],
@@ -99,6 +116,7 @@ def load(path: Path) -> Cell:
         function=dict(data.get("function", {})),
         legal=data.get("legal", ""),
         devices=tuple(devices),
+        latch=dict(latch) if latch is not None else None,
     )
 
 

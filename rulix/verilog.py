@@ -45,8 +45,19 @@ def model(cell, source: str) -> str:
         direction = "output" if port in cell.outputs else "input"
         lines.append(f"  {direction} {port};")
     lines.append("")
+
+    names = cell.inputs
+    if cell.latch:
+        state, enable, data = cell.latch["state"], cell.latch["enable"], cell.latch["data"]
+        names = cell.inputs + (state,)
+        lines += [
+            f"  reg {state};",
+            "  always @(*)",
+            f"    if ({enable}) {state} = {data};",
+            "",
+        ]
     for output in cell.outputs:
-        body = expression(cell.function[output], cell.inputs, f"{source}: {output}")
+        body = expression(cell.function[output], names, f"{source}: {output}")
         lines.append(f"  assign {output} = {body};")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

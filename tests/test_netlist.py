@@ -77,3 +77,22 @@ def test_zero_width_fails(tmp_path):
     text = 'name = "x"\nports = ["A", "Y", "VDD", "VSS"]\n' + DEVICE.replace("0.74", "0")
     with pytest.raises(NetlistError, match="not positive"):
         load(write(tmp_path, text))
+
+
+def test_nets_that_differ_only_in_case_fail(tmp_path):
+    text = 'name = "x"\nports = ["A", "Y", "VDD", "VSS"]\n' + DEVICE.replace('s = "VSS"', 's = "y"')
+    with pytest.raises(NetlistError, match="differ only in case"):
+        load(write(tmp_path, text))
+
+
+def test_latch_without_enable_fails(tmp_path):
+    text = 'name = "x"\nports = ["A", "Y", "VDD", "VSS"]\ninputs = ["A"]\nlatch = { state = "IQ", data = "A" }\n' + DEVICE
+    with pytest.raises(NetlistError, match="latch has no 'enable'"):
+        load(write(tmp_path, text))
+
+
+def test_latch_enable_that_is_no_input_fails(tmp_path):
+    text = ('name = "x"\nports = ["A", "Y", "VDD", "VSS"]\ninputs = ["A"]\n'
+            'latch = { state = "IQ", enable = "G", data = "A" }\n' + DEVICE)
+    with pytest.raises(NetlistError, match="enable 'G' is not an input"):
+        load(write(tmp_path, text))

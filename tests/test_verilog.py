@@ -11,6 +11,7 @@ from rulix.verilog import expression, model
 
 ROOT = Path(__file__).resolve().parents[1]
 NAND3 = ROOT / "cells" / "ru_culg_nand3_1.toml"
+LATCH = ROOT / "cells" / "ru_culg_lat_1.toml"
 
 
 def test_expression_maps_not_to_tilde():
@@ -52,3 +53,20 @@ def test_nand3_model_truth_table(tmp_path):
     for inputs, y, y_n in rows:
         nand = "0" if inputs == "111" else "1"
         assert (y, y_n) == (nand, "1" if nand == "0" else "0")
+
+
+def test_latch_model_follows_and_holds(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    (tmp_path / "cell.v").write_text(model(load(LATCH), "cells/ru_culg_lat_1.toml"))
+    steps = [(1, 0, 1), (1, 0, 0), (0, 1, 1), (1, 0, 1), (0, 1, 0)]
+    bench = ["module bench;", "reg D, PHI1, PHI2;", "wire Q, Q_N;",
+             "ru_culg_lat_1 dut(.D(D), .D_N(~D), .PHI1(PHI1), .PHI2(PHI2), .Q(Q), .Q_N(Q_N));",
+             "initial begin"]
+    for phi1, phi2, d in steps:
+        bench.append(f'  PHI1 = {phi1}; PHI2 = {phi2}; D = {d}; #1 $display("%b%b", Q, Q_N);')
+    bench += ["end", "endmodule"]
+    (tmp_path / "bench.v").write_text("\n".join(bench))
+    subprocess.run(["iverilog", "-o", tmp_path / "sim", tmp_path / "cell.v", tmp_path / "bench.v"], check=True)
+    out = subprocess.run(["vvp", tmp_path / "sim"], check=True, capture_output=True, text=True).stdout
+
+    assert re.findall(r"^([01][01])$", out, re.M) == ["10", "01", "01", "10", "10"]
