@@ -1,13 +1,31 @@
+# Usage
+#   make test                    pytest, then the build and the whole sign-off (CI's command)
+#   make cells                   lays out every cell from the placement committed in its toml; fails
+#                                naming the cells that did not build, after building all the others
+#   make -j4 cells               the same, four cells at a time (without -j, LAYOUT_JOBS at a time)
+#   make build/gds/CELL.gds      lays out one cell
+#   make place CELL=CELL         design step, not run by CI: searches for a placement of cells/CELL.toml
+#                                that routes, and writes it into the toml's [placement] table (minutes a
+#                                cell). CELL may name several cells; commit the tomls afterwards.
+#   make signoff, make views     see README.md
+
 PYTHON ?= .venv/bin/python
 STEP := scripts/step
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 TOMLS := $(CELLS:%=cells/%.toml)
 SIGNOFF_CONFIG := signoff/rulix.toml
+# Cells laid out at once when make runs without -j
+LAYOUT_JOBS ?= $(shell nproc 2>/dev/null || echo 1)
+LAYOUT_CODE := $(addprefix rulix/,layout.py place.py route.py pdkmaster_path.py lef.py tech.py netlist.py)
+LAYOUT_RECORDS := $(CELLS:%=build/layout/%.json)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells verilog readme views extract signoff benches pytest test clean
+.PHONY: all setup template rules netlists layout cells place verilog readme views extract signoff benches pytest test clean
+
+# A recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
 
 all: cells verilog
 
@@ -30,17 +48,40 @@ build/template.json: rulix/template.py | setup
 build/rules.json: rulix/rules.py | setup
 	$(STEP) rules $(PYTHON) -m rulix.rules --out $@ --doc build/doc/rules.md
 
-netlists: | setup
-	$(STEP) netlists $(PYTHON) -m rulix.netlist $(TOMLS) --out build/netlists
+netlists: $(CELLS:%=build/netlists/%.spice)
 
-cells: netlists build/template.json build/rules.json
-	$(STEP) layout $(PYTHON) -m rulix.layout --template build/template.json --rules build/rules.json \
-	  --gds build/gds --lef build/lef --record build/layout_paths.json $(TOMLS)
+build/netlists/%.spice: cells/%.toml rulix/netlist.py | setup
+	$(PYTHON) -m rulix.netlist $< --out build/netlists
+
+# LAYOUT
+# One process a cell routes the placement committed in its toml, in one try
+# and with no search. A cell that does not close stops with the nets that
+# still clash and leaves none of its old views; the other cells go on.
+build/gds/%.gds build/lef/%.lef build/layout/%.json: cells/%.toml build/netlists/%.spice \
+    build/template.json build/rules.json $(LAYOUT_CODE) | setup
+	$(PYTHON) -m rulix.layout --template build/template.json --rules build/rules.json \
+	  --gds build/gds --lef build/lef --records build/layout $<
+
+# Lays out every cell it can, then merges the cells' records into
+# build/layout_paths.json and names the cells that did not build. It goes on
+# past a failed cell, so that the sign-off judges the cells that built.
+layout: build/template.json build/rules.json | setup
+	-$(STEP) layout $(MAKE) --no-print-directory -k $(if $(filter -j%,$(MAKEFLAGS)),,-j$(LAYOUT_JOBS)) \
+	  $(LAYOUT_RECORDS)
+	$(PYTHON) -m rulix.record --records build/layout --out build/layout_paths.json $(CELLS)
+
+cells: layout
+	@$(PYTHON) -m rulix.record --records build/layout --check $(CELLS) >/dev/null
+
+# Design step, not run by CI: make place CELL=ru_culg_xor3_1
+place: build/template.json build/rules.json | setup
+	@test -n "$(CELL)" || { echo "make place: name the cell, e.g. make place CELL=ru_culg_nand3_1" >&2; exit 2; }
+	$(PYTHON) -m rulix.place --template build/template.json --rules build/rules.json $(CELL:%=cells/%.toml)
 
 verilog: | setup
 	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --out build/verilog
 
-readme: cells
+readme: layout
 	$(STEP) readme $(PYTHON) -m rulix.readme --out build/README.md
 
 views: cells verilog readme
@@ -51,10 +92,10 @@ views: cells verilog readme
 	cp build/README.md README.md
 
 # SIGN-OFF
-extract: cells
+extract: layout
 	signoff extract $(SIGNOFF_CONFIG)
 
-signoff: cells verilog readme
+signoff: layout netlists verilog readme
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)
 
 # TESTS

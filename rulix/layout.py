@@ -11,7 +11,7 @@ import klayout.db as db
 from rulix import lef, place
 from rulix.netlist import Cell, NetlistError, load
 from rulix.place import ROWS, Link, Placement
-from rulix.route import WIRE_COST, Fixed, Router, RoutingFailed, Shape, Terminal
+from rulix.route import REPAIR_NETS, WIRE_COST, Fixed, Router, RoutingFailed, Shape, Terminal
 from rulix.tech import (
     DBU, LayoutError, Rules, Template, manufacturing_grid, read_json, snap_down, snap_up, to_dbu,
 )
@@ -20,11 +20,17 @@ RAILS = ("VDD", "VSS")
 RAIL_OF_ROW = {"nmos": "VSS", "pmos": "VDD"}
 DRAWN = {"poly": "GatPoly", "m1": "Metal1", "m2": "Metal2"}
 
-# Placements routed at each step, best estimate first. Each width is tried
-# on GatPoly and Metal1 alone before Metal2 is offered, and a wider cell only
-# after both.
-PLACEMENT_TRIES = 6
-STEPS = ((0, False), (0, True), (1, False), (1, True), (2, False), (2, True))
+# The placement search (make place). It routes distinct placements, narrowest
+# first and then those with the fewest nets across their busiest gap, until
+# one closes. A try costs seconds to tens of seconds, so the search stops
+# after a fixed count of tries, never by the clock.
+SEARCH_TRIES = 36
+# Each placement is ranked at its own width and at this many sites more
+WIDEN_SITES = 2
+# A Metal1-only try is far from closing when more nets are left in its clash
+# than the router's repair step reroutes one by one: another order on the
+# same two layers rarely frees that many, so Metal2 is offered from then on.
+FAR_NETS = REPAIR_NETS
 
 
 @dataclass
@@ -416,7 +422,7 @@ def mend_widths(regions, rules: Rules, grid: int) -> None:
                 grow_y = snap_up(max(0, least - box.height()) / 2, grid)
                 patch = box.enlarged(grow_x, grow_y)
                 if not foreign.interacting(db.Region(patch.enlarged(space - 1, space - 1))).is_empty():
-                    raise RoutingFailed(f"net {net}: no room to widen a thin {layer} bridge at {patch}")
+                    raise RoutingFailed(f"net {net}: no room to widen a thin {layer} bridge at {patch}", (net,))
                 patches.insert(patch)
             layers[layer] = (layers[layer] + patches).merged()
 
@@ -473,7 +479,10 @@ def pins(cell: Cell, router: Router, paths, regions, rules: Rules, template: Tem
         for other, layers in regions.items():
             if other != net and "m1" in layers:
                 foreign.extend(rectangles(layers["m1"]))
-        bar = max((grow_bar(box, foreign, rules, template, grid) for box in reserved), key=lambda b: b[3] - b[1])
+        try:
+            bar = max((grow_bar(box, foreign, rules, template, grid) for box in reserved), key=lambda b: b[3] - b[1])
+        except RoutingFailed as error:
+            raise RoutingFailed(f"net {net}: {error}", (net,)) from error
         result[net] = bar
         regions[net]["m1"] = (regions[net]["m1"] + db.Region(db.Box(*bar))).merged()
     return result
@@ -510,28 +519,76 @@ def fill_areas(regions, rules: Rules, grid: int) -> None:
                         grown.insert(candidate)
                         break
                 else:
-                    raise RoutingFailed(f"net {net}: no room to bring a {layer} island to its least area")
+                    raise RoutingFailed(f"net {net}: no room to bring a {layer} island to its least area", (net,))
             if not grown.is_empty():
                 layers[layer] = (layers[layer] + grown).merged()
 
 
 # SEARCH AND ROUTING
-def search(cell: Cell, template: dict | Template, rules: dict | Rules, grid: int | None = None) -> Routed:
+@dataclass
+class Found:
+    """The placement the search routed, with the tries and seconds it took."""
+
+    routed: Routed
+    tries: int
+    seconds: float
+
+
+class SearchFailed(LayoutError):
+    pass
+
+
+def far(error: RoutingFailed) -> bool:
+    return len(error.nets) > FAR_NETS
+
+
+def search(cell: Cell, template: dict | Template, rules: dict | Rules, grid: int | None = None,
+           log=None) -> Found:
+    """Routes ranked placements until one closes, offering Metal2 once a Metal1-only try ends far from it."""
+    start = time.monotonic()
     template = template if isinstance(template, Template) else Template.parse(template)
     rules = rules if isinstance(rules, Rules) else Rules(rules)
     grid = grid or manufacturing_grid()
     rows = frame(rules, template, grid)
 
-    placements = place.candidates(cell, rules, template, grid)[:PLACEMENT_TRIES]
-    failure = "no placement"
-    for sites, use_metal2 in STEPS:
-        for placement in placements:
-            try:
-                return route(cell, place.widened(placement, sites, template, grid), rules, template, rows, grid,
-                             use_metal2)
-            except RoutingFailed as error:
-                failure = str(error)
-    raise LayoutError(f"{cell.name}: no placement routed ({failure})")
+    natural = place.candidates(cell, rules, template, grid)
+    pool = place.ranked([place.widened(p, sites, template, grid) for p in natural for sites in range(WIDEN_SITES + 1)])
+    use_metal2, count, failure = False, 0, "no placement"
+    queue = iter(pool)
+    placement = next(queue, None)
+    while placement is not None and count < SEARCH_TRIES:
+        count += 1
+        try:
+            routed = route(cell, placement, rules, template, rows, grid, use_metal2)
+        except RoutingFailed as error:
+            failure = str(error)
+            if log:
+                log(f"try {count}: {placement.width // template.site} sites, crossing {place.crossings(placement)}, "
+                    f"{'Metal2' if use_metal2 else 'Metal1'}: {failure}")
+            if not use_metal2 and far(error):
+                use_metal2 = True
+            else:
+                placement = next(queue, None)
+            continue
+        if log:
+            log(f"try {count}: {placement.width // template.site} sites, crossing {place.crossings(placement)}, "
+                f"{'Metal2' if use_metal2 else 'Metal1'}: routed")
+        return Found(routed, count, time.monotonic() - start)
+    raise SearchFailed(f"{cell.name}: no placement routed in {count} tries; the last: {failure}")
+
+
+def route_committed(cell: Cell, template: dict | Template, rules: dict | Rules, grid: int | None = None) -> Routed:
+    """Routes the placement committed in the cell's toml, in one try."""
+    template = template if isinstance(template, Template) else Template.parse(template)
+    rules = rules if isinstance(rules, Rules) else Rules(rules)
+    grid = grid or manufacturing_grid()
+    chosen = place.committed(cell)
+    placement = place.rebuild(cell, chosen, rules, template, grid)
+    try:
+        return route(cell, placement, rules, template, frame(rules, template, grid), grid, chosen.metal2)
+    except RoutingFailed as error:
+        raise LayoutError(f"{cell.name}: the committed placement did not close: {error}; "
+                          f"run make place CELL={cell.name} to search again") from error
 
 
 def route(cell: Cell, placement: Placement, rules: Rules, template: Template, rows: Frame, grid: int,
@@ -647,23 +704,34 @@ def write(routed: Routed) -> db.Layout:
 
 def build_klayout(cell: Cell, template: dict | Template, rules: dict | Rules,
                   grid: int | None = None) -> db.Layout:
-    return write(search(cell, template, rules, grid))
+    return write(route_committed(cell, template, rules, grid))
 
 
 def build_cell(cell: Cell, template: Template, rules: Rules, grid: int) -> tuple[db.Layout, str, str]:
-    """Builds one cell and names the path that built it, with the reason the PDKMaster path stopped."""
+    """Builds one cell from its committed placement and names the path that built it, with the reason the
+    PDKMaster path stopped."""
     from rulix import pdkmaster_path
 
     routed = None
     try:
         drawn_rules = pdkmaster_path.drawn_rules(rules)
-        routed = search(cell, template, drawn_rules, grid)
+        routed = route_committed(cell, template, drawn_rules, grid)
         return pdkmaster_path.write(routed), "PDKMaster", ""
     except pdkmaster_path.PathStopped as stop:
         reason = " ".join(str(stop).split())
     if routed is None or routed.rules.values != rules.values:
-        routed = search(cell, template, rules, grid)
+        routed = route_committed(cell, template, rules, grid)
     return write(routed), "klayout.db", reason
+
+
+def search_rules(rules: Rules) -> Rules:
+    """The rules the search routes with: those the PDKMaster path draws, which build_cell tries first."""
+    from rulix import pdkmaster_path
+
+    try:
+        return pdkmaster_path.drawn_rules(rules)
+    except pdkmaster_path.PathStopped:
+        return rules
 
 
 def write_gds(layout: db.Layout, path: Path) -> None:
@@ -674,13 +742,21 @@ def write_gds(layout: db.Layout, path: Path) -> None:
 
 
 # COMMAND
+def record_entry(cell: Cell, built_by: str, sites: float, stopped: str, seconds: float) -> dict:
+    chosen = place.committed(cell)
+    return {"path": built_by, "sites": round(sites), "pdkmaster_stopped": stopped, "seconds": round(seconds, 1),
+            "search_tries": chosen.tries, "search_seconds": chosen.search_seconds}
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="rulix.layout")
+    parser = argparse.ArgumentParser(
+        prog="rulix.layout", description="Lays out cells from the placements committed in their tomls.")
     parser.add_argument("--template", type=Path, required=True)
     parser.add_argument("--rules", type=Path, required=True)
     parser.add_argument("--gds", type=Path, required=True)
     parser.add_argument("--lef", type=Path, required=True)
-    parser.add_argument("--record", type=Path, help="JSON file naming the path that built each cell")
+    parser.add_argument("--records", type=Path,
+                        help="folder for each cell's record (CELL.json) or the report that stopped it (CELL.failed)")
     parser.add_argument("cells", nargs="+", type=Path)
     args = parser.parse_args(argv)
 
@@ -696,31 +772,45 @@ def main(argv=None) -> int:
 
     args.gds.mkdir(parents=True, exist_ok=True)
     args.lef.mkdir(parents=True, exist_ok=True)
+    if args.records:
+        args.records.mkdir(parents=True, exist_ok=True)
+
+    def outputs(name: str) -> list[Path]:
+        found = [args.gds / f"{name}.gds", args.lef / f"{name}.lef"]
+        if args.records:
+            found += [args.records / f"{name}.json", args.records / f"{name}.failed"]
+        return found
+
     status = 0
-    record = {}
     for path in args.cells:
         start = time.monotonic()
+        # A cell that stops leaves none of its old views behind
+        for stale in outputs(path.stem):
+            stale.unlink(missing_ok=True)
         try:
             cell = load(path)
+            if args.records and cell.name != path.stem:
+                raise LayoutError(f"{path}: the cell is named {cell.name}, and its file must be {cell.name}.toml")
             layout, built_by, stopped = build_cell(cell, template, rules, grid)
             text = lef.text(layout, cell, template, path.as_posix())
         except (NetlistError, LayoutError) as error:
             print(f"rulix.layout: {error}", file=sys.stderr)
+            if args.records:
+                (args.records / f"{path.stem}.failed").write_text(f"{error}\n")
             status = 1
             continue
         write_gds(layout, args.gds / f"{cell.name}.gds")
         (args.lef / f"{cell.name}.lef").write_text(text)
         sites = layout.top_cell().dbbox_per_layer(layout.layer(*template.layers["prBoundary"])).width() \
             / (template.site * DBU)
-        print(f"rulix.layout: {cell.name} on the {built_by} path, {sites:.0f} sites, "
-              f"{time.monotonic() - start:.1f} s")
+        seconds = time.monotonic() - start
+        print(f"rulix.layout: {cell.name} on the {built_by} path, {sites:.0f} sites, {seconds:.1f} s")
         if stopped:
             print(f"rulix.layout: {cell.name}: the PDKMaster path stopped: {stopped}")
-        record[cell.name] = {"path": built_by, "sites": round(sites), "pdkmaster_stopped": stopped}
-
-    if args.record:
-        args.record.parent.mkdir(parents=True, exist_ok=True)
-        args.record.write_text(json.dumps({"generator": "rulix.layout", "cells": record}, indent=2) + "\n")
+        if args.records:
+            record = {"generator": "rulix.layout",
+                      "cells": {cell.name: record_entry(cell, built_by, sites, stopped, seconds)}}
+            (args.records / f"{cell.name}.json").write_text(json.dumps(record, indent=2) + "\n")
     return status
 
 

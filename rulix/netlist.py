@@ -38,6 +38,7 @@ class Cell:
     legal: str
     devices: tuple[Device, ...]
     latch: dict | None = None
+    placement: dict | None = None  # the [placement] table as written, checked by rulix.place.committed
 
     def nets(self) -> list[str]:
         seen = list(self.ports)
@@ -117,6 +118,7 @@ def load(path: Path) -> Cell:
         legal=data.get("legal", ""),
         devices=tuple(devices),
         latch=dict(latch) if latch is not None else None,
+        placement=data.get("placement"),
     )
 
 

@@ -1,5 +1,10 @@
+import json
+import os
 import random
-from dataclasses import dataclass, field
+import re
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 from rulix.netlist import Cell, Device
 from rulix.tech import LayoutError, Rules, Template, snap_down, snap_up, to_dbu
@@ -364,8 +369,20 @@ def estimate(placement: Placement, cell: Cell) -> float:
     return placement.width / 1000.0 + 0.02 * wiring
 
 
+def arrange(cell: Cell, gates: dict[str, list], rules: Rules, template: Template, grid: int) -> Placement:
+    """The placement of given gate rows: diffusions, contacts, heights and column positions."""
+    placement = Placement(gates=gates, diffusions={})
+    placement.diffusions = {row: diffusions(gates[row], cell) for row in ROWS}
+    mark_contacts(placement, cell)
+    diffusion_heights(placement, rules)
+    positions(placement, rules, template, grid)
+    placement.score = estimate(placement, cell)
+    return placement
+
+
 def candidates(cell: Cell, rules: Rules, template: Template, grid: int, count: int = 40,
                seed: int = 1) -> list[Placement]:
+    """Distinct placements at their own widths, best estimate first; a mirror image is not repeated."""
     rng = random.Random(seed)
     by_row = {row: [d for d in cell.devices if d.type == row] for row in ROWS}
     if not any(by_row.values()):
@@ -376,19 +393,10 @@ def candidates(cell: Cell, rules: Rules, template: Template, grid: int, count: i
     for lower in sequences["nmos"]:
         for upper in sequences["pmos"]:
             _, columns = align(lower, upper)
-            # The mirror image meets the site tracks differently, so it routes differently
-            for ordered in (columns, [(flipped(a), flipped(b)) for a, b in reversed(columns)]):
-                gates = {"nmos": [item for item, _ in ordered], "pmos": [item for _, item in ordered]}
-                key = tuple(tuple(signature(item) for item in gates[row]) for row in ROWS)
-                if key in results:
-                    continue
-                placement = Placement(gates=gates, diffusions={})
-                placement.diffusions = {row: diffusions(gates[row], cell) for row in ROWS}
-                mark_contacts(placement, cell)
-                diffusion_heights(placement, rules)
-                positions(placement, rules, template, grid)
-                placement.score = estimate(placement, cell)
-                results[key] = placement
+            gates = {"nmos": [item for item, _ in columns], "pmos": [item for _, item in columns]}
+            key = min(order_key(gates), mirror_key(gates))
+            if key not in results:
+                results[key] = arrange(cell, gates, rules, template, grid)
     return sorted(results.values(), key=lambda p: p.score)
 
 
@@ -398,3 +406,284 @@ def signature(item):
 
 def flipped(item):
     return Link(item.device, item.right, item.left) if isinstance(item, Link) else item
+
+
+# RANKING
+def _token(item) -> str:
+    return f"{item.device.name}:{item.left}" if isinstance(item, Link) else str(item)
+
+
+def order_key(gates: dict[str, list]) -> tuple:
+    """The column order of both rows, with each device's orientation."""
+    return tuple(tuple(_token(item) for item in gates[row]) for row in ROWS)
+
+
+def mirror_key(gates: dict[str, list]) -> tuple:
+    """The order key of the left-right mirror image."""
+    return tuple(tuple(_token(flipped(item)) for item in reversed(gates[row])) for row in ROWS)
+
+
+def crossings(placement: Placement) -> int:
+    """The most nets that cross one gap between neighbouring columns.
+
+    A net spans from its leftmost to its rightmost place: a contacted diffusion
+    or a gate. The rails are left out, since each diffusion on a rail reaches
+    it through its own strip.
+    """
+    spans: dict[str, list[int]] = {}
+    for row in ROWS:
+        for index, column in enumerate(placement.diffusions[row]):
+            if column.net and column.contacted and column.net not in RAIL_NETS:
+                spans.setdefault(column.net, []).append(2 * index)
+        for index, item in enumerate(placement.gates[row]):
+            if isinstance(item, Link):
+                spans.setdefault(item.gate, []).append(2 * index + 1)
+    gaps = [0] * (2 * placement.gate_columns)
+    for places in spans.values():
+        for gap in range(min(places), max(places)):
+            gaps[gap] += 1
+    return max(gaps, default=0)
+
+
+def ranked(placements: list[Placement]) -> list[Placement]:
+    """Narrowest first, then fewest nets across the busiest gap; a placement's mirror image is dropped.
+
+    The estimate and then the order key break the remaining ties, so that the
+    ranking does not depend on the order the placements come in.
+    """
+    order = sorted(placements, key=lambda p: (p.width, crossings(p), p.score, order_key(p.gates)))
+    seen, result = set(), []
+    for placement in order:
+        key = (placement.width, min(order_key(placement.gates), mirror_key(placement.gates)))
+        if key not in seen:
+            seen.add(key)
+            result.append(placement)
+    return result
+
+
+# COMMITTED PLACEMENT
+# `make place` writes the placement it chose into the cell's toml as a
+# [placement] table, and `make cells` routes that placement as it stands.
+TABLE_HEADER = re.compile(r"^[ \t]*\[[ \t]*placement[ \t]*\][ \t]*(#.*)?$", re.M)
+ANY_HEADER = re.compile(r"^[ \t]*\[\[?[ \t]*[A-Za-z0-9_.\"'-]+[ \t]*\]\]?[ \t]*(#.*)?$", re.M)
+EMPTY = "-"
+TABLE_KEYS = ("nmos", "pmos", "flipped", "sites", "metal2", "tries", "search_seconds")
+
+
+@dataclass(frozen=True)
+class Committed:
+    """A cell's committed placement: gate rows, width in sites, whether Metal2 is offered, and the search's record."""
+
+    gates: dict
+    sites: int
+    metal2: bool
+    tries: int | None = None
+    search_seconds: float | None = None
+
+
+def _stop(cell: Cell, text: str):
+    return LayoutError(f"{cell.name}: the [placement] table {text}; run make place CELL={cell.name} to write it again")
+
+
+def committed(cell: Cell) -> Committed:
+    """The placement the cell's toml commits to, checked against its devices."""
+    table = cell.placement
+    if table is None:
+        raise LayoutError(f"{cell.name}: no [placement] table in its toml; "
+                          f"run make place CELL={cell.name} to search for a placement and write it")
+    if not isinstance(table, dict):
+        raise _stop(cell, "is not a table")
+    unknown = sorted(set(table) - set(TABLE_KEYS))
+    if unknown:
+        raise _stop(cell, f"has unknown keys {', '.join(unknown)}")
+    for key in ("nmos", "pmos", "sites", "metal2"):
+        if key not in table:
+            raise _stop(cell, f"has no '{key}'")
+    flips = table.get("flipped", [])
+    if not isinstance(flips, list) or not all(isinstance(name, str) for name in flips):
+        raise _stop(cell, "has a 'flipped' that is not a list of device names")
+
+    by_name = {device.name: device for device in cell.devices}
+    placed: set[str] = set()
+    gates = {}
+    for row in ROWS:
+        entries = table[row]
+        if not isinstance(entries, list) or not all(isinstance(entry, str) for entry in entries):
+            raise _stop(cell, f"has a '{row}' row that is not a list of names")
+        items = []
+        for entry in entries:
+            if entry == EMPTY:
+                items.append(None)
+            elif entry == BREAK:
+                items.append(BREAK)
+            elif entry not in by_name:
+                raise _stop(cell, f"names a device {entry} that the cell does not have")
+            elif by_name[entry].type != row:
+                raise _stop(cell, f"puts the {by_name[entry].type} device {entry} in the {row} row")
+            elif entry in placed:
+                raise _stop(cell, f"places device {entry} twice")
+            else:
+                placed.add(entry)
+                device = by_name[entry]
+                link = Link(device, device.drain, device.source)
+                items.append(flipped(link) if entry in flips else link)
+        gates[row] = items
+    left_out = [name for name in by_name if name not in placed]
+    if left_out:
+        raise _stop(cell, f"leaves out {', '.join(left_out)}")
+    strays = sorted(set(flips) - placed)
+    if strays:
+        raise _stop(cell, f"flips {', '.join(strays)}, which it does not place")
+    if len(gates["nmos"]) != len(gates["pmos"]):
+        raise _stop(cell, f"has {len(gates['nmos'])} nmos columns and {len(gates['pmos'])} pmos columns")
+
+    sites, metal2 = table["sites"], table["metal2"]
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise _stop(cell, "has a 'sites' that is not a positive whole number")
+    if not isinstance(metal2, bool):
+        raise _stop(cell, "has a 'metal2' that is not true or false")
+    tries, seconds = table.get("tries"), table.get("search_seconds")
+    if tries is not None and (not isinstance(tries, int) or isinstance(tries, bool) or tries < 1):
+        raise _stop(cell, "has a 'tries' that is not a positive whole number")
+    if seconds is not None and (not isinstance(seconds, (int, float)) or isinstance(seconds, bool) or seconds < 0):
+        raise _stop(cell, "has a 'search_seconds' that is not a number of seconds")
+    return Committed(gates, sites, metal2, tries, None if seconds is None else float(seconds))
+
+
+def rebuild(cell: Cell, chosen: Committed, rules: Rules, template: Template, grid: int) -> Placement:
+    """The committed placement at these rules and device widths, widened to its committed width."""
+    placement = arrange(cell, chosen.gates, rules, template, grid)
+    natural = placement.width // template.site
+    if chosen.sites < natural:
+        raise LayoutError(f"{cell.name}: the committed placement needs {natural} sites at these widths and rules "
+                          f"and its table gives {chosen.sites}; run make place CELL={cell.name} to search again")
+    return widened(placement, chosen.sites - natural, template, grid)
+
+
+def table_text(placement: Placement, template: Template, metal2: bool, tries: int, seconds: float) -> str:
+    """The [placement] table of a routed placement, with the search's record."""
+    rows, flips = {}, []
+    for row in ROWS:
+        names = []
+        for item in placement.gates[row]:
+            if isinstance(item, Link):
+                if item.device.name in (EMPTY, BREAK):
+                    raise LayoutError(f"a device named '{item.device.name}' cannot be written in a [placement] row")
+                names.append(item.device.name)
+                if item.left != item.device.drain:
+                    flips.append(item.device.name)
+            else:
+                names.append(EMPTY if item is None else BREAK)
+        rows[row] = names
+
+    def strings(names):
+        return "[" + ", ".join(json.dumps(name) for name in names) + "]"
+
+    return "\n".join([
+        "[placement]",
+        "# Written by make place; make cells routes this placement in one try, with no search.",
+        f"# Gate columns left to right: {EMPTY} is an empty column and {BREAK} a cut in the diffusion.",
+        "# A flipped device has its source on the left, every other its drain.",
+        f"nmos = {strings(rows['nmos'])}",
+        f"pmos = {strings(rows['pmos'])}",
+        f"flipped = {strings(flips)}",
+        f"sites = {placement.width // template.site}",
+        f"metal2 = {'true' if metal2 else 'false'}",
+        "# The search's record: routing tries and seconds it took",
+        f"tries = {tries}",
+        f"search_seconds = {seconds:.1f}",
+        "",
+    ])
+
+
+def with_table(text: str, table: str, source: str) -> str:
+    """The toml text with its [placement] table, the last in the file, replaced by another; the rest is kept."""
+    found = list(TABLE_HEADER.finditer(text))
+    if len(found) > 1:
+        raise LayoutError(f"{source}: more than one [placement] table")
+    if found:
+        start = found[0].start()
+        if ANY_HEADER.search(text, found[0].end()):
+            raise LayoutError(f"{source}: the [placement] table must be the last table in the file")
+        head = text[:start]
+    else:
+        head = text if not text or text.endswith("\n") else text + "\n"
+        if head and not head.endswith("\n\n"):
+            head += "\n"
+    return head + table
+
+
+def write_table(path: Path, cell: Cell, table: str) -> None:
+    """Writes the [placement] table into the cell's toml, and checks that nothing else changed."""
+    path = Path(path)
+    text = path.read_text()
+    result = with_table(text, table, str(path))
+    try:
+        before, after = tomllib.loads(text), tomllib.loads(result)
+    except tomllib.TOMLDecodeError as error:
+        raise LayoutError(f"{path}: {error}") from error
+    before.pop("placement", None)
+    written = after.pop("placement", None)
+    if before != after or written != tomllib.loads(table)["placement"]:
+        raise LayoutError(f"{path}: writing the [placement] table would change the rest of the file")
+    committed(replace(cell, placement=written))
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(result)
+    os.replace(temporary, path)
+
+
+# COMMAND
+def main(argv=None) -> int:
+    """make place: searches for a placement of each cell and writes it into the cell's toml."""
+    import argparse
+    import sys
+
+    from rulix import layout
+    from rulix.netlist import NetlistError, load
+    from rulix.tech import manufacturing_grid, read_json
+
+    parser = argparse.ArgumentParser(
+        prog="rulix.place",
+        description="Searches for a placement that routes and writes it into the cell's toml as its [placement].")
+    parser.add_argument("--template", type=Path, required=True)
+    parser.add_argument("--rules", type=Path, required=True)
+    parser.add_argument("cells", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+
+    try:
+        template = Template.parse(read_json(args.template, "row template"), str(args.template))
+        rules = layout.search_rules(Rules(read_json(args.rules, "rule table"), str(args.rules)))
+        grid = manufacturing_grid()
+    except LayoutError as error:
+        print(f"rulix.place: {error}", file=sys.stderr)
+        return 1
+
+    status = 0
+    for path in args.cells:
+        try:
+            cell = load(path)
+
+            def log(line, name=cell.name):
+                print(f"rulix.place: {name}: {line}", flush=True)
+
+            found = layout.search(cell, template, rules, grid, log=log)
+            routed = found.routed
+            text = table_text(routed.placement, template, routed.router.use_metal2, found.tries, found.seconds)
+            write_table(path, cell, text)
+        except (NetlistError, LayoutError) as error:
+            print(f"rulix.place: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"rulix.place: {cell.name}: routed in {found.tries} {'try' if found.tries == 1 else 'tries'}, "
+              f"{found.seconds:.1f} s, "
+              f"{routed.placement.width // template.site} sites, Metal2 "
+              f"{'offered' if routed.router.use_metal2 else 'not offered'}; written to {path}")
+    return status
+
+
+if __name__ == "__main__":
+    # The search returns placements of the imported rulix.place, so the
+    # command runs there too, with one Link class for both
+    from rulix.place import main as command
+
+    raise SystemExit(command())

@@ -72,7 +72,15 @@ class Edge:
 
 
 class RoutingFailed(Exception):
-    pass
+    """A placement that did not close, with the nets still in a clash and the conflicting edges left.
+
+    overflow is None where the router found no path at all rather than a clash.
+    """
+
+    def __init__(self, message: str, nets=(), overflow: int | None = None):
+        super().__init__(message)
+        self.nets = tuple(nets)
+        self.overflow = overflow
 
 
 class Router:
@@ -294,7 +302,7 @@ class Router:
         paths: dict[str, set[int]] = {net: set() for net in nets}
         order = sorted(nets, key=lambda net: -len(nets[net]))
         pressure = PRESSURE_FIRST
-        fewest, since = math.inf, 0
+        fewest, since, worst = math.inf, 0, set()
 
         for _ in range(iterations):
             for net in order:
@@ -310,7 +318,7 @@ class Router:
                 return paths
             # Give up on a grid that stops getting better
             if len(clashes) < fewest:
-                fewest, since = len(clashes), 0
+                fewest, since, worst = len(clashes), 0, troubled
             else:
                 since += 1
                 if since > patience:
@@ -320,7 +328,9 @@ class Router:
             pressure *= PRESSURE_GROWTH
             # Nets in trouble go first next time
             order = [net for net in order if net in troubled] + [net for net in order if net not in troubled]
-        raise RoutingFailed(f"{fewest} conflicting edges at best")
+        nets_left = sorted(worst)
+        raise RoutingFailed(f"{fewest} conflicting edges at best; nets {', '.join(nets_left)} still clash",
+                            nets_left, fewest)
 
     def _repair(self, nets, paths, clashes) -> set[int]:
         """Reroutes the nets in a clash one by one around all others, in a few orders.
@@ -408,7 +418,7 @@ class Router:
                 for index in used:
                     self._use(index, net, -1)
                 names = ", ".join(self.terminals[t - self.real].name for t in sorted(remaining))
-                raise RoutingFailed(f"net {net}: no path to {names}")
+                raise RoutingFailed(f"net {net}: no path to {names}", (net,))
             node = reached
             while node not in tree:
                 previous, index = came[node]

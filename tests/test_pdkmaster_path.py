@@ -26,7 +26,7 @@ def region(built, name):
 
 
 def routed_inverter():
-    return layout.search(load(INVERTER), Template.parse(TEMPLATE), drawn_rules(Rules(RULES)), GRID)
+    return layout.route_committed(load(INVERTER), Template.parse(TEMPLATE), drawn_rules(Rules(RULES)), GRID)
 
 
 # THE BUILT CELL
