@@ -1,13 +1,15 @@
 # Usage
 #   make test                    pytest, then the build and the whole sign-off (CI's command)
-#   make cells                   lays out every cell from the placement committed in its toml; fails
-#                                naming the cells that did not build, after building all the others
-#   make -j4 cells               the same, four cells at a time (without -j, LAYOUT_JOBS at a time)
-#   make build/gds/CELL.gds      lays out one cell
+#   make cells                   lays out every cell from the placement committed in its toml, one
+#                                process a cell (LAYOUT_JOBS at a time, or as many as make -jN allows).
+#                                A cell that does not close is named at the end with the nets that
+#                                still clash, and leaves no views; the sign-off judges the cells that built
+#   make build/gds/CELL.gds      lays out one cell, and fails if it does not close
 #   make place CELL=CELL         design step, not run by CI: searches for a placement of cells/CELL.toml
-#                                that routes, and writes it into the toml's [placement] table (minutes a
-#                                cell). CELL may name several cells; commit the tomls afterwards.
-#   make signoff, make views     see README.md
+#                                that routes and writes it into the toml's [placement] table (minutes a
+#                                cell; CELL may name several). Commit the toml afterwards
+#   make views                   copies the built views for a commit; refuses while a cell is not built
+#   make signoff                 see README.md
 
 PYTHON ?= .venv/bin/python
 STEP := scripts/step
@@ -22,7 +24,7 @@ LAYOUT_RECORDS := $(CELLS:%=build/layout/%.json)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists layout cells place verilog readme views extract signoff benches pytest test clean
+.PHONY: all setup template rules netlists cells place verilog readme views extract signoff benches pytest test clean
 
 # A recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -64,14 +66,12 @@ build/gds/%.gds build/lef/%.lef build/layout/%.json: cells/%.toml build/netlists
 
 # Lays out every cell it can, then merges the cells' records into
 # build/layout_paths.json and names the cells that did not build. It goes on
-# past a failed cell, so that the sign-off judges the cells that built.
-layout: build/template.json build/rules.json | setup
+# past a failed cell, so that the sign-off, and a fault's build, judge the
+# cells that built; the sign-off fails the others or lists them as pending.
+cells: build/template.json build/rules.json | setup
 	-$(STEP) layout $(MAKE) --no-print-directory -k $(if $(filter -j%,$(MAKEFLAGS)),,-j$(LAYOUT_JOBS)) \
 	  $(LAYOUT_RECORDS)
 	$(PYTHON) -m rulix.record --records build/layout --out build/layout_paths.json $(CELLS)
-
-cells: layout
-	@$(PYTHON) -m rulix.record --records build/layout --check $(CELLS) >/dev/null
 
 # Design step, not run by CI: make place CELL=ru_culg_xor3_1
 place: build/template.json build/rules.json | setup
@@ -81,10 +81,11 @@ place: build/template.json build/rules.json | setup
 verilog: | setup
 	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --out build/verilog
 
-readme: layout
+readme: cells
 	$(STEP) readme $(PYTHON) -m rulix.readme --out build/README.md
 
 views: cells verilog readme
+	$(PYTHON) -m rulix.record --records build/layout --check $(CELLS)
 	cp build/netlists/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
@@ -92,10 +93,10 @@ views: cells verilog readme
 	cp build/README.md README.md
 
 # SIGN-OFF
-extract: layout
+extract: cells
 	signoff extract $(SIGNOFF_CONFIG)
 
-signoff: layout netlists verilog readme
+signoff: cells netlists verilog readme
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)
 
 # TESTS

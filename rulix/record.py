@@ -32,7 +32,7 @@ def merge(records: Path, cells: list[str]) -> dict:
         elif note.exists():
             failed[name] = " ".join(note.read_text().split())
         else:
-            failed[name] = "not laid out"
+            failed[name] = f"{name}: not laid out"
     return {"generator": GENERATOR, "cells": built, "failed": failed}
 
 
@@ -55,8 +55,8 @@ def main(argv=None) -> int:
     failed = merged["failed"]
     print(f"rulix.record: {len(merged['cells'])} of {len(args.cells)} cells laid out"
           + (f"; not built: {', '.join(failed)}" if failed else ""))
-    for name, report in failed.items():
-        print(f"rulix.record: {name}: {report}", file=sys.stderr)
+    for report in failed.values():
+        print(f"rulix.record: {report}", file=sys.stderr)
     return 1 if args.check and failed else 0
 
 

@@ -109,6 +109,22 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
 
     lines += [
         "",
+        "## Layout",
+        "",
+        "Each cell is routed once, from the placement committed in its toml. The search that chose the placement "
+        "ran at `make place`, not in this run; its tries and seconds are those it recorded in the toml.",
+        "",
+        "| cell | layout path | sites | layout (s) | search tries | search (s) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for cell, entry in sorted(record.items()):
+        figures = [entry.get("seconds"), entry.get("search_tries"), entry.get("search_seconds")]
+        shown = ["" if value is None else f"{value:.1f}" if isinstance(value, float) else str(value)
+                 for value in figures]
+        lines.append(f"| {cell} | {entry['path']} | {entry['sites']} | " + " | ".join(shown) + " |")
+
+    lines += [
+        "",
         "## Step times",
         "",
         "Wall time of each step of the run, on the machine that ran it.",

@@ -98,3 +98,12 @@ def test_empty_steps_fail(tmp_path):
 def test_garbled_kit_size_fails(tmp_path):
     with pytest.raises(ResultsError, match="size of sg13g2_nand3_1"):
         kit_areas(write(tmp_path, "kit.lef", LEF.replace("SIZE 2.4 BY", "SIZE two BY")))
+
+
+def test_layout_table_gives_each_cell_its_layout_and_search_figures():
+    record = dict(RECORD, ru_culg_lat_1={"path": "klayout.db", "sites": 12, "pdkmaster_stopped": "x",
+                                         "seconds": 4.14, "search_tries": 2, "search_seconds": 6.8})
+    text = render(REPORT, [("layout", 1.0, 0)], "run", KIT, record)
+    assert "| ru_culg_lat_1 | klayout.db | 12 | 4.1 | 2 | 6.8 |" in text
+    # A record from before the search wrote its figures leaves them blank
+    assert "| ru_culg_nand3_1 | PDKMaster | 11 |  |  |  |" in text
