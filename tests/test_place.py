@@ -286,3 +286,35 @@ def test_layout_command_goes_on_past_a_failed_cell_and_leaves_it_no_old_views(tm
     assert record.main(["--records", str(records), "--check", "ru_case_inv"]) == 0
     assert readme.read_record(out) == {"ru_case_inv": entry}
     assert json.loads(out.read_text())["generator"] == "rulix.layout"
+
+
+def test_place_command_writes_the_table_and_the_layout_routes_it(tmp_path, capsys):
+    path = tmp_path / "ru_case_inv.toml"
+    text = INVERTER.read_text()
+    head = text[:text.index("[placement]")]
+    path.write_text(head.replace("w = 0.74", "w = 0.9"))
+    arguments = ["--template", str(CASES / "layout_template.json"), "--rules", str(CASES / "layout_rules.json")]
+    assert place.main(arguments + [str(path)]) == 0
+    assert "ru_case_inv: routed in 1 try" in capsys.readouterr().out
+    written = path.read_text()
+    assert written.startswith(head.replace("w = 0.74", "w = 0.9")) and "\n[placement]\n" in written
+    chosen = place.committed(load(path))
+    assert (chosen.sites, chosen.metal2, chosen.tries) == (3, False, 1)
+    assert layout.main(arguments + ["--gds", str(tmp_path), "--lef", str(tmp_path), "--records", str(tmp_path),
+                                    str(path)]) == 0
+    assert (tmp_path / "ru_case_inv.gds").exists()
+
+
+def test_place_command_that_finds_nothing_prints_the_last_clash_and_fails(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "ru_case_inv.toml"
+    shutil.copy(INVERTER, path)
+    before = path.read_text()
+
+    def fails(*args, **kwargs):
+        raise RoutingFailed("3 conflicting edges at best; nets A, Y still clash", ("A", "Y"), 3)
+
+    monkeypatch.setattr(layout, "route", fails)
+    arguments = ["--template", str(CASES / "layout_template.json"), "--rules", str(CASES / "layout_rules.json")]
+    assert place.main(arguments + [str(path)]) == 1
+    assert "the last: 3 conflicting edges at best; nets A, Y still clash" in capsys.readouterr().err
+    assert path.read_text() == before
