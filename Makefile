@@ -1,16 +1,3 @@
-# Usage
-#   make test                    pytest, then the build and the whole sign-off (CI's command)
-#   make cells                   lays out every cell from the placement committed in its toml, one
-#                                process a cell (LAYOUT_JOBS at a time, or as many as make -jN allows).
-#                                A cell that does not close is named at the end with the nets that
-#                                still clash, and leaves no views; the sign-off judges the cells that built
-#   make build/gds/CELL.gds      lays out one cell, and fails if it does not close
-#   make place CELL=CELL         design step, not run by CI: searches for a placement of cells/CELL.toml
-#                                that routes and writes it into the toml's [placement] table (minutes a
-#                                cell; CELL may name several). Commit the toml afterwards
-#   make views                   copies the built views for a commit; refuses while a cell is not built
-#   make signoff                 see README.md
-
 PYTHON ?= .venv/bin/python
 STEP := scripts/step
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))

@@ -1,12 +1,3 @@
-"""Merges the per-cell layout records into build/layout_paths.json.
-
-Each cell is laid out by its own process, which writes build/layout/CELL.json
-when the cell was built and build/layout/CELL.failed with the report that
-stopped it otherwise. The merged record keeps the cells that were built under
-"cells", as rulix.readme and rulix.results read it, and the others under
-"failed" with their reports.
-"""
-
 import argparse
 import json
 import sys
@@ -37,7 +28,7 @@ def merge(records: Path, cells: list[str]) -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="rulix.record", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="rulix.record")
     parser.add_argument("--records", type=Path, default=Path("build/layout"))
     parser.add_argument("--out", type=Path, help="merged record to write")
     parser.add_argument("--check", action="store_true", help="exit 1 when a cell was not built")
