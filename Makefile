@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/rulix.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells verilog readme views extract signoff benches pytest test clean
+.PHONY: all setup template rules netlists cells verilog readme views extract signoff bench-decks benches pytest test clean
 
 all: cells verilog
 
@@ -43,7 +43,12 @@ verilog: | setup
 readme: cells
 	$(STEP) readme $(PYTHON) -m rulix.readme --out build/README.md
 
-views: cells verilog readme
+# The ratio bench's deck, written from the [[ratio]] cases of the cells
+bench-decks: | setup
+	$(STEP) bench-decks $(PYTHON) -m rulix.size bench $(TOMLS) --deck build/benches/ratio.sp
+
+views: cells verilog readme bench-decks
+	cp build/benches/ratio.sp benches/ratio/ratio.sp
 	cp build/netlists/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
@@ -54,8 +59,11 @@ views: cells verilog readme
 extract: cells
 	signoff extract $(SIGNOFF_CONFIG)
 
-signoff: cells verilog readme
+signoff: cells verilog readme bench-decks
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)
+
+benches: cells bench-decks
+	signoff sim $(SIGNOFF_CONFIG) ratio
 
 # TESTS
 pytest: | setup

@@ -151,12 +151,12 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - On a stand-in three-high stack the switching time is a cliff at the cold corners (at ss_cold 0.64 um took 4.29 ns and 0.68 um 0.91 ns), and ss_cold, not sf_cold, set the width there.
      - medium
      - The sizing script reports the corner that binds and the margin left for parasitics, and the ratio bench prints its margin.
-     - Not built yet. The sizing script and the ratio bench at ss_cold and sf_cold (pending ``rulix:spec:ratio_*``).
+     - ``rulix/size.py`` writes the point and case that set each width into the cell's ``[[ratio]]`` table (``set_by``), and doc/sizing.md gives the extracted figures beside the 1 ns bound. The ratio rows and our 1.03 V guard rows at ss_cold and sf_cold.
    * - C9
      - The plan judges the ratio rows at -40 and 125 C at each of the four corners, which repeats the cold corners' own temperature and runs tt at 1.20 V hot and cold, with no stated meaning.
      - low
      - The ratio bench will state one list of process, supply and temperature points for its rows.
-     - Not built yet (pending ``rulix:spec:ratio_*``).
+     - The sizing uses seven points (1.08 V on mos_ss and mos_sf at -40, 25 and 125 C, and 1.03 V on mos_sf at -40 C), listed in ``rulix/size.py`` and doc/sizing.md. The locked rows keep their corners; doc/sizing.md gives their figures at each.
    * - C10
      - The block's kit cells at ss_cold and sf_cold are characterised by our own tool with no reference at those corners, and the tt and ss comparison with the kit's tables decides nothing.
      - low

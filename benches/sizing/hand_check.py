@@ -1,3 +1,15 @@
+"""A hand estimate of a ratio case's switching time, set beside the bench's figure.
+
+The falling node is forced at levels from VDD down to VDD/2 with the case's end inputs applied, the load's
+gate (the other node of the pair) held at 0 V as at the start of the fall, and the output that the node
+drives held at 0 V. At each level ngspice gives the net current that the pull-down draws from the node
+(the pull-down's current less the load's) and the node's capacitance. The estimate integrates
+C dV / I_net by the trapezoid rule with the bench's 5 fF added, and adds half the input ramp, since the
+pull-down is taken as off until its gates reach the rail. The bench's figure comes from rulix.size's own
+run of the same case on the same netlist, so a factor of 2 in the current, the capacitance or the bench
+shows as a ratio far from 1.
+"""
+
 import argparse
 import itertools
 import re
@@ -6,81 +18,119 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from ratio import switching_times
-from spice_run import (BenchError, Run, check_temperature, deck_text, netlist, parameter_settings, run_ngspice,
-                       simulate, write_spiceinit)
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-HERE = Path(__file__).resolve().parent
-CASE = "series_all"
-TOLERANCE = 0.35
+from rulix import netlist, size  # noqa: E402
+from rulix.spice_run import (BenchError, check_temperature, run_ngspice, stdcell_spice,  # noqa: E402
+                             write_spiceinit)
 
-# Devices on node q, with the drains of the stack and the load split off
-Q_NODE = {
-    "na": ("stack", "A", "n1"),
-    "nb": ("n1", "B", "n2"),
-    "nc": ("n2", "C", "VSS"),
-    "pq": ("load", "q_n", "VDD"),
-    "pq_n": ("q_n", "q", "VDD"),
-    "ny_n": ("Y_N", "q", "VSS"),
-    "py_n": ("Y_N", "q", "VDD"),
-}
-CELL_NETS = {"stack": "q", "load": "q"}
-
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
-PARAMETER = re.compile(r"(\w+)=(\S+)")
-CURRENT_LINE = re.compile(r"^q_current\s+(.*)$", re.IGNORECASE)
-CAPACITANCE_LINE = re.compile(r"^q_capacitance\s+(.*)$", re.IGNORECASE)
+STEPS = 5
+FREQUENCY = "100meg"
+# The weakest cases of each cell at mos_sf and -40 C, the load's gate, and the band that
+# hand / bench must lie in. Where the other node rises only through its minimum load, the gate is held at 0 V
+# and the band is 35 % either side. In the xor3 the level a and b devices lift the other node from the buffer
+# that drives C or C_N, which turns the load off while the node falls, but not at once. Holding the gate at
+# the level that they lift it to ("pass") gives a lower bound, so there the bench may be up to 2.2 times
+# slower and never faster; a factor of 2 either way in the bench still leaves the band.
+CASES = (
+    ("cells/ru_culg_nand3_1.toml", "series_all", "0", 0.65, 1.35),
+    ("cells/ru_culg_xor3_1.toml", "b_000", "pass", 0.45, 1.0),
+    ("cells/ru_culg_lat_1.toml", "data_f", "0", 0.65, 1.35),
+    ("cells/ru_culg_lat_1.toml", "sample_f", "0", 0.65, 1.35),
+)
+# Near the cliff (1.03 V) the fixed load gate leaves out too much for a band, so the default points are at 1.08 V.
+POINTS = ("mos_sf,-40,1.08", "mos_sf,125,1.08", "mos_ss,-40,1.08")
+CURRENT_LINE = re.compile(r"^node_current\s+(.*)$", re.IGNORECASE)
+CAPACITANCE_LINE = re.compile(r"^node_capacitance\s+(.*)$", re.IGNORECASE)
+PARTNER_LINE = re.compile(r"^partner_level\s+(.*)$", re.IGNORECASE)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 @dataclass(frozen=True)
 class Point:
     level: float
-    stack: float
-    load: float
+    current: float
     capacitance: float
 
 
 def spice_number(text: str) -> float:
-    match = NUMBER.fullmatch(text.strip())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum])?", text.strip(), re.IGNORECASE)
     if not match:
         raise BenchError(f"'{text}' is not a number")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    return float(match.group(1)) * (SCALES[match.group(2).lower()] if match.group(2) else 1.0)
 
 
-def deck_parameters(template: str, names: list[str]) -> dict:
-    found = {}
-    for line in template.splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in PARAMETER.findall(line):
-                found[name.lower()] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the deck has no .param {', '.join(missing)}")
-    return {name: spice_number(found[name]) for name in names}
+def find_case(rcell: size.RatioCell, name: str) -> tuple:
+    for group in rcell.groups:
+        for case in group.cases:
+            if case.name == name:
+                return group, case
+    raise BenchError(f"{rcell.cell.name} has no ratio case {name}")
 
 
-def q_node(cell: netlist.Cell) -> str:
-    devices = {device.name: device for device in cell.devices}
-    for name, nets in Q_NODE.items():
-        if name not in devices:
-            raise BenchError(f"{cell.name} has no device {name}")
-        expected = tuple(CELL_NETS.get(net, net) for net in nets)
-        device = devices[name]
-        if (device.drain, device.gate, device.source) != expected:
-            raise BenchError(f"{cell.name}: {name} does not connect {' '.join(expected)}")
-
-    node = netlist.Cell(
-        name="q_node",
-        ports=("stack", "load", "q", "q_n", "A", "B", "C", "Y_N", "VDD", "VSS"),
-        inputs=("A", "B", "C"),
-        outputs=(),
-        function={},
-        legal="",
-        devices=tuple(replace(devices[name], drain=nets[0], gate=nets[1], source=nets[2]) for name, nets in Q_NODE.items()),
-    )
-    return netlist.spice(node, f"the devices on q of {cell.name}")
+def currents_deck(rcell: size.RatioCell, group: size.Group, case: size.Case, point: size.Point, load_gate) -> str:
+    """A deck that forces the falling node at STEPS + 1 levels and echoes its net current and capacitance.
+    load_gate None leaves the other node of the pair free, at the level that the cell drives it to."""
+    cell = rcell.cell
+    end = case.end()
+    partner = next(node for node in group.pair if node != case.falls)
+    output = size.output_of(cell, case.falls)
+    lines = [
+        f"* Generated by benches/sizing/hand_check.py: {cell.name} case {case.name} at {point}",
+        f".lib {size.CORNER_LIB} {point.section}",
+        f".temp {point.temperature:g}",
+        f".include {cell.name}.spice",
+    ]
+    if group.drivers:
+        lines.append(f".include {stdcell_spice()}")
+    lines += [
+        f".param vdd={point.vdd:g} steps={STEPS} frequency={FREQUENCY}",
+        ".csparam vdd={vdd}",
+        ".csparam steps={steps}",
+        ".csparam frequency={frequency}",
+        "vdut vdd_dut 0 {vdd}",
+        "vstim vdd_stim 0 {vdd}",
+    ]
+    for pin in cell.inputs:
+        level = size.LEVELS[end[pin]]
+        node = f"in_{pin.lower()}"
+        if pin in group.drivers:
+            ports = {"X": node, "A": f"{node}_in", "VDD": "vdd_stim", "VSS": "0"}
+            lines.append(f"v{node}_in {node}_in 0 {level}")
+            lines.append(f"x{node}_buf {' '.join(ports[port] for port in size.driver_ports(group.drivers[pin]))} "
+                         f"{group.drivers[pin]}")
+        else:
+            lines.append(f"v{node} {node} 0 {level}")
+    nets = {port: f"in_{port.lower()}" for port in cell.inputs} | {port: f"out_{port.lower()}" for port in cell.outputs}
+    nets |= {"VDD": "vdd_dut", "VSS": "0"}
+    lines += [
+        f"xdut {' '.join(nets[port] for port in cell.ports)} {cell.name}",
+        # The output that rises as the node falls is held low, so its gate-drain overlap counts once.
+        f"vout {nets[output]} 0 0",
+        *([f"vpartner xdut.{partner} 0 {load_gate:g}"] if load_gate is not None else []),
+        f"vforce xdut.{case.falls} 0 dc {{vdd}} ac 1",
+        ".control",
+        "let index = 0",
+        "while index <= steps",
+        "  let level = vdd * (1 - 0.5 * index / steps)",
+        "  alter vforce dc = $&level",
+        "  op",
+        "  let current = -i(vforce)",
+        "  echo node_current $&level $&current",
+        f"  let partner = v(xdut.{partner})",
+        "  echo partner_level $&level $&partner",
+        "  ac lin 1 $&frequency $&frequency",
+        "  let capacitance = -imag(i(vforce)) / (2 * pi * frequency)",
+        "  echo node_capacitance $&level $&capacitance",
+        "  let index = index + 1",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 def fields(line: str, count: int) -> list[float]:
@@ -95,44 +145,38 @@ def fields(line: str, count: int) -> list[float]:
 
 def operating_points(output: str, temperature: float) -> list[Point]:
     check_temperature(output, temperature)
-
     currents, capacitances = [], []
     for line in output.splitlines():
         match = CURRENT_LINE.match(line)
         if match:
-            currents.append(fields(match.group(1), 3))
+            currents.append(fields(match.group(1), 2))
         match = CAPACITANCE_LINE.match(line)
         if match:
             capacitances.append(fields(match.group(1), 2))
-
     if len(currents) < 2:
-        raise BenchError("fewer than two operating points on q")
-    if [level for level, *_ in currents] != [level for level, _ in capacitances]:
-        raise BenchError("the current and capacitance points on q do not match")
-
-    points = [Point(level, stack, load, capacitance)
-              for (level, stack, load), (_, capacitance) in zip(currents, capacitances)]
+        raise BenchError("fewer than two operating points")
+    if [level for level, _ in currents] != [level for level, _ in capacitances]:
+        raise BenchError("the current and capacitance points do not match")
+    points = [Point(level, current, capacitance) for (level, current), (_, capacitance) in zip(currents, capacitances)]
     for point in points:
         if point.capacitance <= 0:
-            raise BenchError(f"capacitance on q at {point.level:g} V is not positive")
+            raise BenchError(f"the capacitance at {point.level:g} V is not positive")
     return points
 
 
 def fall_time(points: list[Point], load: float) -> float:
+    """Trapezoid of (C + load) / I_net over the falling node's voltage."""
     if len(points) < 2:
         raise BenchError("the integral needs two points")
     rates = []
     for point in points:
-        net = point.stack - point.load
-        if net <= 0:
-            raise BenchError(f"the stack does not win against the load at q = {point.level:g} V")
-        rates.append((load + point.capacitance) / net)
-
-    # Trapezoid of C / (I_stack - I_load) over the falling node voltage
+        if point.current <= 0:
+            raise BenchError(f"the pull-down does not win against the load at {point.level:g} V")
+        rates.append((load + point.capacitance) / point.current)
     time = 0.0
     for (upper, lower), (first, second) in zip(itertools.pairwise(points), itertools.pairwise(rates)):
         if lower.level >= upper.level:
-            raise BenchError("the points on q do not fall")
+            raise BenchError("the levels do not fall")
         time += (upper.level - lower.level) * (first + second) / 2
     return time
 
@@ -143,86 +187,111 @@ def mean_capacitance(points: list[Point], load: float) -> float:
     return load + area / (points[0].level - points[-1].level)
 
 
-def currents(deck: Path, corner: str, temperature: float, folder: Path, cell: netlist.Cell, parameters: dict) -> list[Point]:
-    write_spiceinit(folder)
-    (folder / "q_node.spice").write_text(q_node(cell))
-    (folder / deck.name).write_text(deck_text(deck.read_text(), deck.name, corner, temperature, parameters))
-
-    output = run_ngspice(folder, deck.name, timeout=600)
+def netlist_text(rcell: size.RatioCell, folder: Path | None) -> str:
+    if folder is None:
+        return netlist.spice(rcell.cell, f"{rcell.path.as_posix()} for benches/sizing/hand_check.py")
+    path = folder / f"{rcell.cell.name}.spice"
     try:
-        return operating_points(output, temperature)
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    if not re.search(rf"^\.subckt\s+{re.escape(rcell.cell.name)}\s", text, re.M | re.I):
+        raise BenchError(f"{path} has no subcircuit {rcell.cell.name}")
+    return text
+
+
+def partner_level(output: str) -> float:
+    """The other node's level at the first point, where the falling node is still at VDD."""
+    for line in output.splitlines():
+        match = PARTNER_LINE.match(line)
+        if match:
+            return fields(match.group(1), 2)[1]
+    raise BenchError("no level of the other node")
+
+
+def estimate(rcell, group, case, point, text: str, folder: Path, load_gate) -> tuple[list[Point], float]:
+    """The sweep, and the load's gate that it used. 'pass' holds the gate at the level that the cell drives the
+    other node to while the falling node is still at VDD, found by a first run with the node free."""
+    write_spiceinit(folder)
+    (folder / f"{rcell.cell.name}.spice").write_text(text)
+    try:
+        if load_gate == "pass":
+            (folder / "free.sp").write_text(currents_deck(rcell, group, case, point, None))
+            load_gate = partner_level(run_ngspice(folder, "free.sp", timeout=600))
+        (folder / "currents.sp").write_text(currents_deck(rcell, group, case, point, load_gate))
+        output = run_ngspice(folder, "currents.sp", timeout=600)
+        return operating_points(output, point.temperature), load_gate
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from error
 
 
-def microamps(value: float) -> str:
-    text = f"{value * 1e6:.1f}"
-    return "0.0" if text == "-0.0" else text
-
-
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="hand_check.py")
-    parser.add_argument("--cell", type=Path, default=Path("cells/ru_culg_nand3_1.toml"))
-    parser.add_argument("--deck", type=Path, default=HERE / "culg_nand3_currents.sp")
-    parser.add_argument("--bench", type=Path, default=HERE / "culg_nand3_ratio.sp")
-    parser.add_argument("--corners", nargs="+", default=["mos_sf", "mos_ss"])
-    parser.add_argument("--temperatures", type=float, nargs="+", default=[-40.0, 125.0])
-    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="override a .param of the currents deck")
-    parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="largest allowed |hand / bench - 1|")
+    parser = argparse.ArgumentParser(prog="hand_check.py", description=__doc__.split("\n")[0])
+    parser.add_argument("--case", nargs=5, action="append", metavar=("TOML", "CASE", "LOAD_GATE", "LOW", "HIGH"),
+                        help="a cell, its case, the load's gate (volts, 'free' or 'pass') and the band of hand / bench;"
+                             " the default is CASES")
+    parser.add_argument("--netlists", type=Path, help="a folder of netlists to use, such as build/extracted")
+    parser.add_argument("--points", nargs="+", metavar="SECTION,TEMP,VDD",
+                        default=list(POINTS))
     parser.add_argument("--out", type=Path, default=Path("build/sizing/hand_check"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
 
+    load = spice_number(size.LOAD)
     try:
-        cell = netlist.load(args.cell)
-        bench = deck_parameters(args.bench.read_text(), ["vdd", "ramp", "load"])
-        overrides = parameter_settings(args.set)
-        parameters = {"vdd": f"{bench['vdd']:g}"} | overrides
-        label = "".join(f"_{name}_{value}" for name, value in overrides.items())
-        points = list(itertools.product(args.corners, args.temperatures))
-        source = f"{args.cell.as_posix()} for benches/sizing/hand_check.py"
+        points = size.chosen_points(args.points)
+        jobs = []
+        for path, name, gate, low, high in args.case or CASES:
+            rcell = size.load(Path(path))
+            group, case = find_case(rcell, name)
+            text = netlist_text(rcell, args.netlists)
+            gate = {"free": None, "pass": "pass"}[gate] if gate in ("free", "pass") else float(gate)
+            for point in points:
+                jobs.append((rcell, group, case, point, text, gate, (float(low), float(high))))
+        source = "extracted" if args.netlists else "schematic"
+
+        def hand(job):
+            rcell, group, case, point, text, gate, _ = job
+            folder = args.out / source / rcell.cell.name / case.name / point.label
+            return estimate(rcell, group, case, point, text, folder / f"currents_{gate}", gate)
+
+        def bench(job):
+            rcell, group, case, point, text, _, _ = job
+            folder = args.out / source / rcell.cell.name / case.name / point.label / "bench"
+            runner = size.Runner(folder, text if args.netlists else "", 1)
+            single = replace(group, cases=(case,))
+            widths = {device.name: device.width for device in rcell.cell.devices}
+            return runner.simulate(rcell, [single], widths, point, folder)[f"{rcell.tag}_{case.name}"]
+
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            swept = [
-                pool.submit(currents, args.deck, corner, temperature,
-                            args.out / f"{args.deck.stem}{label}" / f"{corner}_{temperature:g}C", cell, parameters)
-                for corner, temperature in points
-            ]
-            measured = [
-                pool.submit(simulate, Run(args.bench, corner, temperature,
-                                          args.out / args.bench.stem / f"{corner}_{temperature:g}C", cell, source))
-                for corner, temperature in points
-            ]
-            swept = [future.result() for future in swept]
-            benched = [switching_times(future.result()) for future in measured]
-        estimates = [fall_time(sweep, bench["load"]) + bench["ramp"] / 2 for sweep in swept]
-    except (netlist.NetlistError, BenchError, OSError) as error:
+            sweeps, gates = zip(*pool.map(hand, jobs))
+            benched = list(pool.map(bench, jobs))
+        estimates = [fall_time(sweep, load) + size.RAMP / 2 for sweep in sweeps]
+    except (size.SizeError, BenchError, netlist.NetlistError, ValueError) as error:
         print(f"hand_check.py: {error}", file=sys.stderr)
         return 2
 
-    shown = "".join(f", {name}={value}" for name, value in overrides.items())
-    print(f"\n{CASE}, {bench['vdd']:g} V, {bench['load'] * 1e15:g} fF, half ramp {bench['ramp'] / 2 * 1e12:g} ps added{shown}\n")
-    print("| corner | T (C) | I_stack VDD (uA) | I_load VDD (uA) | I_stack VDD/2 (uA) | I_load VDD/2 (uA)"
-          " | C mean (fF) | hand (ns) | bench (ns) | hand / bench |")
+    print(f"\n{source} netlists, {load * 1e15:g} fF, half ramp {size.RAMP / 2 * 1e12:g} ps added\n")
+    print("| cell | case | point | load gate | I_net at VDD (uA) | I_net at VDD/2 (uA) | C mean (fF) | hand (ns)"
+          " | bench (ns) | hand / bench |")
     print("|" + "---|" * 10)
     failing = []
-    for (corner, temperature), sweep, estimate, times in zip(points, swept, estimates, benched):
-        top, half = sweep[0], sweep[-1]
-        measured_time = times[CASE]
-        if measured_time is None:
-            ratio_text = "bench did not switch"
-            failing.append(f"{corner} {temperature:g} C: the bench did not switch")
+    for (rcell, _, case, point, _, _, band), gate, sweep, hand_time, bench_time in zip(jobs, gates, sweeps, estimates,
+                                                                                        benched):
+        if bench_time is None:
+            shown_ratio = "bench did not switch"
+            failing.append(f"{rcell.cell.name} {case.name} at {point}: the bench did not switch")
         else:
-            ratio_value = estimate / measured_time
-            ratio_text = f"{ratio_value:.2f}"
-            if abs(ratio_value - 1) > args.tolerance:
-                failing.append(f"{corner} {temperature:g} C: hand / bench {ratio_value:.2f}")
-        bench_text = "no switch" if measured_time is None else f"{measured_time * 1e9:.3f}"
-        print(f"| {corner} | {temperature:g} | {microamps(top.stack)} | {microamps(top.load)} | {microamps(half.stack)}"
-              f" | {microamps(half.load)} | {mean_capacitance(sweep, bench['load']) * 1e15:.2f} | {estimate * 1e9:.3f}"
-              f" | {bench_text} | {ratio_text} |")
-
+            value = hand_time / bench_time
+            shown_ratio = f"{value:.2f}"
+            if not band[0] <= value <= band[1]:
+                failing.append(f"{rcell.cell.name} {case.name} at {point}: hand / bench {value:.2f},"
+                               f" outside {band[0]:g} to {band[1]:g}")
+        print(f"| {rcell.cell.name} | {case.name} | {point} | {'free' if gate is None else f'{gate:.2f} V'} | {sweep[0].current * 1e6:.1f} | {sweep[-1].current * 1e6:.1f}"
+              f" | {mean_capacitance(sweep, load) * 1e15:.2f} | {hand_time * 1e9:.3f} | {size.shown(bench_time)}"
+              f" | {shown_ratio} |")
     if failing:
-        print(f"\nbeyond {args.tolerance:.0%} of the bench:\n" + "\n".join(failing))
+        print("\nout of the band:\n" + "\n".join(failing))
         return 1
     return 0
 
