@@ -157,3 +157,17 @@ def test_load_reads_in_farads():
     assert hand_check.spice_number("5f") == pytest.approx(5e-15)
     with pytest.raises(BenchError):
         hand_check.spice_number("5ff")
+
+
+# WIRING PROBE
+def test_wiring_probe_adds_the_extracted_capacitors():
+    import wiring_probe
+    from rulix import size
+
+    rcell = size.load(Path(__file__).resolve().parents[1] / "cells" / "ru_culg_nand3_1.toml")
+    widths = {device.name: device.width for device in rcell.cell.devices} | {"na": 0.7}
+    text = wiring_probe.with_wiring(rcell, widths, "* extracted\nX0 a b c d m\nCw0 q q_n 5e-16\n")
+    assert "Xna q A n1 VSS sg13_lv_nmos w=0.7u" in text
+    assert text.index("Cw0 q q_n 5e-16") < text.index(".ends")
+    with pytest.raises(BenchError, match="no Cw"):
+        wiring_probe.with_wiring(rcell, widths, "* extracted\n")

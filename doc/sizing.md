@@ -1,122 +1,207 @@
-# Sizing of ru_culg_nand3_1
+# Sizing of the ratioed CVSL cells
 
 ## Design
 
-ru_culg_nand3_1 is a CULG NAND3 in the form of "A Comparison of Via-programmable Gate Array Logic Cell Circuits" (Chau and Leong), Section 4.1. Node q falls through three series NMOS (A, B, C) and node q_n through three parallel NMOS (A_N, B_N, C_N). Two minimum-width PMOS loads are cross-coupled, and two output inverters give Y = !q_n and Y_N = !q. We keep the loads at the kit's minimum width, as the paper does after its PMOS width study in Section 5.4.
+ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 are CVSL cells in the form of "A Comparison of Via-programmable Gate Array Logic Cell Circuits" (Chau and Leong). Each has a pair of nodes (q and q_n, or f and f_n in the latch) with a minimum-width PMOS load on each, cross-coupled, and an output inverter on each. A node falls through an NMOS tree while the load on it is still fully on, so every pull-down is ratioed against its load. At 1.08 V the stacks run close to threshold and the fight is hardest cold and on mos_sf (weak NMOS, strong PMOS). The switching time does not grow like an RC delay near the width at which a stack stops winning: it runs away, so a stack at 0.5 um that switches in 0.77 ns at 1.08 V takes 2.1 ns at 1.03 V.
 
-Each pull-down fights a load that is fully on until the opposite node has risen, so the trees are ratioed against the loads. At 1.08 V the NMOS run close to threshold and the fight is hardest when cold. The requirement is that every case switches within 1 ns into 5 fF at 1.08 V from -40 to 125 C on the mos_ss and mos_sf sections of the kit's cornerMOSlv.lib.
+The requirement is that every case switches within 1 ns into 5 fF from a 100 ps input edge, at 1.08 V from -40 to 125 C on the mos_ss and mos_sf sections of the kit's cornerMOSlv.lib. The loads stay at the kit's minimum width (0.15 um), as in the paper, and so do the output inverters (below).
 
-We chose these widths. All devices have one finger and l = 0.13 um.
+## rulix.size
 
-| devices | role | w (um) |
-|---|---|---|
-| na, nb, nc | series tree | 0.65 |
-| na_n, nb_n, nc_n | parallel tree | 0.25 |
-| pq, pq_n | cross-coupled loads | 0.15 |
-| ny, ny_n | output inverter NMOS | 0.56 |
-| py, py_n | output inverter PMOS | 1.12 |
+`rulix/size.py` sizes every ratioed pull-down and writes the ratio bench's deck. Each cell's toml describes its ratioed groups in `[[ratio]]` tables, so the sizing and the bench share one definition of the cases.
 
-## Bench
+- `group`, `devices`: the NMOS that share one width. A device is in one group at most, and the group's devices must already share a width.
+- `pair`: the cross-coupled nodes. At the start of a case the node that falls is at VDD and the other at 0 V (a `.nodeset`), which sets the state that a latch holds.
+- `drivers`: inputs that come from a kit cell in every bench (`C = "sg13g2_buf_1"` in the xor3, whose C and C_N drive the level-b sources).
+- `cases`: each has a `start` level for each true input, `edges` (the inputs that toggle at each edge in turn, 0.5 ns apart) and `falls`, the node timed from the last edge. A complement X_N follows X wherever the cell's `legal` expression pairs X with X_N, so dual-rail pairs switch together. Other legal pairs (PHI1 and PHI2) are given apart, so PHI2 can fall before PHI1 rises. The reader refuses a start or end state that is not legal, and a case whose `falls` node does not end low by the cell's function (or, for the latch, by its data while PHI1 is high).
+- `set_by`: written by rulix.size, the point and case that set the width.
 
-The ratio deck is benches/sizing/culg_nand3_ratio.sp. It holds eight copies of the schematic netlist, one per case, so that a case that fails to switch cannot upset the start state of another. Inputs are driven dual-rail with 100 ps linear edges from rail to rail. Each copy has 5 fF on q, on q_n, on Y and on Y_N, in addition to the output inverters on q and q_n.
+rulix.netlist reads only the keys it knows, so the `[[ratio]]` tables do not change the netlist.
 
-| case | inputs A B C | falling node |
-|---|---|---|
-| series, all | 000 to 111 | q |
-| series, a / b / c | one input rises, the other two already high | q |
-| parallel, all | 111 to 000 | q_n |
-| parallel, a / b / c | one input falls (its complement rises), the other two stay high | q_n |
+The cases are these.
 
-The switching time runs from the input edge's 50 % to the falling node's 50 % crossing. A case counts as not switching when the node never crosses, or when it has not settled below a tenth of the supply 20 ns after the edge.
+| cell | group | devices | cases |
+|---|---|---|---|
+| ru_culg_nand3_1 | series | na, nb, nc | q falls as A, B and C rise together, or as each rises alone with the other two high |
+| ru_culg_nand3_1 | parallel | na_n, nb_n, nc_n | q_n falls as A_N, B_N and C_N rise together, or each alone |
+| ru_culg_xor3_1 | tree | both levels, 8 devices | every single-input change (A, B or C) from each of the 8 input states, 24 cases; q or q_n falls through one level-a and one level-b device into C or C_N, which come from sg13g2_buf_1 |
+| ru_culg_lat_1 | sample | nd, nd_n, nphi1 | the latch holds the opposite state, PHI2 falls and then PHI1 rises, writing f or f_n low; D switches while PHI1 is high, both ways |
 
-benches/sizing/ratio.py writes the netlist through rulix.netlist with the widths under test, sets the corner and temperature in a copy of the deck, and runs ngspice 45 in a folder under build/sizing/. Each folder holds a copy of the kit's .spiceinit (for the PSP OSDI) with one thread added, and at most two runs go at once. The script prints the worst case of each tree, or every case with --detail, and exits with 1 when a case is beyond the limit. Every command below runs from the repository root with PDK_ROOT set, in the project's Python environment.
+Every path to ground in the xor3 passes one device of each level, so both levels share one width. The latch's hold pair and foot (nh, nh_n, nphi2) only keep the state that the sample path wrote, never fight a load, and stay at the kit's minimum width in no group.
 
-## Switching time
+### Points and target
 
-The chosen widths give the following worst case per tree, in ns. The letter names the worst case, and the all-rise case is the slowest series case everywhere. This table is made on culg_nand3_ratio.sp by `python benches/sizing/ratio.py`.
+The sizing runs at seven points: 1.08 V on mos_ss and mos_sf at -40, 25 and 125 C, and the guard point at 1.03 V on mos_sf at -40 C (design review B4), which is run first because it is the one most likely to fail. rulix.size chooses, for each group, the narrowest width on a 0.05 um step from the kit's minimum (Act.a in build/rules.json, 0.15 um) whose every case at every point meets the design target `TARGET_NS = 0.4` ns on the schematic. It tries at most `WIDTH_STEPS = 40` widths and stops trying points at a width after the first that misses. A cell of several groups (the nand3) sizes each group with the others at their widths, and again until a round changes no width (at most 3 rounds); the last round judges every case together.
 
-| tree | corner | -40 C | 25 C | 125 C |
+A case that never switches counts as failing, never as fast. The deck watches a level that follows the falling node but is forced through half supply 20 ns after the edge, so a node that never falls still gives a time (the whole window) and no measure fails; a node that has not settled below a tenth of the supply at the end counts as not switching.
+
+### Why 0.4 ns
+
+We first sized to 0.7 ns, 30 % below the bound, and built and extracted the cells. The wiring that extraction adds (about 2 fF on each node of the pair, of which 0.4 to 0.55 fF couples q to q_n or f to f_n) pushed the stacks towards the cliff, and at the 1.03 V guard point it doubled the time.
+
+| cell | width at 0.7 ns | schematic, guard point | extracted, guard point | extracted, mos_sf -40 C 1.08 V |
 |---|---|---|---|---|
-| series | mos_ss | 0.22 (all) | 0.20 (all) | 0.20 (all) |
-| series | mos_sf | 0.27 (all) | 0.23 (all) | 0.22 (all) |
-| series | mos_tt | 0.20 (all) | 0.18 (all) | 0.18 (all) |
-| parallel | mos_ss | 0.18 (a) | 0.18 (a) | 0.17 (a) |
-| parallel | mos_sf | 0.20 (a) | 0.19 (a) | 0.19 (a) |
-| parallel | mos_tt | 0.15 (a) | 0.14 (a) | 0.14 (a) |
+| ru_culg_nand3_1 | series 0.6, parallel 0.15 | 0.441 | 0.847 | 0.448 |
+| ru_culg_lat_1 | 0.4 | 0.692 | 1.315 | 0.576 |
+| ru_culg_xor3_1 | 0.15 | 0.392 | 0.492 | 0.425 |
 
-The lone-input parallel cases b and c are within 10 ps of case a, and the all-fall parallel case takes 0.06 to 0.07 ns.
+Times are in ns; the extracted figures are signoff's on the layouts that this branch built at those widths. The latch missed its guard row. To see how much room the wiring needs at each width without a layout for each, `benches/sizing/wiring_probe.py` adds the wiring capacitors of the cell's extracted netlist to its schematic at each width. Against the extracted netlists themselves it reads 7 to 10 % slow, so it errs on the safe side. These tables are made by `python benches/sizing/wiring_probe.py cells/ru_culg_nand3_1.toml series 0.55 0.6 0.65 0.7`, `... cells/ru_culg_lat_1.toml sample 0.35 0.4 0.45 0.5` and `... cells/ru_culg_xor3_1.toml tree 0.15 0.2`, on the wiring of the final layouts.
+
+| cell | w (um) | mos_sf, -40 C, 1.03 V | mos_sf, -40 C, 1.08 V |
+|---|---|---|---|
+| ru_culg_nand3_1 series | 0.55 | 3.115 (series_all) | 0.958 (series_all) |
+| | 0.6 | 1.053 (series_all) | 0.517 (series_all) |
+| | 0.65 | 0.562 (series_all) | 0.362 (series_all) |
+| | 0.7 | 0.465 (parallel_a) | 0.365 (parallel_a) |
+| ru_culg_lat_1 sample | 0.35 | 12.194 (sample_f) | 2.169 (sample_f) |
+| | 0.4 | 1.604 (sample_f) | 0.689 (sample_f) |
+| | 0.45 | 0.586 (sample_f) | 0.378 (sample_f) |
+| | 0.5 | 0.367 (sample_f) | 0.277 (sample_f) |
+| ru_culg_xor3_1 tree | 0.15 | 0.529 (b_011) | 0.456 (b_011) |
+| | 0.2 | 0.638 (b_011) | 0.535 (b_011) |
+
+With the wiring, the narrowest widths that stay near half the bound at the guard point are 0.65 um for the nand3 stack and 0.45 um for the latch, and on the schematic those take 0.327 and 0.363 ns at the guard point against 0.441 and 0.692 ns one step narrower. A target of 0.4 ns on the schematic picks exactly those widths, and leaves the 1 ns bound about twice the extracted figure at 1.03 V. The guard point carries the droop, and the target the wiring. A target on the schematic is a proxy: a cell whose layout adds much more wiring than these three would need the probe again.
+
+### The deck and the launcher
+
+Each case is its own copy of the cell, so that a case that fails to switch cannot upset another. Inputs are ideal 100 ps ramps from rail to rail, except those with a driver, which come from the kit cell on the stimulus supply; the DUT has its own supply. Each copy has 5 fF on both nodes of the pair and on both outputs, besides the output inverters. The time runs from the earliest 50 % crossing of the cell pins that switch at the last edge (for C, the buffer's output at the pin) to the falling node's 50 % crossing.
+
+The transient takes a largest step of 20 ps. Against 5 ps this moved the time of a case 1.05 ns or 4.5 ns long, near the cliff, by under 1 %, and ran four times faster; 50 ps moved it by up to 10 %.
+
+| nand3 series at 0.5 um, mos_sf -40 C | 5 ps | 20 ps | 50 ps |
+|---|---|---|---|
+| series_all, 1.08 V | 1.050 | 1.044 | 0.990 |
+| series_c, 1.08 V | 0.675 | 0.673 | 0.662 |
+| series_all, 1.03 V | 4.480 | 4.448 | 3.997 |
+| series_c, 1.03 V | 1.529 | 1.527 | 1.503 |
+
+rulix.size runs ngspice 45 through `rulix/spice_run.py` (moved from benches/sizing), one folder a run under build/sizing/, each with a copy of the kit's .spiceinit with one thread, and at most three runs at once (`--jobs`). Before a run it checks that cornerMOSlv.lib has every section it needs, so a missing mos_sf stops it instead of simulating the wrong models. Every command here runs from the repository root with PDK_ROOT set, in the project's environment.
+
+- `python -m rulix.size size cells/ru_culg_nand3_1.toml cells/ru_culg_xor3_1.toml cells/ru_culg_lat_1.toml --write` sizes and writes the `w` lines and `set_by` records, and nothing else, into the tomls.
+- `python -m rulix.size check CELL [--group G --widths W ...] [--netlist build/extracted/CELL.spice]` judges the widths in the toml, other widths of one group, or an extracted netlist, at the seven points.
+- `make bench-decks` writes build/benches/ratio.sp, and `make views` copies it to benches/ratio/ratio.sp.
+
+## Chosen widths
+
+All devices have one finger and l = 0.13 um. These are the `set_by` records that `python -m rulix.size size ... --write` wrote at commit ad59ff3 (a second run there changed no line of the tomls).
+
+| cell | group | w (um) | was | set by |
+|---|---|---|---|---|
+| ru_culg_nand3_1 | series (na, nb, nc) | 0.65 | 0.65 | mos_sf, -40 C, 1.03 V, case series_all: 0.327 ns; 0.6 um gave 0.441 ns |
+| ru_culg_nand3_1 | parallel (na_n, nb_n, nc_n) | 0.15 | 0.25 | mos_sf, -40 C, 1.03 V, case parallel_a: 0.318 ns, the kit's minimum width |
+| ru_culg_xor3_1 | tree (both levels) | 0.15 | 0.5 | mos_sf, -40 C, 1.03 V, case b_000: 0.392 ns, the kit's minimum width |
+| ru_culg_lat_1 | sample (nd, nd_n, nphi1) | 0.45 | 0.5 | mos_sf, -40 C, 1.03 V, case data_f: 0.363 ns; 0.4 um gave 0.692 ns |
+
+The guard point binds every group. The narrower parallel tree also speeds the stack: at 0.55 um the series case took 1.045 ns at the guard point with the parallel tree at 0.25 um and 0.750 ns with it at 0.15 um, because falling A_N, B_N and C_N pull the floating q_n below ground through their gate-drain capacitance and so drive the load harder.
+
+The xor3 meets the target at the kit's minimum width, and its tree gets slower when widened (0.529 against 0.638 ns at the guard point with the wiring, at 0.15 and 0.2 um). Its pull-down is not a pure fight: as q_n falls through one level-a and one level-b device into the source that the buffer drives low, the other pair of devices lifts q towards VDD less a threshold from the source that the buffer drives high, and that turns q_n's load off. The hand check below shows that against its load held fully on, the tree stops winning below about 0.8 V.
+
+### Widths tried
+
+The slowest case at each point for each width tried, in ns; a blank is a point not run after a miss at that width. Made by the `size` command above at commit ad59ff3.
+
+Series tree of ru_culg_nand3_1, with the parallel tree at 0.15 um:
+
+| w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
+|---|---|---|---|---|---|---|---|
+| 0.15 to 0.3 | no switch | no switch | no switch | | | | |
+| 0.35 | no switch | no switch | 12.089 | | | | |
+| 0.4 | no switch | no switch | 2.330 | | | | |
+| 0.45 | no switch | 2.434 | 0.891 | | | | |
+| 0.5 | 2.106 | 0.773 | 0.491 | | | | |
+| 0.55 | 0.750 | 0.431 | 0.337 | | | | |
+| 0.6 | 0.441 | 0.309 | 0.264 | 0.253 | 0.246 | | |
+| 0.65 | 0.327 | 0.249 | 0.222 | 0.217 | 0.216 | 0.198 | 0.198 |
+
+The all-rise case is the slowest series case everywhere. Parallel tree of ru_culg_nand3_1 at 0.15 um, with the stack at 0.65 um: 0.318, 0.265, 0.257, 0.242, 0.221, 0.213 and 0.209 ns in the same order of points, case parallel_a throughout. Tree of ru_culg_xor3_1 at 0.15 um: 0.392, 0.338, 0.334, 0.350, 0.304, 0.304 and 0.320 ns, case b_000 throughout; the xor3 is slower hot than cold.
+
+Sample path of ru_culg_lat_1:
+
+| w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
+|---|---|---|---|---|---|---|---|
+| 0.15 | no switch (sample_f) | no switch | 6.774 (data_f) | | | | |
+| 0.2 | no switch | no switch | 16.028 (data_f) | | | | |
+| 0.25 | no switch | no switch | 4.210 (data_f) | | | | |
+| 0.3 | no switch (data_f) | 4.153 (data_f) | 1.207 (data_f) | | | | |
+| 0.35 | 2.491 (data_f) | 0.869 (data_f) | 0.531 (data_f) | | | | |
+| 0.4 | 0.692 (data_f) | 0.395 (data_f) | 0.310 (data_f) | | | | |
+| 0.45 | 0.363 (data_f) | 0.260 (data_f) | 0.225 (sample_f) | 0.219 (sample_f) | 0.215 (sample_f) | 0.199 (sample_f) | 0.198 (sample_f) |
+
+## The ratio bench
+
+benches/ratio/ratio.sp is the signoff bench `ratio`. `python -m rulix.size bench` writes it from the same `[[ratio]]` cases (its first line says so), and signoff's rebuilt check compares the committed copy with build/benches/ratio.sp. It is a plain deck: no models, temperature or cells of its own, each copy of a cell fed from `{vdd}`, inner nodes probed as `v(xculg_nand3_series_all.q)`. It prints, besides each case's pieces, `culg_nand3_ns`, `culg_xor3_ns` and `culg_lat_ns`, which signoff reads as ratio.culg_nand3_ns and so on: the slowest case of the cell in ns. A case whose node has not settled below a tenth of the supply at the end gives 100 ns, and one that never crosses half supply gives at least the 20 ns window, so a case that does not switch fails the row and can never drop out of it.
+
+Signoff provides kit cells in a bench deck: the deck instantiates sg13g2_buf_1 by name with no model or include of its own, and signoff simulates the kit's schematic of it with `--schematic` and the extracted kit cell otherwise ("bench ratio holds only ru_culg_lat_1, ru_culg_nand3_1, sg13g2_buf_1, ru_culg_xor3_1").
+
+The locked rows ratio_culg_nand3, ratio_culg_xor3 and ratio_culg_lat run at each of the four corners at -40 and 125 C. Our configuration adds one guard row a cell (ratio_guard_culg_nand3 and so on, max 1.0 ns, `at = {vdd = 1.03, temp = -40}`, corners sf_cold only, with the reason), which `signoff validate` accepts.
+
+Figures in ns from `signoff sim -j 3 signoff/rulix.toml ratio` on the netlists that `signoff extract signoff/rulix.toml ru_culg_nand3_1 ru_culg_xor3_1 ru_culg_lat_1` wrote from this branch's layouts (made by `make cells` at commit ad59ff3), each pair at -40 / 125 C.
+
+| cell | tt | ss | ss_cold | sf_cold | guard: sf_cold, -40 C, 1.03 V |
+|---|---|---|---|---|---|
+| ru_culg_nand3_1 | 0.163 / 0.164 | 0.265 / 0.243 | 0.265 / 0.243 | 0.331 / 0.284 | 0.511 |
+| ru_culg_xor3_1 | 0.254 / 0.286 | 0.393 / 0.417 | 0.393 / 0.417 | 0.425 / 0.444 | 0.492 |
+| ru_culg_lat_1 | 0.163 / 0.159 | 0.273 / 0.239 | 0.273 / 0.239 | 0.347 / 0.270 | 0.539 |
+
+The same with `--schematic`:
+
+| cell | tt | ss | ss_cold | sf_cold | guard: sf_cold, -40 C, 1.03 V |
+|---|---|---|---|---|---|
+| ru_culg_nand3_1 | 0.142 / 0.145 | 0.221 / 0.209 | 0.221 / 0.209 | 0.265 / 0.242 | 0.327 |
+| ru_culg_xor3_1 | 0.200 / 0.223 | 0.304 / 0.320 | 0.304 / 0.320 | 0.338 / 0.350 | 0.392 |
+| ru_culg_lat_1 | 0.137 / 0.137 | 0.215 / 0.198 | 0.215 / 0.198 | 0.260 / 0.219 | 0.363 |
+
+The worst locked-row figure is 0.444 ns (xor3, sf_cold at 125 C) and the worst guard 0.539 ns (latch sample_f). `signoff run -j 3 signoff/rulix.toml --only spec` at ad59ff3 left the spec check OPEN (verdict PARTIAL, as for any `--only` run): the three ratio rows and the three guard rows met, and every row that failed on the pending list. The ss corner at -40 C repeats ss_cold, and ss_cold at 125 C repeats ss (design review C9); the rows are locked, so they stay.
+
+The xor3 and latch layouts of this branch are the current layout code's. signoff refuses a pending row under which nothing fails, so the rows of these two cells are out of signoff/pending, with a comment there to put them back if the final layouts miss.
 
 ## Hand check
 
-We checked the series figures above against a hand calculation on node q. The deck benches/sizing/culg_nand3_currents.sp holds the cell's devices on q (na, nb, nc, pq, pq_n, ny_n and py_n), forces q at six levels from 1.08 V down to 0.54 V, and reads the following at each level.
+`benches/sizing/hand_check.py` sets a hand estimate beside the bench for one case of each cell. With the case's end inputs applied (through the kit buffer where the case has one), it forces the falling node at six levels from VDD to VDD/2, holds the load's gate (the other node of the pair) fixed, and holds the output that the node drives at 0 V so that its inverter's gate-drain overlap counts once. At each level ngspice gives the net current that the node loses (the pull-down's current less the load's) and the node's capacitance from a 100 MHz AC source. The script adds the bench's 5 fF, integrates C dV / I_net by the trapezoid rule, and adds half the 100 ps ramp, since the stack is taken as off until its gates reach the rail. The bench figure is rulix.size's run of the same case on the same netlist; on the extracted netlists it equals signoff's.
 
-- The stack's current, with A, B and C at 1.08 V.
-- The load's current, with its gate q_n at 0 V as at the start of the fall.
-- The capacitance of q, taken by ngspice from a 100 MHz AC source at the same operating point. It covers the output inverter's gate, the drain junctions and overlaps of na and pq, and the gate of pq_n. Y_N is held at 0 V, so the inverter's gate-drain overlap counts once, without Miller gain.
+The load's gate is held at 0 V in the nand3 and the latch, where the other node rises only through its minimum load. In the xor3 that would be wrong (against a load held fully on the tree stops winning below about 0.8 V, at mos_sf and -40 C), so there the gate is held at the level to which the level-a and level-b devices lift the other node ("pass", found by a first run with that node free). That turns the load nearly off and makes the estimate a lower bound. The script exits with 1 when hand / bench leaves 0.65 to 1.35, or 0.45 to 1.0 for the xor3's lower bound; a factor of 2 either way in the bench leaves either band.
 
-benches/sizing/hand_check.py adds the bench's 5 fF to this capacitance and integrates C dV / (I_stack - I_load) from VDD to VDD/2 by the trapezoid rule on five steps. Twenty steps give the same time to within 1 ps. The bench starts its clock at the input's 50 % crossing. We take the stack as off until its gates reach the supply and as fully on afterwards, so the estimate adds half the 100 ps ramp, 50 ps. This suits the all-rise case, in which the stack conducts only once all three gates are high. In the bench q is still at 1.09 V when the ramp ends. The script runs culg_nand3_ratio.sp at the same points for the bench figure.
+Schematic netlists, made by `python benches/sizing/hand_check.py` at commit ad59ff3. Currents in uA, C the mean over the swing with the 5 fF, times in ns.
 
-The table is made by `python benches/sizing/hand_check.py`. Currents are in uA, C is the mean over the swing in fF, and times are in ns.
-
-| corner | T (C) | I_stack at VDD | I_load at VDD | I_stack at VDD/2 | I_load at VDD/2 | C | hand | bench | hand / bench |
+| cell | case | point | load gate | I_net at VDD | I_net at VDD/2 | C | hand | bench | hand / bench |
 |---|---|---|---|---|---|---|---|---|---|
-| mos_sf | -40 | 55.4 | 0.0 | 51.8 | 35.5 | 8.3 | 0.223 | 0.265 | 0.84 |
-| mos_sf | 125 | 54.2 | 0.0 | 49.9 | 31.1 | 8.4 | 0.204 | 0.224 | 0.91 |
-| mos_ss | -40 | 49.9 | 0.0 | 46.8 | 23.7 | 8.2 | 0.195 | 0.224 | 0.87 |
-| mos_ss | 125 | 48.9 | 0.0 | 45.2 | 20.4 | 8.2 | 0.187 | 0.203 | 0.92 |
+| nand3 | series_all | mos_sf, -40 C | 0 V | 55.4 | 16.3 | 8.33 | 0.223 | 0.249 | 0.90 |
+| nand3 | series_all | mos_sf, 125 C | 0 V | 54.2 | 18.8 | 8.39 | 0.204 | 0.217 | 0.94 |
+| nand3 | series_all | mos_ss, -40 C | 0 V | 49.9 | 23.1 | 8.20 | 0.195 | 0.216 | 0.91 |
+| xor3 | b_000 | mos_sf, -40 C | 0.80 V | 27.5 | 25.1 | 7.94 | 0.212 | 0.338 | 0.63 |
+| xor3 | b_000 | mos_sf, 125 C | 1.08 V | 25.5 | 23.0 | 7.99 | 0.227 | 0.350 | 0.65 |
+| xor3 | b_000 | mos_ss, -40 C | 0.78 V | 23.7 | 21.6 | 7.82 | 0.235 | 0.304 | 0.77 |
+| lat | data_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 8.55 | 0.236 | 0.260 | 0.91 |
+| lat | data_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 8.59 | 0.214 | 0.214 | 1.00 |
+| lat | data_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 8.41 | 0.206 | 0.210 | 0.98 |
+| lat | sample_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 8.55 | 0.236 | 0.253 | 0.93 |
+| lat | sample_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 8.59 | 0.214 | 0.219 | 0.98 |
+| lat | sample_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 8.41 | 0.206 | 0.215 | 0.96 |
 
-The devices add 3.2 to 3.5 fF to the 5 fF. As a check on scale, W L Cox of the inverter gate alone is 3.7 fF with the model's oxide of 2.24 nm (NMOS) and 1.97 nm (PMOS). The measured share is smaller because py_n is off at the top of the swing and neither inverter device is strongly inverted at VDD/2.
+Extracted netlists (this branch's layouts), made by `python benches/sizing/hand_check.py --netlists build/extracted` at commit ad59ff3.
 
-The hand estimate falls within 16 % of the bench at every point, inside the 35 % beyond which the script exits with 1. A factor of 2 in the current, the capacitance or the bench figure would therefore show. An error of half the ramp (50 ps) in where the bench starts its clock might not, as it moves the ratio by only 0.13 to 0.30.
+| cell | case | point | load gate | I_net at VDD | I_net at VDD/2 | C | hand | bench | hand / bench |
+|---|---|---|---|---|---|---|---|---|---|
+| nand3 | series_all | mos_sf, -40 C | 0 V | 55.4 | 16.3 | 9.61 | 0.250 | 0.331 | 0.75 |
+| nand3 | series_all | mos_sf, 125 C | 0 V | 54.2 | 18.8 | 9.65 | 0.226 | 0.259 | 0.87 |
+| nand3 | series_all | mos_ss, -40 C | 0 V | 49.9 | 23.1 | 9.55 | 0.219 | 0.265 | 0.83 |
+| xor3 | b_000 | mos_sf, -40 C | 0.80 V | 27.5 | 25.1 | 9.09 | 0.236 | 0.417 | 0.57 |
+| xor3 | b_000 | mos_sf, 125 C | 1.08 V | 25.5 | 23.0 | 9.13 | 0.252 | 0.436 | 0.58 |
+| xor3 | b_000 | mos_ss, -40 C | 0.78 V | 23.7 | 21.6 | 9.03 | 0.264 | 0.383 | 0.69 |
+| lat | data_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 9.65 | 0.259 | 0.269 | 0.96 |
+| lat | data_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 9.67 | 0.235 | 0.225 | 1.04 |
+| lat | data_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 9.58 | 0.228 | 0.223 | 1.02 |
+| lat | sample_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 9.65 | 0.259 | 0.347 | 0.75 |
+| lat | sample_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 9.67 | 0.235 | 0.270 | 0.87 |
+| lat | sample_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 9.58 | 0.228 | 0.273 | 0.83 |
 
-The estimate is low everywhere, and we take the load's gate to be the main reason. When A_N, B_N and C_N fall together they couple q_n down to about -60 mV, as a copy of the ratio deck with extra measurements showed at mos_sf and -40 C and at mos_ss and 125 C. This drives pq harder than the 0 V of the hand check. With the gate held at -60 mV instead (`python benches/sizing/hand_check.py --set load_gate=-60m`), I_load at VDD/2 rises to 40.3 uA at mos_sf and -40 C and the ratios become 0.96 to 0.99.
+The bench figure of the extracted nand3 at sf_cold and -40 C, 0.331 ns, is signoff's ratio_culg_nand3 figure, and the hand estimate is 0.250 ns (0.75). All three points of each case lie in their bands. The estimates are low, and we take the load's gate to be the main reason, as in the earlier check of the nand3: in the series case q_n floats low while q falls, and the falling A_N, B_N and C_N and, after extraction, 0.5 fF of wiring from q pull it below 0 V, which drives the load harder than the 0 V held here. The latch's sample_f case has the same end state as data_f, so the same estimate, but its foot node m starts charged to VDD less a threshold and must discharge with f, and f_n has floated since PHI2 fell; after extraction that makes it the latch's slowest case.
 
-## Widths tried
+At the guard point (`--points mos_sf,-40,1.03`, extracted) the ratios are 0.61 (nand3 series_all, 0.311 against 0.511 ns), 0.54 (xor3), 0.89 (latch data_f) and 0.60 (latch sample_f, 0.323 against 0.539 ns). Near the cliff the time depends on how fast the other node turns its load off, which a fixed load gate leaves out, so the script's default points are those at 1.08 V and the guard point is shown here only. The estimate then errs low by up to 46 %, never high.
 
-### Series tree
+## Output inverters
 
-The stack was swept with the parallel tree and output inverters at their chosen widths. Times are the worst series case in ns. This table is made by `python benches/sizing/ratio.py --series 0.45 0.475 0.5 0.525 0.55 0.6 0.65 0.7 0.8 --corners mos_ss mos_sf --trees series`.
-
-| w (um) | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
-|---|---|---|---|---|---|---|
-| 0.45 | 5.03 | 1.14 | 0.68 | 0.66 | 0.44 | 0.40 |
-| 0.475 | 1.90 | 0.78 | 0.55 | 0.49 | 0.37 | 0.35 |
-| 0.5 | 1.05 | 0.58 | 0.45 | 0.41 | 0.33 | 0.31 |
-| 0.525 | 0.69 | 0.45 | 0.38 | 0.35 | 0.29 | 0.28 |
-| 0.55 | 0.51 | 0.37 | 0.33 | 0.31 | 0.27 | 0.26 |
-| 0.6 | 0.34 | 0.28 | 0.26 | 0.26 | 0.23 | 0.23 |
-| 0.65 | 0.27 | 0.23 | 0.22 | 0.22 | 0.20 | 0.20 |
-| 0.7 | 0.22 | 0.20 | 0.20 | 0.20 | 0.18 | 0.18 |
-| 0.8 | 0.18 | 0.16 | 0.16 | 0.17 | 0.16 | 0.16 |
-
-mos_sf at -40 C is the worst point for every width. Below about 0.55 um the time does not grow like an RC delay but runs away, because the stack barely wins against the load. A width that gives the 0.7 ns aim into 5 fF (0.525 um) is therefore only a few percent wider than one that misses 1 ns. Extra load and the resistance that extraction adds both push the stack towards that edge, so we judged the candidates with more load on the internal nodes. These runs add `--set load=10f` or `--set load=20f` to `python benches/sizing/ratio.py --series 0.55 0.6 0.65 0.7 --corners mos_sf mos_ss --temperatures -40 --trees series`.
-
-| w (um) | mos_sf 10 fF | mos_sf 20 fF | mos_ss 10 fF | mos_ss 20 fF |
-|---|---|---|---|---|
-| 0.55 | 0.66 | 0.99 | 0.44 | 0.69 |
-| 0.6 | 0.46 | 0.72 | 0.36 | 0.57 |
-| 0.65 | 0.37 | 0.58 | 0.32 | 0.49 |
-| 0.7 | 0.31 | 0.48 | 0.28 | 0.44 |
-
-We took 0.65 um, the narrowest width on a 0.05 um step that stays within 0.7 ns at -40 C with four times the load. It is about 30 % wider than the width at which the stack misses 1 ns, and it needs only one finger, well inside the row.
-
-### Parallel tree
-
-A single parallel device against the minimum load has ample margin even at the kit's minimum width. We took the narrowest width on a 0.05 um step whose weakest case is no slower than the stack's worst case at the same corner and temperature. This table is made by `python benches/sizing/ratio.py --parallel 0.15 0.2 0.25 0.3 0.4 --corners mos_ss mos_sf`, and gives the worst parallel case and, for comparison, the worst series case in ns.
-
-| w (um) | parallel mos_sf -40 C | parallel mos_sf 125 C | parallel mos_ss -40 C | parallel mos_ss 125 C | series mos_sf -40 C |
-|---|---|---|---|---|---|
-| 0.15 | 0.27 | 0.24 | 0.22 | 0.21 | 0.25 |
-| 0.2 | 0.27 | 0.24 | 0.23 | 0.21 | 0.26 |
-| 0.25 | 0.20 | 0.19 | 0.18 | 0.17 | 0.27 |
-| 0.3 | 0.16 | 0.15 | 0.15 | 0.15 | 0.27 |
-| 0.4 | 0.11 | 0.11 | 0.12 | 0.11 | 0.28 |
-
-A wider parallel tree slows the stack slightly. When A_N, B_N and C_N fall they pull the floating q_n below ground through their gate-drain capacitance, which drives pq harder against the stack. The same coupling lifts the floating inner nodes n1 and n2 as A, B and C rise together, and we take these two effects to be why the all-rise case is the slowest series case.
-
-### Output inverters
-
-The output inverter alone, driven by a 100 ps ramp into 5 fF, was measured in benches/sizing/culg_nand3_delay.sp. Its 20 to 80 % rise and fall times are given in ns at 25 C. Each row is made by `python benches/sizing/delay.py --width ny=N --width ny_n=N --width py=P --width py_n=P --corners mos_tt mos_ss mos_sf --temperatures 25`.
+The output inverters were sized before this change and stay as they are (ny 0.56 um, py 1.12 um). The output inverter alone, driven by a 100 ps ramp into 5 fF, gave these 20 to 80 % times in ns at 25 C, made by the retired benches/sizing/delay.py at commit 50257ff.
 
 | ny (um) | py (um) | mos_tt fall | mos_tt rise | mos_ss fall | mos_ss rise | mos_sf fall | mos_sf rise |
 |---|---|---|---|---|---|---|---|
@@ -126,61 +211,11 @@ The output inverter alone, driven by a 100 ps ramp into 5 fF, was measured in be
 | 0.56 | 1.12 | 0.034 | 0.034 | 0.041 | 0.041 | 0.037 | 0.032 |
 | 0.74 | 1.4 | 0.028 | 0.031 | 0.032 | 0.035 | 0.030 | 0.029 |
 
-At 1.08 V the kit's 0.74/1.12 ratio rises about 25 % slower than it falls, and equal edges need a PMOS about twice the NMOS. We kept the PMOS at the kit's 1.12 um and narrowed the NMOS to 0.56 um. Widening the PMOS instead would add gate load to q and q_n, which rise only through the minimum loads, and it slowed the slowest cell edge by about 10 %.
-
-## Probes
-
-### Stack at mos_sf against mos_ss, cold
-
-The locked tt and ss corners do not judge mos_sf, so we compared the three-high stack at both sections at -40 C and 1.08 V. Times are in ns into 5 fF, made by `python benches/sizing/ratio.py --series 0.4 0.5 0.65 --corners mos_sf mos_ss --temperatures -40 --trees series --detail` on culg_nand3_ratio.sp.
-
-| w (um) | case | mos_sf | mos_ss | sf / ss |
-|---|---|---|---|---|
-| 0.65 | all rise | 0.27 | 0.22 | 1.2 |
-| 0.65 | worst lone input (c) | 0.25 | 0.21 | 1.2 |
-| 0.5 | all rise | 1.05 | 0.41 | 2.6 |
-| 0.5 | worst lone input (c) | 0.67 | 0.35 | 1.9 |
-| 0.4 | all rise | no switch | 10.29 | |
-| 0.4 | worst lone input (c) | no switch | 0.94 | |
-
-At the chosen width mos_sf is about 20 % slower than mos_ss. The gap widens quickly as the stack narrows, because the fast PMOS of mos_sf moves the width at which the stack stops winning.
-
-### After extraction, mos_sf against mos_ss
-
-The same deck was run on the netlist that `signoff extract signoff/rulix.toml ru_culg_nand3_1` writes from the drawn cell, with 5 fF still added on each node. Times are worst cases in ns, made by `python benches/sizing/ratio.py --netlist build/extracted/ru_culg_nand3_1.spice --corners mos_sf mos_ss --temperatures -40 125`.
-
-| tree | corner | -40 C | 125 C |
-|---|---|---|---|
-| series | mos_sf | 0.34 (all) | 0.26 (all) |
-| series | mos_ss | 0.27 (all) | 0.23 (all) |
-| parallel | mos_sf | 0.23 (a) | 0.21 (a) |
-| parallel | mos_ss | 0.21 (a) | 0.20 (a) |
-
-Extraction adds 0.07 ns to the worst case, which stays at mos_sf and -40 C and within a third of the 1 ns bound. The locked ratio rows judge only the tt and ss corners, so the ratio bench will carry a row of our own on mos_sf.
-
-Near the bound the switching time rises steeply as the supply falls, so the same extracted netlist was also run on mos_sf at -40 C with `--set vdd=1.03` and `--set vdd=1.0`.
-
-| supply | series worst | parallel worst |
-|---|---|---|
-| 1.08 V | 0.34 (all) | 0.23 (a) |
-| 1.03 V | 0.53 (all) | 0.30 (a) |
-| 1.00 V | 0.87 (all) | 0.36 (a) |
-
-### Delay cold and hot at mos_ss
-
-The propagation delay from A (with A_N) to Y and Y_N was measured in benches/sizing/culg_nand3_delay.sp with B and C held high, 100 ps input edges and 5 fF on each output, at mos_ss and 1.08 V. Times are 50 % to 50 % in ns, made by `python benches/sizing/delay.py`.
-
-| edge | -40 C | 125 C | cold minus hot |
-|---|---|---|---|
-| A rise to Y fall | 0.415 | 0.408 | 0.007 |
-| A rise to Y_N rise | 0.222 | 0.191 | 0.031 |
-| A fall to Y rise | 0.267 | 0.213 | 0.054 |
-| A fall to Y_N fall | 0.469 | 0.437 | 0.032 |
-
-The cell is slower cold than hot on every edge, by 2 to 25 %. Its slowest edge, A fall to Y_N fall, is 32 ps (7 %) slower at -40 C. The two slow edges are those where q or q_n must rise through a minimum load after the other side has fallen, and they change least with temperature. The edges set by the pull-downs change most.
+At 1.08 V the kit's 0.74/1.12 ratio rises about 25 % slower than it falls, and equal edges need a PMOS about twice the NMOS. We kept the PMOS at the kit's 1.12 um and narrowed the NMOS to 0.56 um. Widening the PMOS instead would add gate load to q and q_n, which rise only through the minimum loads.
 
 ## Limits of these figures
 
-- Apart from the run after extraction, they come from the schematic netlist. Signoff's extraction here gives wiring capacitance only, with no contact or wire resistance.
-- The bench uses the corner sections without local mismatch. The minimum-width loads have the largest mismatch in the cell, and a strong load on one side moves the stack towards the width at which it stops winning.
-- Inside the cell the output edges are set more by the slope of q and q_n than by the inverter. In the cold delay run above, Y rises in 0.093 ns and falls in 0.067 ns (20 to 80 %), although the inverter alone is balanced.
+- The extracted figures come from the layouts that this branch's layout code builds. The xor3 and latch layouts are still being worked on, and a layout that adds more wiring than these needs the wiring probe again.
+- Signoff's extraction here gives wiring capacitance only, with no contact or wire resistance.
+- The corner sections have no local mismatch. The minimum-width loads have the largest mismatch in the cell, and a strong load on one side moves a stack towards its cliff.
+- The xor3's cases change one input at a time. Dual-rail pairs switch together, but two inputs changing at once are not among the cases.
