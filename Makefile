@@ -11,7 +11,7 @@ LAYOUT_RECORDS := $(CELLS:%=build/layout/%.json)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells place verilog readme views extract signoff benches pytest test clean
+.PHONY: all setup template rules netlists cells place verilog readme views extract signoff bench-decks benches pytest test clean
 
 # A recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -71,8 +71,13 @@ verilog: | setup
 readme: cells
 	$(STEP) readme $(PYTHON) -m rulix.readme --out build/README.md
 
-views: cells verilog readme
+# The ratio bench's deck, written from the [[ratio]] cases of the cells
+bench-decks: | setup
+	$(STEP) bench-decks $(PYTHON) -m rulix.size bench $(TOMLS) --deck build/benches/ratio.sp
+
+views: cells verilog readme bench-decks
 	$(PYTHON) -m rulix.record --records build/layout --check $(CELLS)
+	cp build/benches/ratio.sp benches/ratio/ratio.sp
 	cp build/netlists/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
@@ -83,8 +88,11 @@ views: cells verilog readme
 extract: cells
 	signoff extract $(SIGNOFF_CONFIG)
 
-signoff: cells netlists verilog readme
+signoff: cells netlists verilog readme bench-decks
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)
+
+benches: cells bench-decks
+	signoff sim $(SIGNOFF_CONFIG) ratio
 
 # TESTS
 pytest: | setup
