@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rulix import size
+from rulix import netlist, size
 from rulix.spice_run import BenchError, measurements
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,8 +90,11 @@ def test_input_toggling_twice_fails(tmp_path):
 
 
 def test_group_of_unequal_widths_fails(tmp_path):
-    text = ratio_text(SERIES).replace('name = "na"\ntype = "nmos"\nd = "q"\ng = "A"\ns = "n1"\nw = 0.65',
-                                      'name = "na"\ntype = "nmos"\nd = "q"\ng = "A"\ns = "n1"\nw = 0.7')
+    width = next(device.width for device in netlist.load(NAND3).devices if device.name == "na")
+    before = f'name = "na"\ntype = "nmos"\nd = "q"\ng = "A"\ns = "n1"\nw = {width:g}'
+    text = ratio_text(SERIES)
+    assert before in text
+    text = text.replace(before, before.replace(f"w = {width:g}", f"w = {width + 0.05:g}"))
     with pytest.raises(size.SizeError, match="do not share one width"):
         size.load(write(tmp_path, text))
 

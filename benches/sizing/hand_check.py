@@ -214,7 +214,7 @@ def estimate(rcell, group, case, point, text: str, folder: Path, load_gate) -> t
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="hand_check.py")[0])
+    parser = argparse.ArgumentParser(prog="hand_check.py")
     parser.add_argument("--case", nargs=5, action="append", metavar=("TOML", "CASE", "LOAD_GATE", "LOW", "HIGH"),
                         help="a cell, its case, the load's gate (volts, 'free' or 'pass') and the band of hand / bench;"
                              " the default is CASES")

@@ -20,7 +20,7 @@ def with_wiring(rcell: size.RatioCell, widths: dict, extracted: str) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="wiring_probe.py")[0])
+    parser = argparse.ArgumentParser(prog="wiring_probe.py")
     parser.add_argument("cell", type=Path)
     parser.add_argument("group")
     parser.add_argument("widths", type=float, nargs="+")

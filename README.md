@@ -27,8 +27,8 @@ The table below is written by `make readme` from build/layout_paths.json, which 
 | cell | function | status | layout path | what stopped the PDKMaster path |
 |---|---|---|---|---|
 | ru_culg_nand3_1 | Y = !(A & B & C), Y_N = A & B & C | built, 11 sites | PDKMaster |  |
-| ru_culg_xor3_1 | | not built | | |
-| ru_culg_lat_1 | | not built | | |
+| ru_culg_xor3_1 | Y = A ^ B ^ C, Y_N = !(A ^ B ^ C) | built, 14 sites | PDKMaster |  |
+| ru_culg_lat_1 | Q = IQ, Q_N = !IQ | built, 12 sites | PDKMaster |  |
 | ru_cnt_bit_1 | | not built | | |
 | ru_tg_lut3_1 | | not built | | |
 | ru_dcvspg_lut3_1 | | not built | | |
