@@ -101,7 +101,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The placement search runs in CI and again under every fault that rebuilds layout, and a cell that never closes fails ``make cells`` for all the others.
      - high
      - The search becomes a design step that writes the chosen placement into the cell's toml. CI and the faults route that one placement, and a cell that does not close stops alone.
-     - Built. ``make place CELL=...`` writes the [placement] table, and ``make cells`` routes it in one try a cell, one process a cell. The searches took 4 tries in 24.5 s (ru_culg_nand3_1), 5 in 63.8 s (ru_culg_xor3_1) and 2 in 6.8 s (ru_culg_lat_1), all with Metal2 offered, and ``make -j3 cells`` laid out the three in 9.4 s. With mirror images dropped, ru_culg_nand3_1 no longer closes on GatPoly and Metal1 alone: the mirror of its first-ranked placement did, and the kept orientation ends 2 edges short.
+     - Built. ``make place CELL=...`` writes the [placement] table, and ``make cells`` routes it in one try a cell, one process a cell. For the re-sized cells the searches took 4 tries in 23.7 s (ru_culg_nand3_1), 10 in 115.7 s (ru_culg_xor3_1) and 2 in 5.8 s (ru_culg_lat_1), all with Metal2 offered, and ``make cells`` laid out the three in 9.5 s on 8 cores. With mirror images dropped, ru_culg_nand3_1 no longer closes on GatPoly and Metal1 alone: the mirror of its first-ranked placement did, and the kept orientation ends 2 edges short.
    * - B3
      - ORFS's ihp-sg13g2 platform times only at its typical Liberty unless CORNERS is set, and the kit has no stdcell Liberty at 1.08 V and -40 C, so the cold carry chain is never timed in the block.
      - medium

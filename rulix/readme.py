@@ -53,7 +53,11 @@ def function(path: Path) -> str:
         cell = load(path)
     except NetlistError as error:
         raise ReadmeError(str(error)) from error
-    return ", ".join(f"{output} = {cell.function[output]}" for output in cell.outputs if output in cell.function)
+    text = ", ".join(f"{output} = {cell.function[output]}" for output in cell.outputs if output in cell.function)
+    if cell.latch:
+        latch = cell.latch
+        text = f"{latch['state']} = {latch['data']} while {latch['enable']} is high, else held; {text}"
+    return text
 
 
 # TABLE

@@ -179,8 +179,13 @@ def test_series_stack_shares_uncontacted_diffusion():
     inner = [(index, column) for index, column in enumerate(best.diffusions["nmos"]) if column.net in ("n1", "n2")]
     assert len(inner) == 2 and not any(column.contacted for _, column in inner)
     for index, _ in inner:
-        # Gates on both sides of an uncontacted diffusion sit a pad and a space apart
-        assert best.gate_x(index) - best.gate_x(index - 1) == 480
+        # Gates on both sides of an uncontacted diffusion sit a pad and a space apart, unless a contact in the
+        # PMOS row's same gap sets the columns wider
+        gap = best.gate_x(index) - best.gate_x(index - 1)
+        if best.diffusions["pmos"][index].contacted:
+            assert gap > 480
+        else:
+            assert gap == 480
 
 
 # CONTACT ROWS

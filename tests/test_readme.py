@@ -1,8 +1,9 @@
 import json
+from pathlib import Path
 
 import pytest
 
-from rulix.readme import BEGIN, END, ReadmeError, main, read_record, replace, table
+from rulix.readme import BEGIN, END, ReadmeError, function, main, read_record, replace, table
 
 LIBRARY = ["ru_culg_nand3_1", "ru_other_1"]
 CELLS = __import__("pathlib").Path(__file__).resolve().parents[1] / "cells"
@@ -72,3 +73,8 @@ def test_command_writes_nothing_on_a_garbled_record(tmp_path):
     out = tmp_path / "out.md"
     assert main(["--record", str(path), "--readme", str(readme), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_latch_names_its_enable_and_data():
+    text = function(Path(__file__).resolve().parents[1] / "cells" / "ru_culg_lat_1.toml")
+    assert text == "IQ = D while PHI1 is high, else held; Q = IQ, Q_N = !IQ"

@@ -11,7 +11,14 @@ Both commands do all set-up on a fresh machine, including a virtual environment 
 | `make signoff` | builds the library (template, rules, netlists, layout, LEF, Verilog) under build/ and runs the whole sign-off |
 | `make test` | runs pytest, then the same build and sign-off |
 
-`make views` copies the built netlists, LEF, Verilog, doc/rules.md and the README with its cell table to cells/, lef/, verilog/, doc/ and the top folder for a commit. The sign-off compares those committed copies with the ones just built, so a stale view fails.
+`make views` copies the built netlists, LEF, Verilog, the ratio bench's deck, doc/rules.md and the README with its cell table to cells/, lef/, verilog/, benches/, doc/ and the top folder for a commit. The sign-off compares those committed copies with the ones just built, so a stale view fails.
+
+Two design steps write into a cell's toml and are not run by CI. Their results are committed with the toml.
+
+- `python -m rulix.size size cells/CELL.toml --write` sizes the ratioed NMOS pull-downs of a CVSL cell against its loads and writes their widths, with the point and case that set each one. doc/sizing.md describes the cases, the points and the target.
+- `make place CELL=CELL` searches for a placement that routes and writes it into the `[placement]` table at the end of the toml, with the number of tries and the seconds that the search took. Run it again after a width changes.
+
+`make cells` routes each committed placement once, one process a cell. A cell whose placement does not close is named with the nets that still clash, leaves no views behind, and fails the sign-off, while the other cells go on.
 
 ## Tools
 
@@ -28,7 +35,7 @@ The table below is written by `make readme` from build/layout_paths.json, which 
 |---|---|---|---|---|
 | ru_culg_nand3_1 | Y = !(A & B & C), Y_N = A & B & C | built, 11 sites | PDKMaster |  |
 | ru_culg_xor3_1 | Y = A ^ B ^ C, Y_N = !(A ^ B ^ C) | built, 14 sites | PDKMaster |  |
-| ru_culg_lat_1 | Q = IQ, Q_N = !IQ | built, 12 sites | PDKMaster |  |
+| ru_culg_lat_1 | IQ = D while PHI1 is high, else held; Q = IQ, Q_N = !IQ | built, 12 sites | PDKMaster |  |
 | ru_cnt_bit_1 | | not built | | |
 | ru_tg_lut3_1 | | not built | | |
 | ru_dcvspg_lut3_1 | | not built | | |
@@ -48,7 +55,7 @@ Rules come from c4m-pdk-ihpsg13g2 and the kit's DRC rule values, merged into one
 
 PDKMaster takes three values from its technology with no parameter to set them: the GatPoly end cap (Gat.c), the contact size (Cnt.a) and the NWell enclosure of a PMOS (NW.c). Where the rule table asks more than the technology draws, the PDKMaster path stops with the rule's name. Where the technology draws more, the placement and the router plan with the technology's value. Every other value, such as the implant enclosures, the contact enclosures and pitch and the diffusion beyond a gate, is passed in from the table. After export the path compares what PDKMaster drew with what the placement and the router planned, and stops where Activ, GatPoly, Cont or Metal1 differ, or where PDKMaster's pSD or NWell leaves the template's bands.
 
-The router is a negotiated-congestion router on GatPoly and Metal1, offering Metal2 (declared as OBS in the LEF) only when Metal1 cannot close. ru_culg_nand3_1 routes on GatPoly and Metal1 alone. Its B pin ends exactly one table Metal1 space (M1.b) above the VSS rail, so a lowered table value changes the cell.
+The router is a negotiated-congestion router on GatPoly and Metal1, offering Metal2 (declared as OBS in the LEF) only when Metal1 cannot close. The placement search ranks placements by width and then by the most nets that cross one gap between gate columns, tries a placement and its mirror image once, offers Metal2 from the first Metal1-only try that ends with more than three nets in conflict, and stops after 36 tries. All three built cells use Metal2. tests/test_layout.py shows that a lowered Metal1 space in the rule table changes the drawn ru_culg_nand3_1.
 
 ## Why c4m-flexcell's cells are not used
 
@@ -65,10 +72,10 @@ These figures come from the run of `studies/flexcell/run.sh` started on 2026-12-
 
 | folder | holds |
 |---|---|
-| rulix/ | template reader, rule table, netlist writer, placer, router, the two layout paths, LEF, Verilog and README table writers |
+| rulix/ | template reader, rule table, netlist writer, sizing script, placer, router, the two layout paths, LEF, Verilog and README table writers |
 | cells/ | one .toml and one generated .spice per cell |
 | lef/, verilog/ | committed views |
-| benches/ | ngspice decks |
+| benches/ | the ratio bench's deck (written by rulix.size) and the hand check of the sizing |
 | signoff/ | rulix.toml, rulix.limits.toml (locked copy), pending |
 | tests/ | pytest, with cases/ for our own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
 | doc/ | design_review.rst, rules.md (generated), results.md (generated), sizing.md |
