@@ -1,15 +1,24 @@
+import os
+import shutil
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from rulix import netlist, spice_run
+from rulix import netlist, size, spice_run
 from rulix.spice_run import BenchError
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sizing"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "sizing"))
 
 import hand_check  # noqa: E402
+
+
+def needs_kit():
+    if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
+        pytest.skip("needs PDK_ROOT and ngspice")
+
 
 DECK = """* title
 .lib cornerMOSlv.lib mos_sf
@@ -117,40 +126,135 @@ def test_deck_without_measurements_fails():
 
 
 # HAND CHECK
-POINTS = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+SWEEP = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 node_current 1.08 5.53966E-05
-partner_level 1.08 0.8
+other_level 1.08 0.8
 node_capacitance 1.08 3.23267E-15
 node_current 0.54 1.63234E-05
-partner_level 0.54 1.0
+other_level 0.54 1.0
 node_capacitance 0.54 3.5487E-15
 """
+LOAD = 5e-15
+
+
+def levels(first, last, count, current=40e-6):
+    step = (last - first) / (count - 1)
+    return [hand_check.Point(first + index * step, current, 3e-15) for index in range(count)]
 
 
 def test_operating_points_read():
-    points = hand_check.operating_points(POINTS, -40.0)
+    points = hand_check.operating_points(SWEEP, -40.0)
     assert points[1] == hand_check.Point(0.54, 1.63234e-05, 3.5487e-15)
-    assert hand_check.partner_level(POINTS) == 0.8
+    assert hand_check.other_level(SWEEP) == 0.8
 
 
 def test_garbled_or_missing_point_fails():
     with pytest.raises(BenchError):
-        hand_check.operating_points(POINTS.replace("1.63234E-05", "1.63.34E-05"), -40.0)
+        hand_check.operating_points(SWEEP.replace("1.63234E-05", "1.63.34E-05"), -40.0)
     with pytest.raises(BenchError):
-        hand_check.operating_points(POINTS.replace("node_capacitance 0.54 3.5487E-15\n", ""), -40.0)
+        hand_check.operating_points(SWEEP.replace("node_capacitance 0.54 3.5487E-15\n", ""), -40.0)
     with pytest.raises(BenchError):
-        hand_check.partner_level(POINTS.replace("partner_level", "other"))
+        hand_check.operating_points(SWEEP.replace("3.5487E-15", "-3.5487E-15"), -40.0)
+    with pytest.raises(BenchError):
+        hand_check.operating_points(SWEEP, 125.0)
+    with pytest.raises(BenchError):
+        hand_check.other_level(SWEEP.replace("other_level", "other"))
 
 
-def test_constant_current_gives_c_dv_over_i():
-    points = [hand_check.Point(level, 40e-6, 3e-15) for level in (1.08, 0.9, 0.54)]
-    assert hand_check.fall_time(points, 5e-15) == pytest.approx(8e-15 * 0.54 / 40e-6)
+def test_constant_current_gives_c_dv_over_i_both_ways():
+    assert hand_check.swing_time(levels(1.08, 0.54, 3), LOAD) == pytest.approx(8e-15 * 0.54 / 40e-6)
+    assert hand_check.swing_time(levels(0.0, 0.54, 3, 20e-6), LOAD) == pytest.approx(8e-15 * 0.54 / 20e-6)
 
 
-def test_pull_down_that_loses_fails():
-    points = [hand_check.Point(1.08, 40e-6, 3e-15), hand_check.Point(0.54, -1e-6, 3e-15)]
-    with pytest.raises(BenchError, match="does not win"):
-        hand_check.fall_time(points, 5e-15)
+def test_current_that_does_not_drive_the_node_fails():
+    falling = levels(1.08, 0.54, 2)
+    falling[1] = hand_check.Point(0.54, -1e-6, 3e-15)
+    with pytest.raises(BenchError, match="does not drive it down"):
+        hand_check.swing_time(falling, LOAD)
+    rising = levels(0.0, 0.54, 2)
+    rising[0] = hand_check.Point(0.0, 0.0, 3e-15)
+    with pytest.raises(BenchError, match="does not drive it up"):
+        hand_check.swing_time(rising, LOAD)
+
+
+def test_levels_that_turn_back_or_repeat_fail():
+    for values in ((1.08, 0.54, 0.8), (0.0, 0.54, 0.54)):
+        points = [hand_check.Point(level, 40e-6, 3e-15) for level in values]
+        with pytest.raises(BenchError, match="one way"):
+            hand_check.swing_time(points, LOAD)
+
+
+def test_hand_figure_is_half_ramp_fall_to_the_rise_start_and_rise():
+    fall = levels(1.08, 1.08 * hand_check.RISE_START, hand_check.FALL_STEPS + 1)
+    rise = levels(0.0, 0.54, hand_check.STEPS + 1, 20e-6)
+    result = hand_check.timed(0.0, fall, rise, LOAD)
+    assert result.half_fall == pytest.approx(8e-15 * 0.54 / 40e-6)
+    assert result.fall_time == pytest.approx(8e-15 * 0.81 / 40e-6)
+    assert result.rise_time == pytest.approx(8e-15 * 0.54 / 20e-6)
+    assert result.total == pytest.approx(50e-12 + result.fall_time + result.rise_time)
+
+
+def test_fall_without_a_point_at_half_supply_fails():
+    with pytest.raises(BenchError, match="no point at half"):
+        hand_check.timed(0.0, levels(1.08, 0.3, 4), levels(0.0, 0.54, 3), LOAD)
+
+
+def test_a_ratio_just_past_either_band_edge_fails():
+    low, high = hand_check.BAND
+    assert hand_check.in_band(low) and hand_check.in_band(high)
+    assert not hand_check.in_band(low * 0.999)
+    assert not hand_check.in_band(high * 1.001)
+
+
+def test_a_bench_twice_or_half_as_long_leaves_the_band_from_either_edge():
+    low, high = hand_check.BAND
+    assert not hand_check.in_band(high / 2)
+    assert not hand_check.in_band(low * 2)
+
+
+def test_a_bench_case_that_did_not_switch_or_a_garbled_time_fails():
+    assert hand_check.ratio(4e-10, 5e-10) == pytest.approx(0.8)
+    with pytest.raises(BenchError, match="did not switch"):
+        hand_check.ratio(4e-10, None)
+    for hand, bench in ((4e-10, 0.0), (-4e-10, 5e-10)):
+        with pytest.raises(BenchError, match="not positive"):
+            hand_check.ratio(hand, bench)
+
+
+def test_sweep_decks_force_the_falling_node_then_the_partner():
+    rcell = size.load(ROOT / "cells" / "ru_culg_nand3_1.toml")
+    group, case = hand_check.find_case(rcell, "series_all")
+    point = size.Point("mos_sf", 1.08, -40.0)
+    fall = hand_check.sweep_deck(rcell, group, case, point, False, 0.0)
+    assert "vforce xdut.q 0 dc {start} ac 1" in fall
+    assert "vheld xdut.q_n 0 0" in fall and "vout out_y_n 0 0" in fall
+    assert f".param start={{vdd}} stop={{vdd*{hand_check.RISE_START:g}}}" in fall
+    assert "let current = -1 * i(vforce)" in fall
+    assert "vin_a in_a 0 {vdd}" in fall and "vin_a_n in_a_n 0 0" in fall
+    rise = hand_check.sweep_deck(rcell, group, case, point, True, 0.0)
+    assert "vforce xdut.q_n 0 dc {start} ac 1" in rise
+    assert "vheld xdut.q 0 0" in rise and "vout out_y 0 {vdd}" in rise
+    assert ".param start={0} stop={vdd/2}" in rise
+    assert "let current = 1 * i(vforce)" in rise
+    assert "vheld" not in hand_check.sweep_deck(rcell, group, case, point, False, None)
+    with pytest.raises(BenchError, match="no ratio case"):
+        hand_check.find_case(rcell, "series_d")
+
+
+def test_hand_check_fails_a_bench_figure_twice_as_long_or_missing(tmp_path, monkeypatch):
+    needs_kit()
+    monkeypatch.chdir(ROOT)
+    arguments = ["--case", "cells/ru_culg_nand3_1.toml", "series_all", "0", "--points", "mos_sf,-40,1.08",
+                 "--out", str(tmp_path), "--jobs", "1"]
+    assert hand_check.main(arguments) == 0
+    simulate = size.Runner.simulate
+    for scale in (2.0, None):
+        def scaled(self, *args, scale=scale):
+            times = simulate(self, *args)
+            return {name: None if scale is None else time * scale for name, time in times.items()}
+
+        monkeypatch.setattr(size.Runner, "simulate", scaled)
+        assert hand_check.main(arguments) == 1
 
 
 def test_load_reads_in_farads():
@@ -162,9 +266,8 @@ def test_load_reads_in_farads():
 # WIRING PROBE
 def test_wiring_probe_adds_the_extracted_capacitors():
     import wiring_probe
-    from rulix import size
 
-    rcell = size.load(Path(__file__).resolve().parents[1] / "cells" / "ru_culg_nand3_1.toml")
+    rcell = size.load(ROOT / "cells" / "ru_culg_nand3_1.toml")
     widths = {device.name: device.width for device in rcell.cell.devices} | {"na": 0.7}
     text = wiring_probe.with_wiring(rcell, widths, "* extracted\nX0 a b c d m\nCw0 q q_n 5e-16\n")
     assert "Xna q A n1 VSS sg13_lv_nmos w=0.7u" in text

@@ -16,23 +16,30 @@ from rulix.spice_run import (BenchError, check_temperature, run_ngspice, stdcell
 
 STEPS = 5
 FREQUENCY = "100meg"
-# The weakest cases of each cell at mos_sf and -40 C, the load's gate, and the band that
-# hand / bench must lie in. Where the other node rises only through its minimum load, the gate is held at 0 V
-# and the band is 35 % either side. In the xor3 the level a and b devices lift the other node from the buffer
-# that drives C or C_N, which turns the load off while the node falls, but not at once. Holding the gate at
-# the level that they lift it to ("pass") gives a lower bound, so there the bench may be up to 2.2 times
-# slower and never faster; a factor of 2 either way in the bench still leaves the band.
+# In the bench the partner stays at or below 0 V until the falling node, its load's gate, is down to about 0.3 V
+# (nand3 series_all and latch data_f at mos_sf, -40 C), so the fall is followed to VDD/4 before the rise starts.
+RISE_START = 0.25
+FALL_STEPS = 6
+# The weakest case of each cell, and the latch's sample_f, which the bench must time from its second edge, with
+# the gate of the falling node's load during the fall. Where the partner rises only through its minimum load,
+# the gate is held at 0 V. In the xor3 the level a and b devices lift the partner from the buffer that drives C
+# or C_N, which turns the load mostly off while the node falls, so there the gate is held at the level that
+# they lift it to ("pass").
 CASES = (
-    ("cells/ru_culg_nand3_1.toml", "series_all", "0", 0.65, 1.35),
-    ("cells/ru_culg_xor3_1.toml", "b_000", "pass", 0.45, 1.0),
-    ("cells/ru_culg_lat_1.toml", "data_f", "0", 0.65, 1.35),
-    ("cells/ru_culg_lat_1.toml", "sample_f", "0", 0.65, 1.35),
+    ("cells/ru_culg_nand3_1.toml", "series_all", "0"),
+    ("cells/ru_culg_xor3_1.toml", "b_000", "pass"),
+    ("cells/ru_culg_lat_1.toml", "data_f", "0"),
+    ("cells/ru_culg_lat_1.toml", "sample_f", "0"),
 )
-# Near the cliff (1.03 V) the fixed load gate leaves out too much for a band, so the default points are at 1.08 V.
-POINTS = ("mos_sf,-40,1.08", "mos_sf,125,1.08", "mos_ss,-40,1.08")
+# Near the cliff (1.03 V) the fixed gates leave out too much for a band, so the default points are at 1.08 V.
+POINTS = ("mos_sf,-40,1.08", "mos_sf,125,1.08", "mos_ss,-40,1.08", "mos_ss,125,1.08")
+# hand / bench must lie in this band. The estimate leaves out the partner's dip below 0 V and the slow start of
+# its load, so it errs low. The band spans less than a factor of 2, so a bench figure twice or half as long
+# leaves it from anywhere inside, and the falling node's time alone gives 1.2 or more.
+BAND = (0.6, 1.15)
 CURRENT_LINE = re.compile(r"^node_current\s+(.*)$", re.IGNORECASE)
 CAPACITANCE_LINE = re.compile(r"^node_capacitance\s+(.*)$", re.IGNORECASE)
-PARTNER_LINE = re.compile(r"^partner_level\s+(.*)$", re.IGNORECASE)
+OTHER_LINE = re.compile(r"^other_level\s+(.*)$", re.IGNORECASE)
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -41,6 +48,21 @@ class Point:
     level: float
     current: float
     capacitance: float
+
+
+@dataclass(frozen=True)
+class Estimate:
+    gate: float
+    fall: list
+    rise: list
+    half_fall: float
+    fall_time: float
+    rise_time: float
+
+    @property
+    def total(self) -> float:
+        """The partner's arrival at VDD/2, from the earliest input's 50 % crossing."""
+        return size.RAMP / 2 + self.fall_time + self.rise_time
 
 
 def spice_number(text: str) -> float:
@@ -58,13 +80,23 @@ def find_case(rcell: size.RatioCell, name: str) -> tuple:
     raise BenchError(f"{rcell.cell.name} has no ratio case {name}")
 
 
-def currents_deck(rcell: size.RatioCell, group: size.Group, case: size.Case, point: size.Point, load_gate) -> str:
-    """A deck that forces the falling node at STEPS + 1 levels and echoes its net current and capacitance.
-    load_gate None leaves the other node of the pair free, at the level that the cell drives it to."""
+def partner_of(group: size.Group, case: size.Case) -> str:
+    return next(node for node in group.pair if node != case.falls)
+
+
+def sweep_deck(rcell: size.RatioCell, group: size.Group, case: size.Case, point: size.Point, rising: bool,
+               held: float | None) -> str:
+    """A deck that forces one node of the pair at evenly spaced levels and echoes the current that drives it
+    towards its end level and its capacitance. Falling, the falling node runs from VDD to RISE_START of VDD and held
+    is its load's gate (None leaves the partner free). Rising, the partner runs from 0 V to VDD/2 and held is the
+    falling node."""
     cell = rcell.cell
     end = case.end()
-    partner = next(node for node in group.pair if node != case.falls)
-    output = size.output_of(cell, case.falls)
+    partner = partner_of(group, case)
+    forced, other = (partner, case.falls) if rising else (case.falls, partner)
+    output = size.output_of(cell, forced)
+    start, stop, steps, sign, output_level = (("0", "vdd/2", STEPS, 1, "{vdd}") if rising
+                                              else ("vdd", f"vdd*{RISE_START:g}", FALL_STEPS, -1, "0"))
     lines = [
         f"* Generated by benches/sizing/hand_check.py: {cell.name} case {case.name} at {point}",
         f".lib {size.CORNER_LIB} {point.section}",
@@ -74,10 +106,13 @@ def currents_deck(rcell: size.RatioCell, group: size.Group, case: size.Case, poi
     if group.drivers:
         lines.append(f".include {stdcell_spice()}")
     lines += [
-        f".param vdd={point.vdd:g} steps={STEPS} frequency={FREQUENCY}",
+        f".param vdd={point.vdd:g} steps={steps} frequency={FREQUENCY}",
+        f".param start={{{start}}} stop={{{stop}}}",
         ".csparam vdd={vdd}",
         ".csparam steps={steps}",
         ".csparam frequency={frequency}",
+        ".csparam start={start}",
+        ".csparam stop={stop}",
         "vdut vdd_dut 0 {vdd}",
         "vstim vdd_stim 0 {vdd}",
     ]
@@ -95,20 +130,21 @@ def currents_deck(rcell: size.RatioCell, group: size.Group, case: size.Case, poi
     nets |= {"VDD": "vdd_dut", "VSS": "0"}
     lines += [
         f"xdut {' '.join(nets[port] for port in cell.ports)} {cell.name}",
-        # The output that rises as the node falls is held low, so its gate-drain overlap counts once.
-        f"vout {nets[output]} 0 0",
-        *([f"vpartner xdut.{partner} 0 {load_gate:g}"] if load_gate is not None else []),
-        f"vforce xdut.{case.falls} 0 dc {{vdd}} ac 1",
+        # The output that the forced node drives is held at its level before the switch, so that its inverter's
+        # gate-drain overlap counts once.
+        f"vout {nets[output]} 0 {output_level}",
+        *([f"vheld xdut.{other} 0 {held:g}"] if held is not None else []),
+        f"vforce xdut.{forced} 0 dc {{start}} ac 1",
         ".control",
         "let index = 0",
         "while index <= steps",
-        "  let level = vdd * (1 - 0.5 * index / steps)",
+        "  let level = start + (stop - start) * index / steps",
         "  alter vforce dc = $&level",
         "  op",
-        "  let current = -i(vforce)",
+        f"  let current = {sign} * i(vforce)",
         "  echo node_current $&level $&current",
-        f"  let partner = v(xdut.{partner})",
-        "  echo partner_level $&level $&partner",
+        f"  let other = v(xdut.{other})",
+        "  echo other_level $&level $&other",
         "  ac lin 1 $&frequency $&frequency",
         "  let capacitance = -imag(i(vforce)) / (2 * pi * frequency)",
         "  echo node_capacitance $&level $&capacitance",
@@ -152,27 +188,50 @@ def operating_points(output: str, temperature: float) -> list[Point]:
     return points
 
 
-def fall_time(points: list[Point], load: float) -> float:
-    """Trapezoid of (C + load) / I_net over the falling node's voltage."""
+def swing_time(points: list[Point], load: float) -> float:
+    """Trapezoid of (C + load) / I over the forced node's swing, which runs one way from the first point."""
     if len(points) < 2:
         raise BenchError("the integral needs two points")
+    falling = points[1].level < points[0].level
     rates = []
     for point in points:
         if point.current <= 0:
-            raise BenchError(f"the pull-down does not win against the load at {point.level:g} V")
+            raise BenchError(f"the node's current does not drive it {'down' if falling else 'up'}"
+                             f" at {point.level:g} V")
         rates.append((load + point.capacitance) / point.current)
     time = 0.0
-    for (upper, lower), (first, second) in zip(itertools.pairwise(points), itertools.pairwise(rates)):
-        if lower.level >= upper.level:
-            raise BenchError("the levels do not fall")
-        time += (upper.level - lower.level) * (first + second) / 2
+    for (first, second), (first_rate, second_rate) in zip(itertools.pairwise(points), itertools.pairwise(rates)):
+        if (second.level < first.level) != falling or second.level == first.level:
+            raise BenchError("the levels do not run one way")
+        time += abs(second.level - first.level) * (first_rate + second_rate) / 2
     return time
 
 
+def timed(gate: float, fall: list[Point], rise: list[Point], load: float) -> Estimate:
+    """The falling node's time to VDD/2, its time to where the rise starts, and the partner's rise."""
+    half = [point for point in fall if point.level >= fall[0].level / 2 * (1 - 1e-9)]
+    if abs(half[-1].level - fall[0].level / 2) > 1e-6 * fall[0].level:
+        raise BenchError(f"the fall has no point at half of {fall[0].level:g} V")
+    return Estimate(gate, fall, rise, swing_time(half, load), swing_time(fall, load), swing_time(rise, load))
+
+
 def mean_capacitance(points: list[Point], load: float) -> float:
-    area = sum((upper.level - lower.level) * (upper.capacitance + lower.capacitance) / 2
-               for upper, lower in itertools.pairwise(points))
-    return load + area / (points[0].level - points[-1].level)
+    area = sum(abs(second.level - first.level) * (first.capacitance + second.capacitance) / 2
+               for first, second in itertools.pairwise(points))
+    return load + area / abs(points[-1].level - points[0].level)
+
+
+def ratio(hand: float, bench) -> float:
+    """hand / bench, where a bench case that did not switch fails the check."""
+    if bench is None:
+        raise BenchError("the bench case did not switch")
+    if bench <= 0 or hand <= 0:
+        raise BenchError(f"a time that is not positive: hand {hand:g} s, bench {bench:g} s")
+    return hand / bench
+
+
+def in_band(value: float, band: tuple = BAND) -> bool:
+    return band[0] <= value <= band[1]
 
 
 def netlist_text(rcell: size.RatioCell, folder: Path | None) -> str:
@@ -188,39 +247,41 @@ def netlist_text(rcell: size.RatioCell, folder: Path | None) -> str:
     return text
 
 
-def partner_level(output: str) -> float:
+def other_level(output: str) -> float:
     """The other node's level at the first point, where the falling node is still at VDD."""
     for line in output.splitlines():
-        match = PARTNER_LINE.match(line)
+        match = OTHER_LINE.match(line)
         if match:
             return fields(match.group(1), 2)[1]
     raise BenchError("no level of the other node")
 
 
-def estimate(rcell, group, case, point, text: str, folder: Path, load_gate) -> tuple[list[Point], float]:
-    """The sweep, and the load's gate that it used. 'pass' holds the gate at the level that the cell drives the
-    other node to while the falling node is still at VDD, found by a first run with the node free."""
+def estimate(rcell, group, case, point, text: str, folder: Path, gate, load: float) -> Estimate:
+    """The fall to RISE_START of VDD against the load with its gate held, then the partner's rise to VDD/2 through
+    its own load with the falling node held at 0 V. 'pass' holds the gate at the level that the cell drives the partner
+    to while the falling node is still at VDD, found by a first run with the partner free."""
     write_spiceinit(folder)
     (folder / f"{rcell.cell.name}.spice").write_text(text)
     try:
-        if load_gate == "pass":
-            (folder / "free.sp").write_text(currents_deck(rcell, group, case, point, None))
-            load_gate = partner_level(run_ngspice(folder, "free.sp", timeout=600))
-        (folder / "currents.sp").write_text(currents_deck(rcell, group, case, point, load_gate))
-        output = run_ngspice(folder, "currents.sp", timeout=600)
-        return operating_points(output, point.temperature), load_gate
+        if gate == "pass":
+            (folder / "free.sp").write_text(sweep_deck(rcell, group, case, point, False, None))
+            gate = other_level(run_ngspice(folder, "free.sp", timeout=600))
+        (folder / "fall.sp").write_text(sweep_deck(rcell, group, case, point, False, gate))
+        fall = operating_points(run_ngspice(folder, "fall.sp", timeout=600), point.temperature)
+        (folder / "rise.sp").write_text(sweep_deck(rcell, group, case, point, True, 0.0))
+        rise = operating_points(run_ngspice(folder, "rise.sp", timeout=600), point.temperature)
+        return timed(gate, fall, rise, load)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from error
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="hand_check.py")
-    parser.add_argument("--case", nargs=5, action="append", metavar=("TOML", "CASE", "LOAD_GATE", "LOW", "HIGH"),
-                        help="a cell, its case, the load's gate (volts, 'free' or 'pass') and the band of hand / bench;"
+    parser.add_argument("--case", nargs=3, action="append", metavar=("TOML", "CASE", "LOAD_GATE"),
+                        help="a cell, its case and the gate of the falling node's load (volts or 'pass');"
                              " the default is CASES")
     parser.add_argument("--netlists", type=Path, help="a folder of netlists to use, such as build/extracted")
-    parser.add_argument("--points", nargs="+", metavar="SECTION,TEMP,VDD",
-                        default=list(POINTS))
+    parser.add_argument("--points", nargs="+", metavar="SECTION,TEMP,VDD", default=list(POINTS))
     parser.add_argument("--out", type=Path, default=Path("build/sizing/hand_check"))
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
@@ -229,22 +290,22 @@ def main(argv=None) -> int:
     try:
         points = size.chosen_points(args.points)
         jobs = []
-        for path, name, gate, low, high in args.case or CASES:
+        for path, name, gate in args.case or CASES:
             rcell = size.load(Path(path))
             group, case = find_case(rcell, name)
             text = netlist_text(rcell, args.netlists)
-            gate = {"free": None, "pass": "pass"}[gate] if gate in ("free", "pass") else float(gate)
+            gate = "pass" if gate == "pass" else float(gate)
             for point in points:
-                jobs.append((rcell, group, case, point, text, gate, (float(low), float(high))))
+                jobs.append((rcell, group, case, point, text, gate))
         source = "extracted" if args.netlists else "schematic"
 
         def hand(job):
-            rcell, group, case, point, text, gate, _ = job
+            rcell, group, case, point, text, gate = job
             folder = args.out / source / rcell.cell.name / case.name / point.label
-            return estimate(rcell, group, case, point, text, folder / f"currents_{gate}", gate)
+            return estimate(rcell, group, case, point, text, folder / f"sweeps_{gate}", gate, load)
 
         def bench(job):
-            rcell, group, case, point, text, _, _ = job
+            rcell, group, case, point, text, _ = job
             folder = args.out / source / rcell.cell.name / case.name / point.label / "bench"
             runner = size.Runner(folder, text if args.netlists else "", 1)
             single = replace(group, cases=(case,))
@@ -252,32 +313,33 @@ def main(argv=None) -> int:
             return runner.simulate(rcell, [single], widths, point, folder)[f"{rcell.tag}_{case.name}"]
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            sweeps, gates = zip(*pool.map(hand, jobs))
+            estimates = list(pool.map(hand, jobs))
             benched = list(pool.map(bench, jobs))
-        estimates = [fall_time(sweep, load) + size.RAMP / 2 for sweep in sweeps]
     except (size.SizeError, BenchError, netlist.NetlistError, ValueError) as error:
         print(f"hand_check.py: {error}", file=sys.stderr)
         return 2
 
-    print(f"\n{source} netlists, {load * 1e15:g} fF, half ramp {size.RAMP / 2 * 1e12:g} ps added\n")
-    print("| cell | case | point | load gate | I_net at VDD (uA) | I_net at VDD/2 (uA) | C mean (fF) | hand (ns)"
-          " | bench (ns) | hand / bench |")
-    print("|" + "---|" * 10)
+    print(f"\n{source} netlists, {load * 1e15:g} fF on each node, half ramp {size.RAMP / 2 * 1e12:g} ps added,"
+          f" band {BAND[0]:g} to {BAND[1]:g}\n")
+    print(f"| cell | case | point | load gate | C fall (fF) | fall to VDD/2 (ns) | fall to {RISE_START:g} VDD (ns)"
+          " | C rise (fF) | rise (ns) | hand (ns) | bench (ns) | hand / bench |")
+    print("|" + "---|" * 12)
     failing = []
-    for (rcell, _, case, point, _, _, band), gate, sweep, hand_time, bench_time in zip(jobs, gates, sweeps, estimates,
-                                                                                        benched):
-        if bench_time is None:
-            shown_ratio = "bench did not switch"
-            failing.append(f"{rcell.cell.name} {case.name} at {point}: the bench did not switch")
-        else:
-            value = hand_time / bench_time
+    for (rcell, _, case, point, _, _), result, bench_time in zip(jobs, estimates, benched):
+        where = f"{rcell.cell.name} {case.name} at {point}"
+        try:
+            value = ratio(result.total, bench_time)
             shown_ratio = f"{value:.2f}"
-            if not band[0] <= value <= band[1]:
-                failing.append(f"{rcell.cell.name} {case.name} at {point}: hand / bench {value:.2f},"
-                               f" outside {band[0]:g} to {band[1]:g}")
-        print(f"| {rcell.cell.name} | {case.name} | {point} | {'free' if gate is None else f'{gate:.2f} V'} | {sweep[0].current * 1e6:.1f} | {sweep[-1].current * 1e6:.1f}"
-              f" | {mean_capacitance(sweep, load) * 1e15:.2f} | {hand_time * 1e9:.3f} | {size.shown(bench_time)}"
-              f" | {shown_ratio} |")
+            if not in_band(value):
+                failing.append(f"{where}: hand / bench {value:.2f}, outside {BAND[0]:g} to {BAND[1]:g}")
+        except BenchError as error:
+            shown_ratio = "none"
+            failing.append(f"{where}: {error}")
+        print(f"| {rcell.cell.name} | {case.name} | {point} | {result.gate:.2f} V"
+              f" | {mean_capacitance(result.fall, load) * 1e15:.2f} | {result.half_fall * 1e9:.3f}"
+              f" | {result.fall_time * 1e9:.3f}"
+              f" | {mean_capacitance(result.rise, load) * 1e15:.2f} | {result.rise_time * 1e9:.3f}"
+              f" | {result.total * 1e9:.3f} | {size.shown(bench_time)} | {shown_ratio} |")
     if failing:
         print("\nout of the band:\n" + "\n".join(failing))
         return 1
