@@ -221,6 +221,28 @@ def test_a_bench_case_that_did_not_switch_or_a_garbled_time_fails():
             hand_check.ratio(hand, bench)
 
 
+BENCH = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+culg_lat_data_f_s0  =  1.050000e-09
+culg_lat_data_f_s1  =  1.050100e-09
+culg_lat_data_f_x   =  1.217000e-09
+"""
+
+
+def test_bench_fall_runs_from_the_earliest_input():
+    assert hand_check.bench_fall(BENCH, "culg_lat_data_f", 2, -40.0) == pytest.approx(1.67e-10)
+    swapped = BENCH.replace("1.050000e-09", "1.050200e-09")
+    assert hand_check.bench_fall(swapped, "culg_lat_data_f", 2, -40.0) == pytest.approx(1.669e-10)
+
+
+def test_bench_fall_with_a_missing_or_failed_measure_fails():
+    with pytest.raises(BenchError, match="missing"):
+        hand_check.bench_fall(BENCH, "culg_lat_data_f", 3, -40.0)
+    failed = BENCH.replace("culg_lat_data_f_s1  =  1.050100e-09",
+                           " .meas tran culg_lat_data_f_s1 when v(d_n)=0.54 rise=1 failed!")
+    with pytest.raises(BenchError, match="did not cross"):
+        hand_check.bench_fall(failed, "culg_lat_data_f", 2, -40.0)
+
+
 def test_sweep_decks_force_the_falling_node_then_the_partner():
     rcell = size.load(ROOT / "cells" / "ru_culg_nand3_1.toml")
     group, case = hand_check.find_case(rcell, "series_all")

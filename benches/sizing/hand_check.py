@@ -11,8 +11,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from rulix import netlist, size  # noqa: E402
-from rulix.spice_run import (BenchError, check_temperature, run_ngspice, stdcell_spice,  # noqa: E402
-                             write_spiceinit)
+from rulix.spice_run import (BenchError, check_temperature, measurements, run_ngspice,  # noqa: E402
+                             stdcell_spice, write_spiceinit)
 
 STEPS = 5
 FREQUENCY = "100meg"
@@ -31,7 +31,8 @@ CASES = (
     ("cells/ru_culg_lat_1.toml", "data_f", "0"),
     ("cells/ru_culg_lat_1.toml", "sample_f", "0"),
 )
-# Near the cliff (1.03 V) the fixed gates leave out too much for a band, so the default points are at 1.08 V.
+# The 1.08 V points of the requirement. The 1.03 V guard point lies nearer the cliff, where the fixed gates leave
+# out more, so it is run only when named with --points.
 POINTS = ("mos_sf,-40,1.08", "mos_sf,125,1.08", "mos_ss,-40,1.08", "mos_ss,125,1.08")
 # hand / bench must lie in this band. The estimate leaves out the partner's dip below 0 V and the slow start of
 # its load, so it errs low. The band spans less than a factor of 2, so a bench figure twice or half as long
@@ -230,6 +231,17 @@ def ratio(hand: float, bench) -> float:
     return hand / bench
 
 
+def bench_fall(output: str, tag: str, pins: int, temperature: float) -> float:
+    """The bench's falling node at half supply, from the earliest 50 % crossing of the pins that switch."""
+    starts = [f"{tag}_s{index}" for index in range(pins)]
+    values = measurements(output, starts + [f"{tag}_x"], temperature)
+    if any(values[name] is None for name in starts):
+        raise BenchError(f"{tag}: an input did not cross half supply")
+    if values[f"{tag}_x"] is None:
+        raise BenchError(f"{tag}: no time for the falling node")
+    return values[f"{tag}_x"] - min(values[name] for name in starts)
+
+
 def in_band(value: float, band: tuple = BAND) -> bool:
     return band[0] <= value <= band[1]
 
@@ -310,22 +322,25 @@ def main(argv=None) -> int:
             runner = size.Runner(folder, text if args.netlists else "", 1)
             single = replace(group, cases=(case,))
             widths = {device.name: device.width for device in rcell.cell.devices}
-            return runner.simulate(rcell, [single], widths, point, folder)[f"{rcell.tag}_{case.name}"]
+            tag = f"{rcell.tag}_{case.name}"
+            time = runner.simulate(rcell, [single], widths, point, folder)[tag]
+            output = (folder / "ngspice.log").read_text()
+            return bench_fall(output, tag, len(case.edges[-1]), point.temperature), time
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             estimates = list(pool.map(hand, jobs))
             benched = list(pool.map(bench, jobs))
-    except (size.SizeError, BenchError, netlist.NetlistError, ValueError) as error:
+    except (size.SizeError, BenchError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"hand_check.py: {error}", file=sys.stderr)
         return 2
 
     print(f"\n{source} netlists, {load * 1e15:g} fF on each node, half ramp {size.RAMP / 2 * 1e12:g} ps added,"
           f" band {BAND[0]:g} to {BAND[1]:g}\n")
     print(f"| cell | case | point | load gate | C fall (fF) | fall to VDD/2 (ns) | fall to {RISE_START:g} VDD (ns)"
-          " | C rise (fF) | rise (ns) | hand (ns) | bench (ns) | hand / bench |")
-    print("|" + "---|" * 12)
+          " | C rise (fF) | rise (ns) | hand (ns) | bench fall (ns) | bench (ns) | hand / bench |")
+    print("|" + "---|" * 13)
     failing = []
-    for (rcell, _, case, point, _, _), result, bench_time in zip(jobs, estimates, benched):
+    for (rcell, _, case, point, _, _), result, (fall_time, bench_time) in zip(jobs, estimates, benched):
         where = f"{rcell.cell.name} {case.name} at {point}"
         try:
             value = ratio(result.total, bench_time)
@@ -339,7 +354,7 @@ def main(argv=None) -> int:
               f" | {mean_capacitance(result.fall, load) * 1e15:.2f} | {result.half_fall * 1e9:.3f}"
               f" | {result.fall_time * 1e9:.3f}"
               f" | {mean_capacitance(result.rise, load) * 1e15:.2f} | {result.rise_time * 1e9:.3f}"
-              f" | {result.total * 1e9:.3f} | {size.shown(bench_time)} | {shown_ratio} |")
+              f" | {result.total * 1e9:.3f} | {fall_time * 1e9:.3f} | {size.shown(bench_time)} | {shown_ratio} |")
     if failing:
         print("\nout of the band:\n" + "\n".join(failing))
         return 1
