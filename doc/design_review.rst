@@ -76,7 +76,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Near the ratio limit the switching time rises steeply with supply and width. In a stand-in probe at mos_sf and -40 C a stack that switches in 0.82 ns at 1.08 V takes 5.65 ns at 1.03 V, and the complementary node rises after 1 ns.
      - medium
      - The sf row of S1 is judged at 1.08 V and 1.03 V on the later of the falling node and the complementary rise. ru_culg_nand3_1 after extraction takes 0.34, 0.53 and 0.87 ns at 1.08, 1.03 and 1.00 V on mos_sf at -40 C.
-     - The extracted runs in ``doc/sizing.md``. The 1.03 V row of our own configuration comes with the ratio bench (pending ``plan:bench:ratio_guard_1p03v``).
+     - The ratio bench (``benches/ratio/ratio.sp``) times each case to the later of the falling node's 50 % fall and the partner's 50 % rise, and counts a case only when the falling node ends below 0.1 VDD and the partner above 0.9 VDD. The guard rows ``ratio_guard_culg_*`` in ``signoff/rulix.toml`` judge it at sf_cold, -40 C and 1.03 V. ``doc/sizing.md`` gives the extracted figures at every corner and at the guard point, and a hand check of the same later edge.
    * - S7
      - The kit ships no sg13g2_stdcell Liberty at ss, 1.08 V, -40 C, so a cold block corner lacks timing for the kit cells. A probe found kit inverter and NAND3 stage delays within 3 % between -40 and 125 C at ss.
      - medium
@@ -151,7 +151,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - On a stand-in three-high stack the switching time is a cliff at the cold corners (at ss_cold 0.64 um took 4.29 ns and 0.68 um 0.91 ns), and ss_cold, not sf_cold, set the width there.
      - medium
      - The sizing script reports the corner that binds and the margin left for parasitics, and the ratio bench prints its margin.
-     - ``rulix/size.py`` writes the point and case that set each width into the cell's ``[[ratio]]`` table (``set_by``), and doc/sizing.md gives the extracted figures beside the 1 ns bound. The ratio rows and our 1.03 V guard rows at ss_cold and sf_cold.
+     - ``rulix/size.py`` writes the point and case that set each width into the cell's ``[[ratio]]`` table (``set_by``), on the later of the fall and the partner's rise. ``doc/sizing.md`` gives the slowest case at each of the seven points for every width tried, the extracted figures beside the 1 ns bound, and the wiring probe at the guard point. The ratio rows at the four corners and our 1.03 V guard rows at sf_cold.
    * - C9
      - The plan judges the ratio rows at -40 and 125 C at each of the four corners, which repeats the cold corners' own temperature and runs tt at 1.20 V hot and cold, with no stated meaning.
      - low

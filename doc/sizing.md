@@ -2,7 +2,9 @@
 
 ## Design
 
-ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 are CVSL cells in the form of "A Comparison of Via-programmable Gate Array Logic Cell Circuits" (Chau and Leong). Each has a pair of nodes (q and q_n, or f and f_n in the latch) with a minimum-width PMOS load on each, cross-coupled, and an output inverter on each. A node falls through an NMOS tree while the load on it is still fully on, so every pull-down is ratioed against its load. At 1.08 V the stacks run close to threshold and the fight is hardest cold and on mos_sf (weak NMOS, strong PMOS). The switching time does not grow like an RC delay near the width at which a stack stops winning: it runs away, so a stack at 0.5 um that switches in 0.77 ns at 1.08 V takes 2.1 ns at 1.03 V.
+ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 are CVSL cells in the form of "A Comparison of Via-programmable Gate Array Logic Cell Circuits" (Chau and Leong). Each has a pair of nodes (q and q_n, or f and f_n in the latch) with a minimum-width PMOS load on each, cross-coupled, and an output inverter on each. A node falls through an NMOS tree while the load on it is still fully on, so every pull-down is ratioed against its load. Only once the falling node is low does the load of the other node, the partner, turn on and pull the partner up. The pair has switched when both have happened, so we time a case to the later of the two.
+
+At 1.08 V the stacks run close to threshold and the fight is hardest cold and on mos_sf (weak NMOS, strong PMOS). The switching time does not grow like an RC delay near the width at which a stack stops winning. It runs away instead, so the nand3 stack at 0.55 um takes 1.060 ns at 1.08 V and 1.982 ns at 1.03 V (mos_sf, -40 C, from the sizing run below).
 
 The requirement is that every case switches within 1 ns into 5 fF from a 100 ps input edge, at 1.08 V from -40 to 125 C on the mos_ss and mos_sf sections of the kit's cornerMOSlv.lib. The loads stay at the kit's minimum width (0.15 um), as in the paper, and so do the output inverters (below).
 
@@ -11,71 +13,58 @@ The requirement is that every case switches within 1 ns into 5 fF from a 100 ps 
 `rulix/size.py` sizes every ratioed pull-down and writes the ratio bench's deck. Each cell's toml describes its ratioed groups in `[[ratio]]` tables, so the sizing and the bench share one definition of the cases.
 
 - `group`, `devices`: the NMOS that share one width. A device is in one group at most, and the group's devices must already share a width.
-- `pair`: the cross-coupled nodes. At the start of a case the node that falls is at VDD and the other at 0 V (a `.nodeset`), which sets the state that a latch holds.
+- `pair`: the cross-coupled nodes. At the start of a case the node that falls is at VDD and its partner at 0 V (a `.nodeset`), which sets the state that a latch holds.
 - `drivers`: inputs that come from a kit cell in every bench (`C = "sg13g2_buf_1"` in the xor3, whose C and C_N drive the level-b sources).
-- `cases`: each has a `start` level for each true input, `edges` (the inputs that toggle at each edge in turn, 0.5 ns apart) and `falls`, the node timed from the last edge. A complement X_N follows X wherever the cell's `legal` expression pairs X with X_N, so dual-rail pairs switch together. Other legal pairs (PHI1 and PHI2) are given apart, so PHI2 can fall before PHI1 rises. The reader refuses a start or end state that is not legal, and a case whose `falls` node does not end low by the cell's function (or, for the latch, by its data while PHI1 is high).
+- `cases`: each has a `start` level for each true input, `edges` (the inputs that toggle at each edge in turn, 0.5 ns apart) and `falls`, the node that falls after the last edge while its partner rises. A complement X_N follows X wherever the cell's `legal` expression pairs X with X_N, so dual-rail pairs switch together. Other legal pairs (PHI1 and PHI2) are given apart, so PHI2 can fall before PHI1 rises. The reader refuses a start or end state that is not legal, and a case whose `falls` node does not end low by the cell's function (or, for the latch, by its data while PHI1 is high).
 - `set_by`: written by rulix.size, the point and case that set the width.
 
 rulix.netlist reads only the keys it knows, so the `[[ratio]]` tables do not change the netlist.
-
-The cases are these.
 
 | cell | group | devices | cases |
 |---|---|---|---|
 | ru_culg_nand3_1 | series | na, nb, nc | q falls as A, B and C rise together, or as each rises alone with the other two high |
 | ru_culg_nand3_1 | parallel | na_n, nb_n, nc_n | q_n falls as A_N, B_N and C_N rise together, or each alone |
-| ru_culg_xor3_1 | tree | both levels, 8 devices | every single-input change (A, B or C) from each of the 8 input states, 24 cases; q or q_n falls through one level-a and one level-b device into C or C_N, which come from sg13g2_buf_1 |
-| ru_culg_lat_1 | sample | nd, nd_n, nphi1 | the latch holds the opposite state, PHI2 falls and then PHI1 rises, writing f or f_n low; D switches while PHI1 is high, both ways |
+| ru_culg_xor3_1 | tree | both levels, 8 devices | every single-input change (A, B or C) from each of the 8 input states, 24 cases, where q or q_n falls through one level-a and one level-b device into C or C_N, which come from sg13g2_buf_1 |
+| ru_culg_lat_1 | sample | nd, nd_n, nphi1 | the latch holds the opposite state, PHI2 falls and then PHI1 rises, writing f or f_n low, or D switches while PHI1 is high, both ways |
 
 Every path to ground in the xor3 passes one device of each level, so both levels share one width. The latch's hold pair and foot (nh, nh_n, nphi2) only keep the state that the sample path wrote, never fight a load, and stay at the kit's minimum width in no group.
 
 ### Points and target
 
-The sizing runs at seven points: 1.08 V on mos_ss and mos_sf at -40, 25 and 125 C, and the guard point at 1.03 V on mos_sf at -40 C (design review B4), which is run first because it is the one most likely to fail. rulix.size chooses, for each group, the narrowest width on a 0.05 um step from the kit's minimum (Act.a in build/rules.json, 0.15 um) whose every case at every point meets the design target `TARGET_NS = 0.4` ns on the schematic. It tries at most `WIDTH_STEPS = 40` widths and stops trying points at a width after the first that misses. A cell of several groups (the nand3) sizes each group with the others at their widths, and again until a round changes no width (at most 3 rounds); the last round judges every case together.
+The sizing runs at seven points. These are 1.08 V on mos_ss and mos_sf at -40, 25 and 125 C, and the guard point at 1.03 V on mos_sf at -40 C (design review B4), which is run first because it is the one most likely to fail. For each group, rulix.size chooses the narrowest width on a 0.05 um step from the kit's minimum (Act.a in build/rules.json, 0.15 um) whose every case at every point meets the design target `TARGET_NS = 0.6` ns on the schematic. It tries at most `WIDTH_STEPS = 40` widths. A cell of several groups (the nand3) sizes each group with the others at their widths, and again until a round changes no width (at most 3 rounds). The last round judges every case together.
 
-A case that never switches counts as failing, never as fast. The deck watches a level that follows the falling node but is forced through half supply 20 ns after the edge, so a node that never falls still gives a time (the whole window) and no measure fails; a node that has not settled below a tenth of the supply at the end counts as not switching.
+A case that never switches counts as failing, never as fast. A case counts as switched only if, at the end of the run, the falling node is below a tenth of the supply and its partner above nine tenths.
 
-### Why 0.4 ns
+### Why 0.6 ns
 
-We first sized to 0.7 ns, 30 % below the bound, and built and extracted the cells. The wiring that extraction adds (about 2 fF on each node of the pair, of which 0.4 to 0.55 fF couples q to q_n or f to f_n) pushed the stacks towards the cliff, and at the 1.03 V guard point it doubled the time.
+On the later edge the partner's rise through its 0.15 um load takes most of the time. In the hand check's bench runs below (schematic, 1.08 V), the falling node crosses half supply 0.14 to 0.30 ns after the input edge, but the partner only 0.44 to 0.58 ns after it. Widening a stack shortens the fall, but the rise through the 0.15 um load stays, so the time levels off. `python -m rulix.size check cells/ru_culg_nand3_1.toml --group series --widths 0.8 1.6 3.2 --points mos_ss,125,1.08 mos_sf,-40,1.03` at commit 5f19c80 gave these times for series_all.
 
-| cell | width at 0.7 ns | schematic, guard point | extracted, guard point | extracted, mos_sf -40 C 1.08 V |
-|---|---|---|---|---|
-| ru_culg_nand3_1 | series 0.6, parallel 0.15 | 0.441 | 0.847 | 0.448 |
-| ru_culg_lat_1 | 0.4 | 0.692 | 1.315 | 0.576 |
-| ru_culg_xor3_1 | 0.15 | 0.392 | 0.492 | 0.425 |
+| series w (um) | mos_ss, 125 C, 1.08 V | mos_sf, -40 C, 1.03 V |
+|---|---|---|
+| 0.8 | 0.577 | 0.579 |
+| 1.6 | 0.411 | 0.328 |
+| 3.2 | 0.354 | 0.265 |
 
-Times are in ns; the extracted figures are signoff's on the layouts that this branch built at those widths. The latch missed its guard row. To see how much room the wiring needs at each width without a layout for each, `benches/sizing/wiring_probe.py` adds the wiring capacitors of the cell's extracted netlist to its schematic at each width. Against the extracted netlists themselves it reads 7 to 10 % slow, so it errs on the safe side. These tables are made by `python benches/sizing/wiring_probe.py cells/ru_culg_nand3_1.toml series 0.55 0.6 0.65 0.7`, `... cells/ru_culg_lat_1.toml sample 0.35 0.4 0.45 0.5` and `... cells/ru_culg_xor3_1.toml tree 0.15 0.2`, on the wiring of the final layouts.
+On this measure the 0.4 ns target of the earlier sizing, which timed the falling node alone, would need the nand3 stack at more than twice its width. We raised the target to 0.6 ns instead. That sets every group two to four steps wider than before, and extraction then adds 13 to 20 % (see the ratio bench below), which leaves the worst extracted figure at 0.691 ns against the 1 ns bound.
 
-| cell | w (um) | mos_sf, -40 C, 1.03 V | mos_sf, -40 C, 1.08 V |
-|---|---|---|---|
-| ru_culg_nand3_1 series | 0.55 | 3.115 (series_all) | 0.958 (series_all) |
-| | 0.6 | 1.053 (series_all) | 0.517 (series_all) |
-| | 0.65 | 0.562 (series_all) | 0.362 (series_all) |
-| | 0.7 | 0.465 (parallel_a) | 0.365 (parallel_a) |
-| ru_culg_lat_1 sample | 0.35 | 12.194 (sample_f) | 2.169 (sample_f) |
-| | 0.4 | 1.604 (sample_f) | 0.689 (sample_f) |
-| | 0.45 | 0.586 (sample_f) | 0.378 (sample_f) |
-| | 0.5 | 0.367 (sample_f) | 0.277 (sample_f) |
-| ru_culg_xor3_1 tree | 0.15 | 0.529 (b_011) | 0.456 (b_011) |
-| | 0.2 | 0.638 (b_011) | 0.535 (b_011) |
+The cliff is still close below the chosen widths once the wiring is added. `python benches/sizing/wiring_probe.py cells/ru_culg_nand3_1.toml series 0.65 0.7 0.75 0.8` at commit 5f19c80 adds the wiring capacitors of the extracted nand3 to its schematic at each width of the series stack, with the parallel tree at 0.35 um. The slowest case is series_all throughout.
 
-With the wiring, the narrowest widths that stay near half the bound at the guard point are 0.65 um for the nand3 stack and 0.45 um for the latch, and on the schematic those take 0.327 and 0.363 ns at the guard point against 0.441 and 0.692 ns one step narrower. A target of 0.4 ns on the schematic picks exactly those widths, and leaves the 1 ns bound about twice the extracted figure at 1.03 V. The guard point carries the droop, and the target the wiring. A target on the schematic is a proxy: a cell whose layout adds much more wiring than these three would need the probe again.
+| series w (um) | mos_sf, -40 C, 1.03 V | mos_sf, -40 C, 1.08 V |
+|---|---|---|
+| 0.65 | 1.263 | 0.892 |
+| 0.7 | 1.003 | 0.761 |
+| 0.75 | 0.855 | 0.676 |
+| 0.8 | 0.758 | 0.615 |
+
+At 0.8 um the probe reads 13 % slower than the extracted netlist itself (0.758 against 0.671 ns at the guard point), so it errs on the safe side. Two steps narrower, at 0.7 um, it puts the wired stack at the 1 ns bound.
 
 ### The deck and the launcher
 
-Each case is its own copy of the cell, so that a case that fails to switch cannot upset another. Inputs are ideal 100 ps ramps from rail to rail, except those with a driver, which come from the kit cell on the stimulus supply; the DUT has its own supply. Each copy has 5 fF on both nodes of the pair and on both outputs, besides the output inverters. The time runs from the earliest 50 % crossing of the cell pins that switch at the last edge (for C, the buffer's output at the pin) to the falling node's 50 % crossing.
+Each case is its own copy of the cell, so that a case that fails to switch cannot upset another. Inputs are ideal 100 ps ramps from rail to rail, except those with a driver, which come from the kit cell on the stimulus supply. The DUT has its own supply. Each copy has 5 fF on both nodes of the pair and on both outputs, besides the output inverters.
 
-The transient takes a largest step of 20 ps. Against 5 ps this moved the time of a case 1.05 ns or 4.5 ns long, near the cliff, by under 1 %, and ran four times faster; 50 ps moved it by up to 10 %.
+The time of a case runs from the earliest 50 % crossing of the cell pins that switch at the last edge (for C, the buffer's output at the pin) to the later of two crossings, the falling node's 50 % fall and its partner's 50 % rise. The deck watches two levels that follow the two nodes but are forced through half supply 20 ns after the edge, so a node that never switches still gives a time (the whole window) and no measure fails. The end-state test above then marks the case as not switching. The transient takes a largest step of 20 ps (`MAX_STEP`, whose comment in rulix/size.py gives the reason).
 
-| nand3 series at 0.5 um, mos_sf -40 C | 5 ps | 20 ps | 50 ps |
-|---|---|---|---|
-| series_all, 1.08 V | 1.050 | 1.044 | 0.990 |
-| series_c, 1.08 V | 0.675 | 0.673 | 0.662 |
-| series_all, 1.03 V | 4.480 | 4.448 | 3.997 |
-| series_c, 1.03 V | 1.529 | 1.527 | 1.503 |
-
-rulix.size runs ngspice 45 through `rulix/spice_run.py` (moved from benches/sizing), one folder a run under build/sizing/, each with a copy of the kit's .spiceinit with one thread, and at most three runs at once (`--jobs`). Before a run it checks that cornerMOSlv.lib has every section it needs, so a missing mos_sf stops it instead of simulating the wrong models. Every command here runs from the repository root with PDK_ROOT set, in the project's environment.
+rulix.size runs ngspice 45 through `rulix/spice_run.py`, one folder a run under build/sizing/, each with a copy of the kit's .spiceinit with one thread, and at most three runs at once by default (`--jobs`). Before a run it checks that cornerMOSlv.lib has every section it needs, so a missing mos_sf stops it instead of simulating the wrong models. Every command here runs from the repository root with PDK_ROOT set, in the project's environment.
 
 - `python -m rulix.size size cells/ru_culg_nand3_1.toml cells/ru_culg_xor3_1.toml cells/ru_culg_lat_1.toml --write` sizes and writes the `w` lines and `set_by` records, and nothing else, into the tomls.
 - `python -m rulix.size check CELL [--group G --widths W ...] [--netlist build/extracted/CELL.spice]` judges the widths in the toml, other widths of one group, or an extracted netlist, at the seven points.
@@ -83,121 +72,146 @@ rulix.size runs ngspice 45 through `rulix/spice_run.py` (moved from benches/sizi
 
 ## Chosen widths
 
-All devices have one finger and l = 0.13 um. These are the `set_by` records that `python -m rulix.size size ... --write` wrote at commit ad59ff3 (a second run there changed no line of the tomls).
+All devices have one finger and l = 0.13 um. These are the `set_by` records that `python -m rulix.size size cells/ru_culg_nand3_1.toml cells/ru_culg_xor3_1.toml cells/ru_culg_lat_1.toml --write --target 0.6 --jobs 7` wrote at commit 99bd10f.
 
 | cell | group | w (um) | was | set by |
 |---|---|---|---|---|
-| ru_culg_nand3_1 | series (na, nb, nc) | 0.65 | 0.65 | mos_sf, -40 C, 1.03 V, case series_all: 0.327 ns; 0.6 um gave 0.441 ns |
-| ru_culg_nand3_1 | parallel (na_n, nb_n, nc_n) | 0.15 | 0.25 | mos_sf, -40 C, 1.03 V, case parallel_a: 0.318 ns, the kit's minimum width |
-| ru_culg_xor3_1 | tree (both levels) | 0.15 | 0.5 | mos_sf, -40 C, 1.03 V, case b_000: 0.392 ns, the kit's minimum width |
-| ru_culg_lat_1 | sample (nd, nd_n, nphi1) | 0.45 | 0.5 | mos_sf, -40 C, 1.03 V, case data_f: 0.363 ns; 0.4 um gave 0.692 ns |
+| ru_culg_nand3_1 | series (na, nb, nc) | 0.8 | 0.65 | mos_sf, -40 C, 1.03 V, case series_all: 0.579 ns at 0.8 um; 0.75 um gave 0.642 ns (series_all, mos_sf, -40 C, 1.03 V) |
+| ru_culg_nand3_1 | parallel (na_n, nb_n, nc_n) | 0.35 | 0.15 | mos_ss, 125 C, 1.08 V, case parallel_c: 0.600 ns at 0.35 um; 0.3 um gave 0.654 ns (parallel_c, mos_ss, 125 C, 1.08 V) |
+| ru_culg_xor3_1 | tree (both levels) | 0.3 | 0.15 | mos_sf, -40 C, 1.03 V, case b_000: 0.574 ns at 0.3 um; 0.25 um gave 0.653 ns (b_000, mos_sf, -40 C, 1.03 V) |
+| ru_culg_lat_1 | sample (nd, nd_n, nphi1) | 0.55 | 0.45 | mos_sf, -40 C, 1.03 V, case data_f: 0.583 ns at 0.55 um; 0.5 um gave 0.685 ns (data_f, mos_sf, -40 C, 1.03 V) |
 
-The guard point binds every group. The narrower parallel tree also speeds the stack: at 0.55 um the series case took 1.045 ns at the guard point with the parallel tree at 0.25 um and 0.750 ns with it at 0.15 um, because falling A_N, B_N and C_N pull the floating q_n below ground through their gate-drain capacitance and so drive the load harder.
+The guard point binds every group but the parallel tree, which is set at mos_ss and 125 C. The nand3 took three rounds. The series stack met the target at 0.75 um with the parallel tree at its old 0.15 um, but with the parallel tree at 0.35 um it needed 0.8 um. We take the reason to be the drain capacitance that the wider parallel devices add to q_n, which must now rise within the time.
 
-The xor3 meets the target at the kit's minimum width, and its tree gets slower when widened (0.529 against 0.638 ns at the guard point with the wiring, at 0.15 and 0.2 um). Its pull-down is not a pure fight: as q_n falls through one level-a and one level-b device into the source that the buffer drives low, the other pair of devices lifts q towards VDD less a threshold from the source that the buffer drives high, and that turns q_n's load off. The hand check below shows that against its load held fully on, the tree stops winning below about 0.8 V.
+The xor3's tree is not monotonic in width. At the guard point it takes 0.610 ns at 0.15 um, 0.719 ns at 0.2 um and 0.574 ns at 0.3 um. Its pull-down is not a pure fight. As q_n falls through one level-a and one level-b device into the source that the buffer drives low, the other pair of devices lifts q towards VDD less a threshold from the source that the buffer drives high, and that turns q_n's load off.
 
 ### Widths tried
 
-The slowest case at each point for each width tried, in ns; a blank is a point not run after a miss at that width. Made by the `size` command above at commit ad59ff3.
+The slowest case at each point for each width tried, in ns, from the log of the `size` command above at commit 99bd10f. With `--jobs 7` all seven points of a width start together, so every point was run. The series stack's table is from the last round, with the parallel tree at 0.35 um, and series_all is its slowest case everywhere.
 
-Series tree of ru_culg_nand3_1, with the parallel tree at 0.15 um:
-
-| w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
+| series w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
 |---|---|---|---|---|---|---|---|
-| 0.15 to 0.3 | no switch | no switch | no switch | | | | |
-| 0.35 | no switch | no switch | 12.089 | | | | |
-| 0.4 | no switch | no switch | 2.330 | | | | |
-| 0.45 | no switch | 2.434 | 0.891 | | | | |
-| 0.5 | 2.106 | 0.773 | 0.491 | | | | |
-| 0.55 | 0.750 | 0.431 | 0.337 | | | | |
-| 0.6 | 0.441 | 0.309 | 0.264 | 0.253 | 0.246 | | |
-| 0.65 | 0.327 | 0.249 | 0.222 | 0.217 | 0.216 | 0.198 | 0.198 |
+| 0.15, 0.2 | no switch | no switch | no switch | no switch | no switch | no switch | no switch |
+| 0.25 | no switch | no switch | no switch | 17.840 | no switch | no switch | no switch |
+| 0.3 | no switch | no switch | no switch | 7.156 | no switch | no switch | 9.682 |
+| 0.35 | no switch | no switch | no switch | 3.073 | no switch | no switch | 2.702 |
+| 0.4 | no switch | no switch | 5.284 | 1.688 | no switch | 2.471 | 1.574 |
+| 0.45 | no switch | 9.497 | 1.822 | 1.157 | 2.357 | 1.380 | 1.170 |
+| 0.5 | 9.265 | 1.836 | 1.111 | 0.898 | 1.299 | 1.038 | 0.963 |
+| 0.55 | 1.982 | 1.060 | 0.836 | 0.748 | 0.984 | 0.864 | 0.837 |
+| 0.6 | 1.163 | 0.797 | 0.691 | 0.651 | 0.825 | 0.758 | 0.751 |
+| 0.65 | 0.881 | 0.662 | 0.600 | 0.584 | 0.725 | 0.685 | 0.690 |
+| 0.7 | 0.733 | 0.578 | 0.539 | 0.534 | 0.657 | 0.632 | 0.643 |
+| 0.75 | 0.642 | 0.521 | 0.494 | 0.496 | 0.608 | 0.591 | 0.606 |
+| 0.8 | 0.579 | 0.479 | 0.460 | 0.467 | 0.569 | 0.559 | 0.577 |
 
-The all-rise case is the slowest series case everywhere. Parallel tree of ru_culg_nand3_1 at 0.15 um, with the stack at 0.65 um: 0.318, 0.265, 0.257, 0.242, 0.221, 0.213 and 0.209 ns in the same order of points, case parallel_a throughout. Tree of ru_culg_xor3_1 at 0.15 um: 0.392, 0.338, 0.334, 0.350, 0.304, 0.304 and 0.320 ns, case b_000 throughout; the xor3 is slower hot than cold.
+The parallel tree of ru_culg_nand3_1, with the series stack at 0.8 um.
 
-Sample path of ru_culg_lat_1:
-
-| w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
+| parallel w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
 |---|---|---|---|---|---|---|---|
-| 0.15 | no switch (sample_f) | no switch | 6.774 (data_f) | | | | |
-| 0.2 | no switch | no switch | 16.028 (data_f) | | | | |
-| 0.25 | no switch | no switch | 4.210 (data_f) | | | | |
-| 0.3 | no switch (data_f) | 4.153 (data_f) | 1.207 (data_f) | | | | |
-| 0.35 | 2.491 (data_f) | 0.869 (data_f) | 0.531 (data_f) | | | | |
-| 0.4 | 0.692 (data_f) | 0.395 (data_f) | 0.310 (data_f) | | | | |
-| 0.45 | 0.363 (data_f) | 0.260 (data_f) | 0.225 (sample_f) | 0.219 (sample_f) | 0.215 (sample_f) | 0.199 (sample_f) | 0.198 (sample_f) |
+| 0.15 | 0.833 (parallel_a) | 0.700 (parallel_c) | 0.696 (parallel_c) | 0.681 (parallel_c) | 0.796 (parallel_c) | 0.796 (parallel_c) | 0.806 (parallel_c) |
+| 0.2 | 0.921 (parallel_a) | 0.726 (parallel_c) | 0.700 (parallel_c) | 0.688 (parallel_c) | 0.826 (parallel_c) | 0.809 (parallel_c) | 0.820 (parallel_c) |
+| 0.25 | 0.723 (parallel_c) | 0.601 (parallel_c) | 0.587 (parallel_c) | 0.592 (parallel_c) | 0.712 (parallel_c) | 0.707 (parallel_c) | 0.729 (parallel_c) |
+| 0.3 | 0.594 (parallel_c) | 0.507 (parallel_c) | 0.501 (parallel_c) | 0.516 (parallel_c) | 0.621 (parallel_c) | 0.626 (parallel_c) | 0.654 (parallel_c) |
+| 0.35 | 0.512 (parallel_c) | 0.445 (parallel_c) | 0.444 (parallel_c) | 0.462 (parallel_c) | 0.560 (parallel_c) | 0.570 (parallel_c) | 0.600 (parallel_c) |
+
+The tree of ru_culg_xor3_1, where b_000 is the slowest case everywhere.
+
+| tree w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
+|---|---|---|---|---|---|---|---|
+| 0.15 | 0.610 | 0.519 | 0.504 | 0.491 | 0.578 | 0.572 | 0.572 |
+| 0.2 | 0.719 | 0.599 | 0.566 | 0.547 | 0.644 | 0.627 | 0.625 |
+| 0.25 | 0.653 | 0.545 | 0.512 | 0.496 | 0.591 | 0.573 | 0.570 |
+| 0.3 | 0.574 | 0.481 | 0.453 | 0.440 | 0.531 | 0.514 | 0.510 |
+
+The sample path of ru_culg_lat_1.
+
+| sample w (um) | mos_sf -40 C 1.03 V | mos_sf -40 C | mos_sf 25 C | mos_sf 125 C | mos_ss -40 C | mos_ss 25 C | mos_ss 125 C |
+|---|---|---|---|---|---|---|---|
+| 0.15 | no switch (sample_f) | no switch (sample_f) | 7.174 (data_f) | 2.055 (data_f) | no switch (sample_f) | 3.714 (data_f) | 1.957 (data_f) |
+| 0.2 | no switch (sample_f) | no switch (sample_f) | 16.425 (data_f) | 2.750 (data_f) | no switch (sample_f) | 10.289 (data_f) | 2.587 (data_f) |
+| 0.25 | no switch (sample_f) | no switch (sample_f) | 4.625 (data_f) | 1.708 (data_f) | no switch (data_f) | 2.538 (data_f) | 1.646 (data_f) |
+| 0.3 | no switch (data_f) | 4.610 (data_f) | 1.647 (data_f) | 1.124 (data_f) | 2.017 (data_f) | 1.348 (data_f) | 1.159 (data_f) |
+| 0.35 | 3.043 (data_f) | 1.350 (data_f) | 0.988 (data_f) | 0.835 (data_f) | 1.147 (data_f) | 0.969 (data_f) | 0.912 (data_f) |
+| 0.4 | 1.261 (data_f) | 0.852 (data_f) | 0.730 (data_f) | 0.674 (data_f) | 0.861 (data_f) | 0.784 (data_f) | 0.769 (data_f) |
+| 0.45 | 0.862 (data_f) | 0.654 (data_f) | 0.595 (data_f) | 0.575 (data_f) | 0.715 (data_f) | 0.676 (data_f) | 0.677 (data_f) |
+| 0.5 | 0.685 (data_f) | 0.547 (data_f) | 0.513 (data_f) | 0.508 (data_f) | 0.626 (data_f) | 0.605 (data_f) | 0.615 (data_f) |
+| 0.55 | 0.583 (data_f) | 0.480 (data_f) | 0.459 (data_f) | 0.462 (data_f) | 0.567 (data_f) | 0.556 (data_f) | 0.569 (data_f) |
 
 ## The ratio bench
 
-benches/ratio/ratio.sp is the signoff bench `ratio`. `python -m rulix.size bench` writes it from the same `[[ratio]]` cases (its first line says so), and signoff's rebuilt check compares the committed copy with build/benches/ratio.sp. It is a plain deck: no models, temperature or cells of its own, each copy of a cell fed from `{vdd}`, inner nodes probed as `v(xculg_nand3_series_all.q)`. It prints, besides each case's pieces, `culg_nand3_ns`, `culg_xor3_ns` and `culg_lat_ns`, which signoff reads as ratio.culg_nand3_ns and so on: the slowest case of the cell in ns. A case whose node has not settled below a tenth of the supply at the end gives 100 ns, and one that never crosses half supply gives at least the 20 ns window, so a case that does not switch fails the row and can never drop out of it.
+benches/ratio/ratio.sp is the signoff bench `ratio`. `python -m rulix.size bench` writes it from the same `[[ratio]]` cases (its first line says so), and signoff's rebuilt check compares the committed copy with build/benches/ratio.sp. It is a plain deck with no models, temperature or cells of its own. Each copy of a cell is fed from `{vdd}`, and inner nodes are probed as `v(xculg_nand3_series_all.q)`. Besides each case's pieces it prints `culg_nand3_ns`, `culg_xor3_ns` and `culg_lat_ns`, which signoff reads as ratio.culg_nand3_ns and so on. Each is the slowest case of the cell in ns, on the later edge. A case that has not settled (the falling node below a tenth of the supply and its partner above nine tenths) gives 100 ns, and one whose nodes never cross half supply gives at least the 20 ns window, so a case that does not switch fails the row and can never drop out of it.
 
-Signoff provides kit cells in a bench deck: the deck instantiates sg13g2_buf_1 by name with no model or include of its own, and signoff simulates the kit's schematic of it with `--schematic` and the extracted kit cell otherwise ("bench ratio holds only ru_culg_lat_1, ru_culg_nand3_1, sg13g2_buf_1, ru_culg_xor3_1").
+Signoff provides kit cells in a bench deck. The deck instantiates sg13g2_buf_1 by name with no model or include of its own, and signoff simulates the kit's schematic of it with `--schematic` and the extracted kit cell otherwise.
 
-The locked rows ratio_culg_nand3, ratio_culg_xor3 and ratio_culg_lat run at each of the four corners at -40 and 125 C. Our configuration adds one guard row a cell (ratio_guard_culg_nand3 and so on, max 1.0 ns, `at = {vdd = 1.03, temp = -40}`, corners sf_cold only, with the reason), which `signoff validate` accepts.
+The locked rows ratio_culg_nand3, ratio_culg_xor3 and ratio_culg_lat run at each of the four corners at -40 and 125 C. Our configuration adds one guard row a cell (ratio_guard_culg_nand3 and so on, max 1.0 ns, `at = {vdd = 1.03, temp = -40}`, corners sf_cold only, with the reason).
 
-Figures in ns from `signoff sim -j 3 signoff/rulix.toml ratio` on the netlists that `signoff extract signoff/rulix.toml ru_culg_nand3_1 ru_culg_xor3_1 ru_culg_lat_1` wrote from this branch's layouts (made by `make cells` at commit ad59ff3), each pair at -40 / 125 C.
+These are the figures in ns from `signoff sim -j 3 signoff/rulix.toml ratio` at commit 5f19c80, on the extracted netlists of the layouts that `make cells` builds at that commit (signoff extracts them itself, and its netlists equal those of `signoff extract signoff/rulix.toml ru_culg_nand3_1 ru_culg_xor3_1 ru_culg_lat_1`). Each pair is at -40 / 125 C, and the guard column is the guard row. The last column is from `signoff sim -j 3 signoff/rulix.toml ratio --at vdd=1.03 --corner sf_cold` at the same commit.
 
-| cell | tt | ss | ss_cold | sf_cold | guard: sf_cold, -40 C, 1.03 V |
-|---|---|---|---|---|---|
-| ru_culg_nand3_1 | 0.163 / 0.164 | 0.265 / 0.243 | 0.265 / 0.243 | 0.331 / 0.284 | 0.511 |
-| ru_culg_xor3_1 | 0.254 / 0.286 | 0.393 / 0.417 | 0.393 / 0.417 | 0.425 / 0.444 | 0.492 |
-| ru_culg_lat_1 | 0.163 / 0.159 | 0.273 / 0.239 | 0.273 / 0.239 | 0.347 / 0.270 | 0.539 |
+| cell | tt (1.20 V) | ss | ss_cold | sf_cold | guard: sf_cold, -40 C, 1.03 V | sf_cold, 125 C, 1.03 V |
+|---|---|---|---|---|---|---|
+| ru_culg_nand3_1 | 0.379 / 0.414 | 0.661 / 0.661 | 0.661 / 0.661 | 0.547 / 0.527 | 0.671 | 0.596 |
+| ru_culg_xor3_1 | 0.361 / 0.364 | 0.636 / 0.614 | 0.636 / 0.614 | 0.574 / 0.525 | 0.686 | 0.600 |
+| ru_culg_lat_1 | 0.386 / 0.422 | 0.675 / 0.674 | 0.675 / 0.674 | 0.564 / 0.541 | 0.691 | 0.611 |
 
-The same with `--schematic`:
+Every row meets its 1 ns bound. The worst locked-row figure is 0.675 ns (latch, ss at -40 C) and the worst guard 0.691 ns (latch). The slowest cases are series_all in the nand3 and sample_f_n in the latch at every corner, and b_100 in the xor3, or b_111 at sf_cold and -40 C at both supplies. These xor3 and latch cases are ones in which q or f_n falls. On the schematic b_000 and data_f are the slowest, and after extraction these run about 6 % faster than the new slowest at sf_cold and -40 C (0.544 against 0.574 ns in the xor3, 0.530 against 0.564 ns in the latch). Against the schematic figures of the sizing run at the same points, extraction adds 13 to 16 % in the nand3, 17 to 19 % in the latch and 19 to 20 % in the xor3. The ss corner at -40 C repeats ss_cold, and ss_cold at 125 C repeats ss (design review C9). The rows are locked, so they stay.
 
-| cell | tt | ss | ss_cold | sf_cold | guard: sf_cold, -40 C, 1.03 V |
-|---|---|---|---|---|---|
-| ru_culg_nand3_1 | 0.142 / 0.145 | 0.221 / 0.209 | 0.221 / 0.209 | 0.265 / 0.242 | 0.327 |
-| ru_culg_xor3_1 | 0.200 / 0.223 | 0.304 / 0.320 | 0.304 / 0.320 | 0.338 / 0.350 | 0.392 |
-| ru_culg_lat_1 | 0.137 / 0.137 | 0.215 / 0.198 | 0.215 / 0.198 | 0.260 / 0.219 | 0.363 |
-
-The worst locked-row figure is 0.444 ns (xor3, sf_cold at 125 C) and the worst guard 0.539 ns (latch sample_f). `signoff run -j 3 signoff/rulix.toml --only spec` at ad59ff3 left the spec check OPEN (verdict PARTIAL, as for any `--only` run): the three ratio rows and the three guard rows met, and every row that failed on the pending list. The ss corner at -40 C repeats ss_cold, and ss_cold at 125 C repeats ss (design review C9); the rows are locked, so they stay.
-
-The xor3 and latch layouts of this branch are the current layout code's. signoff refuses a pending row under which nothing fails, so the rows of these two cells are out of signoff/pending, with a comment there to put them back if the final layouts miss.
+We did not run `--schematic` or `signoff run` for this note. The four other locked ratio rows are not measured, since their cells are not built, and stand in signoff/pending.
 
 ## Hand check
 
-`benches/sizing/hand_check.py` sets a hand estimate beside the bench for one case of each cell. With the case's end inputs applied (through the kit buffer where the case has one), it forces the falling node at six levels from VDD to VDD/2, holds the load's gate (the other node of the pair) fixed, and holds the output that the node drives at 0 V so that its inverter's gate-drain overlap counts once. At each level ngspice gives the net current that the node loses (the pull-down's current less the load's) and the node's capacitance from a 100 MHz AC source. The script adds the bench's 5 fF, integrates C dV / I_net by the trapezoid rule, and adds half the 100 ps ramp, since the stack is taken as off until its gates reach the rail. The bench figure is rulix.size's run of the same case on the same netlist; on the extracted netlists it equals signoff's.
+`benches/sizing/hand_check.py` sets a hand estimate beside the bench for one weak case of each cell, and for the latch's sample_f, whose two edges the bench must time from the second. With the case's end inputs applied (through the kit buffer where the case has one), it makes two sweeps of operating points. At each point ngspice gives the current that drives the forced node towards its end level, and the node's capacitance from a 100 MHz AC source.
 
-The load's gate is held at 0 V in the nand3 and the latch, where the other node rises only through its minimum load. In the xor3 that would be wrong (against a load held fully on the tree stops winning below about 0.8 V, at mos_sf and -40 C), so there the gate is held at the level to which the level-a and level-b devices lift the other node ("pass", found by a first run with that node free). That turns the load nearly off and makes the estimate a lower bound. The script exits with 1 when hand / bench leaves 0.65 to 1.35, or 0.45 to 1.0 for the xor3's lower bound; a factor of 2 either way in the bench leaves either band.
+- The fall forces the falling node from VDD down to VDD/4 in six steps. The load's gate (the partner) is held, and the output that the node drives is held at 0 V so that its inverter's gate-drain overlap counts once.
+- The rise forces the partner from 0 V to VDD/2 in five steps, with the falling node held at 0 V and the partner's output held at VDD. Its current is that of its load less its own pull-down's leakage, plus, in the xor3, what the level-a and level-b devices pass from the buffer.
 
-Schematic netlists, made by `python benches/sizing/hand_check.py` at commit ad59ff3. Currents in uA, C the mean over the swing with the 5 fF, times in ns.
+The script adds the bench's 5 fF to each node and integrates C dV / I by the trapezoid rule. In the bench's waveforms of nand3 series_all and latch data_f on the schematic at mos_sf and -40 C, the partner stays at or below 0 V until the falling node is down to about 0.3 V. The estimate therefore starts the rise when the falling node reaches VDD/4. It is half the 100 ps ramp (the stack is taken as off until its gates reach the rail), plus the fall to VDD/4, plus the rise, so it always ends on the rise, as the bench does at every point here. The load's gate during the fall is held at 0 V in the nand3 and the latch. In the xor3 it is held at the level to which the level-a and level-b devices lift the partner ("pass", found by a first run with the partner free), which turns the load nearly off.
 
-| cell | case | point | load gate | I_net at VDD | I_net at VDD/2 | C | hand | bench | hand / bench |
-|---|---|---|---|---|---|---|---|---|---|
-| nand3 | series_all | mos_sf, -40 C | 0 V | 55.4 | 16.3 | 8.33 | 0.223 | 0.249 | 0.90 |
-| nand3 | series_all | mos_sf, 125 C | 0 V | 54.2 | 18.8 | 8.39 | 0.204 | 0.217 | 0.94 |
-| nand3 | series_all | mos_ss, -40 C | 0 V | 49.9 | 23.1 | 8.20 | 0.195 | 0.216 | 0.91 |
-| xor3 | b_000 | mos_sf, -40 C | 0.80 V | 27.5 | 25.1 | 7.94 | 0.212 | 0.338 | 0.63 |
-| xor3 | b_000 | mos_sf, 125 C | 1.08 V | 25.5 | 23.0 | 7.99 | 0.227 | 0.350 | 0.65 |
-| xor3 | b_000 | mos_ss, -40 C | 0.78 V | 23.7 | 21.6 | 7.82 | 0.235 | 0.304 | 0.77 |
-| lat | data_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 8.55 | 0.236 | 0.260 | 0.91 |
-| lat | data_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 8.59 | 0.214 | 0.214 | 1.00 |
-| lat | data_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 8.41 | 0.206 | 0.210 | 0.98 |
-| lat | sample_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 8.55 | 0.236 | 0.253 | 0.93 |
-| lat | sample_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 8.59 | 0.214 | 0.219 | 0.98 |
-| lat | sample_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 8.41 | 0.206 | 0.215 | 0.96 |
+The bench figure is rulix.size's run of the same case on the same netlist, and on the extracted netlists it equals signoff's. The script exits with 1 when hand / bench leaves 0.6 to 1.15 (`BAND`), or when the bench case does not switch. The band spans less than a factor of 2, so a bench figure twice or half as long leaves it from anywhere inside. A bench that timed the falling node alone gives 1.23 or more, and sample_f timed from its first edge, 0.5 ns earlier, gives under 0.5.
 
-Extracted netlists (this branch's layouts), made by `python benches/sizing/hand_check.py --netlists build/extracted` at commit ad59ff3.
+These are the schematic netlists, from `python benches/sizing/hand_check.py` at commit 5f19c80, at 1.08 V. Times are in ns. The bench fall is the falling node's own 50 % crossing in the bench, for comparison, and the bench figure is the later edge.
 
-| cell | case | point | load gate | I_net at VDD | I_net at VDD/2 | C | hand | bench | hand / bench |
-|---|---|---|---|---|---|---|---|---|---|
-| nand3 | series_all | mos_sf, -40 C | 0 V | 55.4 | 16.3 | 9.61 | 0.250 | 0.331 | 0.75 |
-| nand3 | series_all | mos_sf, 125 C | 0 V | 54.2 | 18.8 | 9.65 | 0.226 | 0.259 | 0.87 |
-| nand3 | series_all | mos_ss, -40 C | 0 V | 49.9 | 23.1 | 9.55 | 0.219 | 0.265 | 0.83 |
-| xor3 | b_000 | mos_sf, -40 C | 0.80 V | 27.5 | 25.1 | 9.09 | 0.236 | 0.417 | 0.57 |
-| xor3 | b_000 | mos_sf, 125 C | 1.08 V | 25.5 | 23.0 | 9.13 | 0.252 | 0.436 | 0.58 |
-| xor3 | b_000 | mos_ss, -40 C | 0.78 V | 23.7 | 21.6 | 9.03 | 0.264 | 0.383 | 0.69 |
-| lat | data_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 9.65 | 0.259 | 0.269 | 0.96 |
-| lat | data_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 9.67 | 0.235 | 0.225 | 1.04 |
-| lat | data_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 9.58 | 0.228 | 0.223 | 1.02 |
-| lat | sample_f | mos_sf, -40 C | 0 V | 55.3 | 14.9 | 9.65 | 0.259 | 0.347 | 0.75 |
-| lat | sample_f | mos_sf, 125 C | 0 V | 53.8 | 17.2 | 9.67 | 0.235 | 0.270 | 0.87 |
-| lat | sample_f | mos_ss, -40 C | 0 V | 49.2 | 21.4 | 9.58 | 0.228 | 0.273 | 0.83 |
+| cell | case | point | load gate | fall to VDD/2 | fall to VDD/4 | rise | hand | bench fall | bench | hand / bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nand3 | series_all | mos_sf, -40 C | 0 V | 0.111 | 0.214 | 0.127 | 0.391 | 0.178 | 0.479 | 0.82 |
+| nand3 | series_all | mos_sf, 125 C | 0 V | 0.105 | 0.216 | 0.140 | 0.406 | 0.164 | 0.467 | 0.87 |
+| nand3 | series_all | mos_ss, -40 C | 0 V | 0.103 | 0.179 | 0.188 | 0.416 | 0.170 | 0.569 | 0.73 |
+| nand3 | series_all | mos_ss, 125 C | 0 V | 0.100 | 0.180 | 0.214 | 0.444 | 0.159 | 0.577 | 0.77 |
+| xor3 | b_000 | mos_sf, -40 C | 0.81 V | 0.148 | 0.234 | 0.105 | 0.389 | 0.302 | 0.481 | 0.81 |
+| xor3 | b_000 | mos_sf, 125 C | 1.08 V | 0.154 | 0.247 | 0.110 | 0.407 | 0.294 | 0.440 | 0.93 |
+| xor3 | b_000 | mos_ss, -40 C | 0.79 V | 0.165 | 0.259 | 0.150 | 0.459 | 0.273 | 0.531 | 0.87 |
+| xor3 | b_000 | mos_ss, 125 C | 1.02 V | 0.170 | 0.272 | 0.160 | 0.482 | 0.274 | 0.510 | 0.94 |
+| lat | data_f | mos_sf, -40 C | 0 V | 0.120 | 0.237 | 0.125 | 0.412 | 0.167 | 0.480 | 0.86 |
+| lat | data_f | mos_sf, 125 C | 0 V | 0.113 | 0.236 | 0.138 | 0.424 | 0.150 | 0.462 | 0.92 |
+| lat | data_f | mos_ss, -40 C | 0 V | 0.111 | 0.195 | 0.184 | 0.430 | 0.154 | 0.567 | 0.76 |
+| lat | data_f | mos_ss, 125 C | 0 V | 0.108 | 0.194 | 0.211 | 0.455 | 0.143 | 0.569 | 0.80 |
+| lat | sample_f | mos_sf, -40 C | 0 V | 0.120 | 0.237 | 0.125 | 0.412 | 0.173 | 0.463 | 0.89 |
+| lat | sample_f | mos_sf, 125 C | 0 V | 0.113 | 0.236 | 0.138 | 0.424 | 0.160 | 0.454 | 0.93 |
+| lat | sample_f | mos_ss, -40 C | 0 V | 0.111 | 0.195 | 0.184 | 0.430 | 0.164 | 0.546 | 0.79 |
+| lat | sample_f | mos_ss, 125 C | 0 V | 0.108 | 0.194 | 0.211 | 0.455 | 0.155 | 0.558 | 0.82 |
 
-The bench figure of the extracted nand3 at sf_cold and -40 C, 0.331 ns, is signoff's ratio_culg_nand3 figure, and the hand estimate is 0.250 ns (0.75). All three points of each case lie in their bands. The estimates are low, and we take the load's gate to be the main reason, as in the earlier check of the nand3: in the series case q_n floats low while q falls, and the falling A_N, B_N and C_N and, after extraction, 0.5 fF of wiring from q pull it below 0 V, which drives the load harder than the 0 V held here. The latch's sample_f case has the same end state as data_f, so the same estimate, but its foot node m starts charged to VDD less a threshold and must discharge with f, and f_n has floated since PHI2 fell; after extraction that makes it the latch's slowest case.
+These are the extracted netlists of the layouts above, from `python benches/sizing/hand_check.py --netlists build/extracted` at commit 5f19c80.
 
-At the guard point (`--points mos_sf,-40,1.03`, extracted) the ratios are 0.61 (nand3 series_all, 0.311 against 0.511 ns), 0.54 (xor3), 0.89 (latch data_f) and 0.60 (latch sample_f, 0.323 against 0.539 ns). Near the cliff the time depends on how fast the other node turns its load off, which a fixed load gate leaves out, so the script's default points are those at 1.08 V and the guard point is shown here only. The estimate then errs low by up to 46 %, never high.
+| cell | case | point | load gate | fall to VDD/2 | fall to VDD/4 | rise | hand | bench fall | bench | hand / bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nand3 | series_all | mos_sf, -40 C | 0 V | 0.123 | 0.234 | 0.136 | 0.421 | 0.196 | 0.547 | 0.77 |
+| nand3 | series_all | mos_sf, 125 C | 0 V | 0.116 | 0.235 | 0.151 | 0.436 | 0.178 | 0.527 | 0.83 |
+| nand3 | series_all | mos_ss, -40 C | 0 V | 0.115 | 0.198 | 0.203 | 0.451 | 0.186 | 0.661 | 0.68 |
+| nand3 | series_all | mos_ss, 125 C | 0 V | 0.111 | 0.198 | 0.232 | 0.480 | 0.174 | 0.661 | 0.73 |
+| xor3 | b_000 | mos_sf, -40 C | 0.82 V | 0.163 | 0.257 | 0.120 | 0.427 | 0.347 | 0.544 | 0.78 |
+| xor3 | b_000 | mos_sf, 125 C | 1.08 V | 0.170 | 0.271 | 0.126 | 0.447 | 0.337 | 0.496 | 0.90 |
+| xor3 | b_000 | mos_ss, -40 C | 0.79 V | 0.184 | 0.288 | 0.172 | 0.510 | 0.314 | 0.602 | 0.85 |
+| xor3 | b_000 | mos_ss, 125 C | 1.02 V | 0.189 | 0.300 | 0.185 | 0.535 | 0.316 | 0.577 | 0.93 |
+| lat | data_f | mos_sf, -40 C | 0 V | 0.133 | 0.261 | 0.136 | 0.447 | 0.179 | 0.530 | 0.84 |
+| lat | data_f | mos_sf, 125 C | 0 V | 0.125 | 0.260 | 0.150 | 0.460 | 0.161 | 0.510 | 0.90 |
+| lat | data_f | mos_ss, -40 C | 0 V | 0.125 | 0.218 | 0.203 | 0.470 | 0.167 | 0.636 | 0.74 |
+| lat | data_f | mos_ss, 125 C | 0 V | 0.121 | 0.216 | 0.232 | 0.497 | 0.155 | 0.638 | 0.78 |
+| lat | sample_f | mos_sf, -40 C | 0 V | 0.133 | 0.261 | 0.136 | 0.447 | 0.191 | 0.535 | 0.84 |
+| lat | sample_f | mos_sf, 125 C | 0 V | 0.125 | 0.260 | 0.150 | 0.460 | 0.174 | 0.519 | 0.89 |
+| lat | sample_f | mos_ss, -40 C | 0 V | 0.125 | 0.218 | 0.203 | 0.470 | 0.181 | 0.640 | 0.73 |
+| lat | sample_f | mos_ss, 125 C | 0 V | 0.121 | 0.216 | 0.232 | 0.497 | 0.170 | 0.646 | 0.77 |
+
+Every point lies in the band, from 0.73 to 0.94 on the schematic and 0.68 to 0.93 extracted. No case is a miss. The estimates are low throughout and lowest at mos_ss. We take the main reasons to be that the weaker load at mos_ss starts later than the VDD/4 start assumes, and that in the bench's waveforms the partner first dips to about -0.07 V, where the estimate starts it at 0 V. At the guard point (`--points mos_sf,-40,1.03`, extracted, same commit) the ratios are 0.74 for nand3 series_all (0.496 against 0.671 ns), 0.74 for xor3 b_000, 0.83 for latch data_f and 0.82 for sample_f. The guard point is not among the script's default points.
 
 ## Output inverters
 
@@ -215,7 +229,8 @@ At 1.08 V the kit's 0.74/1.12 ratio rises about 25 % slower than it falls, and e
 
 ## Limits of these figures
 
-- The extracted figures come from the layouts that this branch's layout code builds. The xor3 and latch layouts are still being worked on, and a layout that adds more wiring than these needs the wiring probe again.
+- The extracted figures come from the layouts that this branch's layout code builds. A layout that adds more wiring than these needs the wiring probe again.
 - Signoff's extraction here gives wiring capacitance only, with no contact or wire resistance.
 - The corner sections have no local mismatch. The minimum-width loads have the largest mismatch in the cell, and a strong load on one side moves a stack towards its cliff.
 - The xor3's cases change one input at a time. Dual-rail pairs switch together, but two inputs changing at once are not among the cases.
+- The hand check's rise start (VDD/4) and its band were set with the runs above in view. It catches a bench that is wrong by a factor of 2, times the wrong node or times from the wrong edge, but not an error of 20 %.
