@@ -16,7 +16,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - A CVSL loop powers up with both rails of every stage high. Both trees conduct, a static current flows and the loop never leaves that state. The latch powers up with Q and Q_N both low.
      - high
      - Every loop has a way out: a start pair on one ring stage, CLR on the counter bit, and a ``start`` value on the latch, flip-flop and counter bit.
-     - Not built yet. The ring bench (with a ring started without the pulse kept as a case that must not oscillate) and logic on the latch from power-up. Pending rows ``plan:bench:ring`` and ``rulix:*:ru_culg_lat_1``.
+     - Partly built. Logic on ru_culg_lat_1 starts from f_n high (``start`` in signoff/rulix.toml) and passes at all four corners in CI. The ring bench, with a ring started without the pulse kept as a case that must not oscillate, is not built yet (pending ``rulix:spec:ring_*``).
    * - R2
      - With ratioed set and reset legs, HIT and RST high together leave Q and Q_N both high in ru_hit_lat_1 with a static current.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - A three-high CULG stack sized at the hot slow corner does not switch at the cold one, and is slower still on mos_sf.
      - high
      - Ratioed pull-downs are sized at 1.08 V from -40 to 125 C on mos_ss and mos_sf, to switch within 1 ns into 5 fF.
-     - ru_culg_nand3_1 is sized by the schematic runs in ``doc/sizing.md``. The ratio bench rows after extraction come with the ratio bench (pending ``rulix:spec:ratio_*``).
+     - rulix/size.py sizes ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 at seven points (``doc/sizing.md``), and the ratio rows of the three cells pass after extraction at all four corners at -40 and 125 C in CI (``doc/results.md``). The other ratioed cells are not built yet (pending ``rulix:spec:ratio_*``).
    * - R4
      - With one figure for all Table 1 and Table 2 rows, the DCVSPG XOR row fails every build and the swapped TG NAND fault has nothing to break.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - A lowered Metal1 space is undone by the merge with the kit's stricter value, or never reaches the layout, so the m1_space_low fault is never caught.
      - medium
      - The merged table is the only copy that layout reads, the fault lowers it after the merge, and ru_culg_nand3_1 draws one gap at exactly the table's Metal1 space.
-     - Under the m1_space_low fault the rebuilt ru_culg_nand3_1 fails drc item ``ru_culg_nand3_1/M1.b``. signoff counts a new drc item as caught only when the clean drc run has no error item, so the fault stays pending until the other ten cells exist. ``tests/test_layout.py`` shows that a lowered table changes that cell's GDS.
+     - Under the m1_space_low fault the rebuilt ru_culg_nand3_1 fails drc item ``ru_culg_nand3_1/M1.b``. signoff counts a new drc item as caught only when the clean drc run has no error item, so the fault stays pending until the other eight cells exist. ``tests/test_layout.py`` shows that a lowered table changes that cell's GDS.
    * - R6
      - A flow that writes committed views in place overwrites them before the rebuilt check, so a stale view never fails.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The ratio rows run at tt and ss only. A weak NMOS stack against a strong PMOS load is worst at sf, so a cell can pass every row at ss and still fail at sf and -40 C after extraction.
      - high
      - The ratio bench will measure each ratioed cell on the mos_sf section at 1.08 V as well, with a row of the project's own at -40 and 125 C. The sizing already covers mos_sf.
-     - The sf probe in ``doc/sizing.md`` on the schematic. The specification now has the sf_cold corner, and its ratio rows come with the ratio bench (pending ``rulix:spec:ratio_*``).
+     - The ratio rows at sf_cold, at -40 and 125 C, on the extracted ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 in CI (``doc/results.md``), and the sizing at mos_sf in ``doc/sizing.md``.
    * - S2
      - Liberty and the count rows use ss at 125 C, but a ratioed carry chain is slowest cold, so static timing and the count rows can pass while the counter misses a carry at -40 C.
      - high
@@ -111,7 +111,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The ratio rows are judged at 1.08 V only, and a stack that switches in 0.82 ns at 1.08 V took 5.65 ns at 1.03 V in a probe.
      - medium
      - The locked rows stay at the specification's 1.08 V, and our own configuration judges a 1.03 V row at sf_cold and -40 C.
-     - Not built yet (pending ``plan:bench:ratio_guard_1p03v``).
+     - The rows ratio_guard_culg_nand3, ratio_guard_culg_xor3 and ratio_guard_culg_lat of signoff/rulix.toml, judged in CI at 1.03 V at sf_cold and -40 C (``doc/results.md``).
    * - C1
      - Any exception inside PDKMaster could let the klayout.db path build the cell, and a PDKMaster assertion carries no message. The cell then passes every check and the change of path is not seen.
      - high

@@ -13,9 +13,10 @@ from rulix.spice_run import (BenchError, kit_folder, measurements, run_ngspice, 
                              with_widths, write_spiceinit)
 from rulix.verilog import expression
 
-# The design target on the schematic, for the later of the fall and the partner's rise. The rise through a
-# minimum-width load alone takes about 0.45 ns at mos_ss and 125 C, and near the cliff the 2 fF of wiring that
-# extraction adds to each node doubled the fall at the 1.03 V guard point (nand3 0.44 to 0.85 ns), so 0.6 ns.
+# The design target on the schematic, for the later of the fall and the partner's rise. The rise through the
+# minimum-width load sets most of the time, so 0.4 ns would take the nand3 stack past 1.6 um (0.411 ns there at
+# mos_ss and 125 C), and near the cliff the 2 fF of wiring that extraction adds to each node doubled the fall at
+# the 1.03 V guard point (nand3 0.44 to 0.85 ns), so 0.6 ns.
 TARGET_NS = 0.6
 LIMIT_NS = 1.0
 STEP_UM = 0.05

@@ -36,8 +36,9 @@ CASES = (
 POINTS = ("mos_sf,-40,1.08", "mos_sf,125,1.08", "mos_ss,-40,1.08", "mos_ss,125,1.08")
 # hand / bench must lie in this band. The estimate leaves out the partner's dip below 0 V and the slow start of
 # its load, so it errs low. The band spans less than a factor of 2, so a bench figure twice or half as long
-# leaves it from anywhere inside, and the falling node's time alone gives 1.2 or more.
-BAND = (0.6, 1.15)
+# leaves it from anywhere inside, and the falling node's time alone gives 1.2 or more. The lower edge is that
+# of the first band tried, before any run.
+BAND = (0.7, 1.15)
 CURRENT_LINE = re.compile(r"^node_current\s+(.*)$", re.IGNORECASE)
 CAPACITANCE_LINE = re.compile(r"^node_capacitance\s+(.*)$", re.IGNORECASE)
 OTHER_LINE = re.compile(r"^other_level\s+(.*)$", re.IGNORECASE)

@@ -167,7 +167,7 @@ We did not run `--schematic` or `signoff run` for this note. The four other lock
 
 The script adds the bench's 5 fF to each node and integrates C dV / I by the trapezoid rule. In the bench's waveforms of nand3 series_all and latch data_f on the schematic at mos_sf and -40 C, the partner stays at or below 0 V until the falling node is down to about 0.3 V. The estimate therefore starts the rise when the falling node reaches VDD/4. It is half the 100 ps ramp (the stack is taken as off until its gates reach the rail), plus the fall to VDD/4, plus the rise, so it always ends on the rise, as the bench does at every point here. The load's gate during the fall is held at 0 V in the nand3 and the latch. In the xor3 it is held at the level to which the level-a and level-b devices lift the partner ("pass", found by a first run with the partner free), which turns the load nearly off.
 
-The bench figure is rulix.size's run of the same case on the same netlist, and on the extracted netlists it equals signoff's. The script exits with 1 when hand / bench leaves 0.6 to 1.15 (`BAND`), or when the bench case does not switch. The band spans less than a factor of 2, so a bench figure twice or half as long leaves it from anywhere inside. A bench that timed the falling node alone gives 1.23 or more, and sample_f timed from its first edge, 0.5 ns earlier, gives under 0.5.
+The bench figure is rulix.size's run of the same case on the same netlist, and on the extracted netlists it equals signoff's. The script exits with 1 when hand / bench leaves 0.7 to 1.15 (`BAND`), or when the bench case does not switch. The band spans less than a factor of 2, so a bench figure twice or half as long leaves it from anywhere inside. A bench that timed the falling node alone gives 1.23 or more, and sample_f timed from its first edge, 0.5 ns earlier, gives under 0.5.
 
 These are the schematic netlists, from `python benches/sizing/hand_check.py` at commit 5f19c80, at 1.08 V. Times are in ns. The bench fall is the falling node's own 50 % crossing in the bench, for comparison, and the bench figure is the later edge.
 
@@ -211,7 +211,7 @@ These are the extracted netlists of the layouts above, from `python benches/sizi
 | lat | sample_f | mos_ss, -40 C | 0 V | 0.125 | 0.218 | 0.203 | 0.470 | 0.181 | 0.640 | 0.73 |
 | lat | sample_f | mos_ss, 125 C | 0 V | 0.121 | 0.216 | 0.232 | 0.497 | 0.170 | 0.646 | 0.77 |
 
-Every point lies in the band, from 0.73 to 0.94 on the schematic and 0.68 to 0.93 extracted. No case is a miss. The estimates are low throughout and lowest at mos_ss. We take the main reasons to be that the weaker load at mos_ss starts later than the VDD/4 start assumes, and that in the bench's waveforms the partner first dips to about -0.07 V, where the estimate starts it at 0 V. At the guard point (`--points mos_sf,-40,1.03`, extracted, same commit) the ratios are 0.74 for nand3 series_all (0.496 against 0.671 ns), 0.74 for xor3 b_000, 0.83 for latch data_f and 0.82 for sample_f. The guard point is not among the script's default points.
+Every point but one lies in the band, from 0.73 to 0.94 on the schematic and 0.68 to 0.93 extracted. The extracted nand3 series_all at mos_ss and -40 C gives 0.68, below the band's 0.7, and stands as a listed miss of the hand check. The estimates are low throughout and lowest at mos_ss. We take the main reasons to be that the weaker load at mos_ss starts later than the VDD/4 start assumes, and that in the bench's waveforms the partner first dips to about -0.07 V, where the estimate starts it at 0 V. At the guard point (`--points mos_sf,-40,1.03`, extracted, same commit) the ratios are 0.74 for nand3 series_all (0.496 against 0.671 ns), 0.74 for xor3 b_000, 0.83 for latch data_f and 0.82 for sample_f. The guard point is not among the script's default points.
 
 ## Output inverters
 
@@ -233,4 +233,4 @@ At 1.08 V the kit's 0.74/1.12 ratio rises about 25 % slower than it falls, and e
 - Signoff's extraction here gives wiring capacitance only, with no contact or wire resistance.
 - The corner sections have no local mismatch. The minimum-width loads have the largest mismatch in the cell, and a strong load on one side moves a stack towards its cliff.
 - The xor3's cases change one input at a time. Dual-rail pairs switch together, but two inputs changing at once are not among the cases.
-- The hand check's rise start (VDD/4) and its band were set with the runs above in view. It catches a bench that is wrong by a factor of 2, times the wrong node or times from the wrong edge, but not an error of 20 %.
+- The hand check's rise start (VDD/4) and the band's upper edge were set with the runs above in view. The lower edge, 0.7, is that of the first band tried before any run, and it leaves the one miss above. The check catches a bench that is wrong by a factor of 2, times the wrong node or times from the wrong edge, but not an error of 20 %.
