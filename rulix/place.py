@@ -355,8 +355,9 @@ def widened(placement: Placement, sites: int, template: Template, grid: int) -> 
                      width=placement.width + extra, score=placement.score)
 
 
-def estimate(placement: Placement, cell: Cell) -> float:
-    """Cell width in um, and a little for the span of each net across the columns."""
+def net_places(placement: Placement) -> dict[str, list[int]]:
+    """Where each net meets the row: a contacted diffusion at 2 i, a gate at 2 i + 1. The rails are left out,
+    since each diffusion on a rail reaches it through its own strip."""
     spans: dict[str, list[int]] = {}
     for row in ROWS:
         for index, column in enumerate(placement.diffusions[row]):
@@ -365,7 +366,12 @@ def estimate(placement: Placement, cell: Cell) -> float:
         for index, item in enumerate(placement.gates[row]):
             if isinstance(item, Link):
                 spans.setdefault(item.gate, []).append(2 * index + 1)
-    wiring = sum(max(places) - min(places) for places in spans.values())
+    return spans
+
+
+def estimate(placement: Placement, cell: Cell) -> float:
+    """Cell width in um, and a little for the span of each net across the columns."""
+    wiring = sum(max(places) - min(places) for places in net_places(placement).values())
     return placement.width / 1000.0 + 0.02 * wiring
 
 
@@ -426,20 +432,10 @@ def mirror_key(gates: dict[str, list]) -> tuple:
 def crossings(placement: Placement) -> int:
     """The most nets that cross one gap between neighbouring columns.
 
-    A net spans from its leftmost to its rightmost place: a contacted diffusion
-    or a gate. The rails are left out, since each diffusion on a rail reaches
-    it through its own strip.
+    A net spans from its leftmost to its rightmost place (net_places).
     """
-    spans: dict[str, list[int]] = {}
-    for row in ROWS:
-        for index, column in enumerate(placement.diffusions[row]):
-            if column.net and column.contacted and column.net not in RAIL_NETS:
-                spans.setdefault(column.net, []).append(2 * index)
-        for index, item in enumerate(placement.gates[row]):
-            if isinstance(item, Link):
-                spans.setdefault(item.gate, []).append(2 * index + 1)
     gaps = [0] * (2 * placement.gate_columns)
-    for places in spans.values():
+    for places in net_places(placement).values():
         for gap in range(min(places), max(places)):
             gaps[gap] += 1
     return max(gaps, default=0)
