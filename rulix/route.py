@@ -72,15 +72,11 @@ class Edge:
 
 
 class RoutingFailed(Exception):
-    """A placement that did not close, with the nets still in a clash and the conflicting edges left.
+    """A placement that did not close, with the nets still in a clash."""
 
-    overflow is None where the router found no path at all rather than a clash.
-    """
-
-    def __init__(self, message: str, nets=(), overflow: int | None = None):
+    def __init__(self, message: str, nets=()):
         super().__init__(message)
         self.nets = tuple(nets)
-        self.overflow = overflow
 
 
 class Router:
@@ -329,8 +325,7 @@ class Router:
             # Nets in trouble go first next time
             order = [net for net in order if net in troubled] + [net for net in order if net not in troubled]
         nets_left = sorted(worst)
-        raise RoutingFailed(f"{fewest} conflicting edges at best; nets {', '.join(nets_left)} still clash",
-                            nets_left, fewest)
+        raise RoutingFailed(f"{fewest} conflicting edges at best; nets {', '.join(nets_left)} still clash", nets_left)
 
     def _repair(self, nets, paths, clashes) -> set[int]:
         """Reroutes the nets in a clash one by one around all others, in a few orders.

@@ -548,6 +548,8 @@ def size_cell(rcell: RatioCell, runner: Runner, points, minimum: float, target_n
     every case is judged together. A cell of several groups is sized again until a round changes no width."""
     widths = {device.name: device.width for device in rcell.cell.devices}
     history = {}
+    # A later round repeats the trials of the one before wherever the other groups kept their widths
+    done = {}
     for round_number in range(1, MAX_ROUNDS + 1):
         changed = False
         for group in rcell.groups:
@@ -555,8 +557,11 @@ def size_cell(rcell: RatioCell, runner: Runner, points, minimum: float, target_n
 
             def simulate_width(width, point, group=group):
                 trial = widths | {name: width for name in group.devices}
-                folder = runner.out / rcell.cell.name / group_widths(rcell, trial) / point.label
-                return runner.simulate(rcell, [group], trial, point, folder)
+                key = (group.name, group_widths(rcell, trial), point)
+                if key not in done:
+                    folder = runner.out / rcell.cell.name / group_widths(rcell, trial) / point.label
+                    done[key] = runner.simulate(rcell, [group], trial, point, folder)
+                return done[key]
 
             chosen, trials = scan(simulate_width, points, minimum, target_ns, runner.jobs, log)
             changed |= any(abs(widths[name] - chosen.width) > 1e-9 for name in group.devices)
@@ -564,8 +569,11 @@ def size_cell(rcell: RatioCell, runner: Runner, points, minimum: float, target_n
             history[group.name] = trials
 
         def simulate_all(point):
-            folder = runner.out / rcell.cell.name / f"all_{group_widths(rcell, widths)}" / point.label
-            return runner.simulate(rcell, list(rcell.groups), widths, point, folder)
+            key = ("all", group_widths(rcell, widths), point)
+            if key not in done:
+                folder = runner.out / rcell.cell.name / f"all_{group_widths(rcell, widths)}" / point.label
+                done[key] = runner.simulate(rcell, list(rcell.groups), widths, point, folder)
+            return done[key]
 
         log(f"{rcell.cell.name}: every case at {group_widths(rcell, widths)}")
         results, passed = evaluate_points(simulate_all, points, target_ns, runner.jobs)

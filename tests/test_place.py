@@ -71,7 +71,7 @@ def test_committed_placement_is_the_one_the_search_routed():
 
 def test_placement_that_does_not_close_names_the_nets_that_clash(monkeypatch):
     def clash(self, nets, **kwargs):
-        raise RoutingFailed("4 conflicting edges at best; nets q, q_n still clash", ("q", "q_n"), 4)
+        raise RoutingFailed("4 conflicting edges at best; nets q, q_n still clash", ("q", "q_n"))
 
     monkeypatch.setattr(layout.Router, "route", clash)
     with pytest.raises(LayoutError, match=r"committed placement did not close: .*nets q, q_n still clash.*make place"):
@@ -228,7 +228,7 @@ def test_search_stops_at_its_fixed_count_with_the_last_report(monkeypatch):
 
     def fails(cell, placement, rules, template, rows, grid, use_metal2):
         calls.append((placement, use_metal2))
-        raise RoutingFailed(f"try {len(calls)}: 2 conflicting edges at best; nets q, q_n still clash", ("q", "q_n"), 2)
+        raise RoutingFailed(f"try {len(calls)}: 2 conflicting edges at best; nets q, q_n still clash", ("q", "q_n"))
 
     monkeypatch.setattr(layout, "route", fails)
     with pytest.raises(layout.SearchFailed, match=rf"in {layout.SEARCH_TRIES} tries; the last: try "
@@ -249,7 +249,7 @@ def test_search_offers_metal2_once_a_metal1_try_ends_far_from_closing(monkeypatc
         if len(calls) == 4:
             return "routed"
         nets = far if len(calls) == 2 else ("q",)
-        raise RoutingFailed("clash", nets, 10)
+        raise RoutingFailed("clash", nets)
 
     monkeypatch.setattr(layout, "route", fails)
     found = layout.search(load(NAND3), TEMPLATE_OBJECT, RULE_TABLE, GRID)
@@ -320,7 +320,7 @@ def test_place_command_that_finds_nothing_prints_the_last_clash_and_fails(tmp_pa
     before = path.read_text()
 
     def fails(*args, **kwargs):
-        raise RoutingFailed("3 conflicting edges at best; nets A, Y still clash", ("A", "Y"), 3)
+        raise RoutingFailed("3 conflicting edges at best; nets A, Y still clash", ("A", "Y"))
 
     monkeypatch.setattr(layout, "route", fails)
     arguments = ["--template", str(CASES / "layout_template.json"), "--rules", str(CASES / "layout_rules.json")]

@@ -19,8 +19,8 @@ NS = 1e-9
 
 
 def needs_kit():
-    if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
-        pytest.skip("needs PDK_ROOT and ngspice")
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
 
 
 def ratio_text(cases: str, devices='["na", "nb", "nc"]') -> str:
@@ -277,3 +277,24 @@ def test_a_stack_that_never_switches_fails_in_ngspice(tmp_path):
     assert float(figure[0].split("=")[1]) == size.NO_SWITCH_NS
     chosen = runner.simulate(rcell, [group], widths, COLD, tmp_path / "chosen")
     assert all(size.meets(time, size.TARGET_NS) for time in chosen.values())
+
+
+class CountingRunner:
+    jobs = 1
+    out = Path("unused")
+
+    def __init__(self):
+        self.calls = []
+
+    def simulate(self, rcell, groups, widths, point, folder):
+        self.calls.append((tuple(group.name for group in groups), tuple(sorted(widths.items())), point))
+        series = widths["na"]
+        return {f"{rcell.tag}_{case.name}": (0.5 if series >= 0.3 else 2.0) * NS
+                for group in groups for case in group.cases}
+
+
+def test_a_later_round_runs_no_trial_twice():
+    runner = CountingRunner()
+    sized = size.size_cell(size.load(NAND3), runner, (COLD, HOT), 0.15, TARGET, log=lambda text: None)
+    assert sized["series"][0] == 0.3 and sized["parallel"][0] == 0.15
+    assert len(runner.calls) == len(set(runner.calls))

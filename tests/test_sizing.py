@@ -16,8 +16,8 @@ import hand_check  # noqa: E402
 
 
 def needs_kit():
-    if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
-        pytest.skip("needs PDK_ROOT and ngspice")
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
 
 
 DECK = """* title
