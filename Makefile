@@ -7,11 +7,14 @@ SIGNOFF_CONFIG := signoff/rulix.toml
 LAYOUT_JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 LAYOUT_CODE := $(addprefix rulix/,layout.py place.py route.py pdkmaster_path.py lef.py tech.py netlist.py)
 LAYOUT_RECORDS := $(CELLS:%=build/layout/%.json)
+# Kit cells characterised beside the kit's own tables
+REFERENCE_CELLS := sg13g2_inv_1 sg13g2_nand3_1 sg13g2_dlhq_1
+TYPICAL_LIBERTY := build/lib/rulix_tt_1p20V_25C.lib
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells place verilog readme views extract signoff bench-decks benches pytest test clean
+.PHONY: all setup template rules netlists cells place lib verilog readme views extract signoff bench-decks benches pytest test clean
 
 # A recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -65,8 +68,15 @@ place: build/template.json build/rules.json | setup
 	@test -n "$(CELL)" || { echo "make place: name the cell, e.g. make place CELL=ru_culg_nand3_1" >&2; exit 2; }
 	$(PYTHON) -m rulix.place --template build/template.json --rules build/rules.json $(CELL:%=cells/%.toml)
 
-verilog: | setup
-	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --out build/verilog
+# CHARACTERISATION
+# The extracted netlists of our cells and of the reference kit cells are
+# characterised at every corner, one ngspice run a worker.
+lib: extract | setup
+	$(STEP) characterisation $(PYTHON) -m rulix.char $(TOMLS) --kit-cells $(REFERENCE_CELLS)
+	$(STEP) reference $(PYTHON) -m rulix.char.reference $(REFERENCE_CELLS)
+
+verilog: lib | setup
+	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --liberty $(TYPICAL_LIBERTY) --out build/verilog
 
 readme: cells
 	$(STEP) readme $(PYTHON) -m rulix.readme --out build/README.md
@@ -81,12 +91,14 @@ views: cells verilog readme bench-decks
 	cp build/netlists/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 	cp build/doc/rules.md doc/rules.md
 	cp build/README.md README.md
 
 # SIGN-OFF
 extract: cells
-	signoff extract $(SIGNOFF_CONFIG)
+	$(STEP) extract signoff extract $(SIGNOFF_CONFIG) $(CELLS) $(REFERENCE_CELLS)
 
 signoff: cells netlists verilog readme bench-decks
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from rulix.char import read
+from rulix.char.logic import CharError
 from rulix.netlist import NetlistError, load
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
@@ -29,7 +31,54 @@ def expression(text: str, inputs: tuple[str, ...], where: str) -> str:
     return " ".join(out).replace("( ", "(").replace(" )", ")").replace("~ ", "~")
 
 
-def model(cell, source: str) -> str:
+# Each specify figure is the middle entry of its table in the typical Liberty
+def middle(table: read.Table) -> float:
+    row = table.values[len(table.index_1) // 2]
+    return row[len(row) // 2]
+
+
+def delay(value: float) -> str:
+    return f"{value:.3f}"
+
+
+def specify(library: read.Group, name: str) -> list[str]:
+    templates = read.templates(library)
+    cell = library.one("cell", name)
+    lines = []
+    for pin in cell.each("pin"):
+        for timing in pin.each("timing"):
+            related = timing.attributes.get("related_pin")
+            kind = timing.attributes.get("timing_type", "combinational")
+            where = f"{name} pin {pin.arguments[0]} {kind} from {related}"
+            if kind in ("combinational", "rising_edge"):
+                rise = middle(read.table(timing.one("cell_rise"), templates))
+                fall = middle(read.table(timing.one("cell_fall"), templates))
+                if kind == "rising_edge":
+                    latch = cell.one("latch")
+                    polarity = "-:" if pin.attributes.get("function") == latch.arguments[1] else "+:"
+                    path = f"(posedge {related} => ({pin.arguments[0]} {polarity} {latch.attributes['data_in']}))"
+                else:
+                    path = f"({related} => {pin.arguments[0]})"
+                lines.append(f"    {path} = ({delay(rise)}, {delay(fall)});")
+            elif kind == "min_pulse_width":
+                width = middle(read.table(timing.one("rise_constraint"), templates))
+                lines.append(f"    $width(posedge {related}, {delay(width)});")
+            elif kind not in ("setup_falling", "hold_falling"):
+                raise CharError(f"{where}: no Verilog form for {kind}")
+        checks = {t.attributes.get("timing_type"): t for t in pin.each("timing")}
+        if "setup_falling" in checks or "hold_falling" in checks:
+            if set(checks) < {"setup_falling", "hold_falling"}:
+                raise CharError(f"{name} pin {pin.arguments[0]}: setup and hold come in pairs")
+            figures = []
+            for kind in ("setup_falling", "hold_falling"):
+                tables = [read.table(checks[kind].one(d), templates) for d in ("rise_constraint", "fall_constraint")]
+                figures.append(max(middle(t) for t in tables))
+            related = checks["setup_falling"].attributes.get("related_pin")
+            lines.append(f"    $setuphold(negedge {related}, {pin.arguments[0]}, {delay(figures[0])}, {delay(figures[1])});")
+    return ["  specify"] + lines + ["  endspecify"] if lines else []
+
+
+def model(cell, source: str, library: read.Group | None = None) -> str:
     signals = [p for p in cell.ports if p not in ("VDD", "VSS")]
     missing = [o for o in cell.outputs if o not in cell.function]
     if missing:
@@ -59,6 +108,8 @@ def model(cell, source: str) -> str:
     for output in cell.outputs:
         body = expression(cell.function[output], names, f"{source}: {output}")
         lines.append(f"  assign {output} = {body};")
+    if library is not None:
+        lines += [""] + specify(library, cell.name)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -67,14 +118,20 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="rulix.verilog")
     parser.add_argument("cells", nargs="+", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build/verilog"))
+    parser.add_argument("--liberty", type=Path, help="typical Liberty whose delays go into specify blocks")
     args = parser.parse_args(argv)
 
     args.out.mkdir(parents=True, exist_ok=True)
+    try:
+        library = read.library(args.liberty) if args.liberty else None
+    except CharError as error:
+        print(f"rulix.verilog: {error}", file=sys.stderr)
+        return 1
     for path in args.cells:
         try:
             cell = load(path)
-            text = model(cell, path.as_posix())
-        except NetlistError as error:
+            text = model(cell, path.as_posix(), library)
+        except (NetlistError, CharError) as error:
             print(f"rulix.verilog: {error}", file=sys.stderr)
             return 1
         (args.out / f"{cell.name}.v").write_text(text)

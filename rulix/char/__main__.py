@@ -1,0 +1,317 @@
+import argparse
+import json
+import multiprocessing
+import os
+import sys
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+from rulix import results
+from rulix.char import liberty, logic, measure, read
+from rulix.char.deck import Corner
+from rulix.char.logic import CharError
+
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+INDEX_CELL = "sg13g2_inv_1"
+# Five of the kit's seven index points, denser where the tables bend, and the
+# first, middle and last of those five at the cold corners and for constraints.
+PICK = (0, 1, 3, 5, 6)
+COARSE = (0, 2, 4)
+FULL_GRID = ("tt", "ss")
+REFERENCE_CORNERS = ("tt", "ss")
+GENERATOR = "rulix.char"
+
+
+# INPUTS
+def kit_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_library(corner: str) -> Path:
+    if corner not in KIT_FILES:
+        raise CharError(f"the kit ships no Liberty for corner {corner}")
+    return kit_root() / KIT_LIBERTY / KIT_FILES[corner]
+
+
+def corners(path: Path) -> list[Corner]:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{path}: {error}") from error
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharError(f"{path}: a corner lacks a name, process, vdd or temp: {entry}") from error
+    if not found:
+        raise CharError(f"{path}: no [[corner]]")
+    return found
+
+
+def kit_index(kit: read.Group) -> tuple[tuple, tuple]:
+    templates = read.templates(kit)
+    timing = kit.one("cell", INDEX_CELL).one("pin", "Y").each("timing")
+    if not timing:
+        raise CharError(f"{INDEX_CELL} has no timing group")
+    table = read.table(timing[0].one("cell_rise"), templates)
+    if len(table.index_1) <= max(PICK) or len(table.index_2) <= max(PICK):
+        raise CharError(f"{INDEX_CELL}: {len(table.index_1)} by {len(table.index_2)} index points, "
+                        f"fewer than {max(PICK) + 1}")
+    return tuple(table.index_1[i] for i in PICK), tuple(table.index_2[i] for i in PICK)
+
+
+def grid(corner: Corner, slews: tuple, loads: tuple) -> tuple[tuple, tuple]:
+    if corner.name in FULL_GRID:
+        return slews, loads
+    return tuple(slews[i] for i in COARSE), tuple(loads[i] for i in COARSE)
+
+
+def liberty_function(text: str, latch: dict | None) -> str:
+    if latch:
+        state = latch["state"]
+        if text.replace(" ", "") in (f"!{state}", f"!({state})"):
+            return f"{state}N"
+    return text
+
+
+def kit_cell(kit: read.Group, name: str, netlist: Path) -> logic.Cell:
+    group = kit.one("cell", name)
+    inputs, outputs, function = [], [], {}
+    for pin in group.each("pin"):
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            inputs.append(pin.arguments[0])
+        elif direction == "output":
+            outputs.append(pin.arguments[0])
+            function[pin.arguments[0]] = pin.attributes.get("function", "")
+        else:
+            raise CharError(f"{name}: pin {pin.arguments[0]} is {direction}")
+    latch = None
+    if group.each("latch"):
+        entry = group.one("latch")
+        latch = {"state": entry.arguments[0], "enable": entry.attributes["enable"],
+                 "data": entry.attributes["data_in"]}
+        function = {out: text.replace(f"{latch['state']}N", f"!{latch['state']}") for out, text in function.items()}
+    return logic.Cell(name=name, ports=logic.subckt_ports(netlist, name), inputs=tuple(inputs),
+                      outputs=tuple(outputs), function=function, area=group.number("area"), latch=latch)
+
+
+# PLAN
+def plan(cell: logic.Cell, corner: Corner, netlist: Path, root: Path, slews: tuple, loads: tuple,
+         fast: float, reference: bool) -> list[measure.Job]:
+    base = measure.Job(kind="arc", cell=cell, corner=corner, netlist=netlist, root=root, slews=slews,
+                       loads=loads, fast=fast)
+    coarse = tuple(slews[i] for i in COARSE) if len(slews) == len(PICK) else slews
+    jobs = []
+    if cell.latch:
+        enable, data = cell.latch["enable"], cell.latch["data"]
+        jobs.append(replace(base, pin=data, state=((enable, 1),)))
+        jobs.append(replace(base, kind="enable", pin=enable))
+        if not reference:
+            for kind in ("setup", "hold"):
+                for rising in (True, False):
+                    jobs.append(replace(base, kind=kind, pin=data, rising=rising, slews=coarse,
+                                                  related_slews=coarse, loads=(loads[0],)))
+            jobs.append(replace(base, kind="pulse", pin=enable, slews=(), related_slews=coarse,
+                                          loads=(loads[0],)))
+    else:
+        seen = set()
+        for arc in logic.combinational_arcs(cell):
+            for state in arc.states:
+                if (arc.pin, state) not in seen:
+                    seen.add((arc.pin, state))
+                    jobs.append(replace(base, pin=arc.pin, state=state))
+    if not reference:
+        jobs.append(replace(base, kind="capacitance", pin="all"))
+        jobs.append(replace(base, kind="leakage", pin="all"))
+    return jobs
+
+
+def cost(job: measure.Job) -> float:
+    points = len(job.slews or (1,)) * len(job.loads or (1,)) * len(job.related_slews or (1,))
+    return points * (measure.BISECTION_STEPS + 2 if job.kind in ("setup", "hold", "pulse") else 1)
+
+
+# TABLES
+def cell_tables(cell: logic.Cell, outcomes: list, slews: tuple, loads: tuple, coarse: tuple,
+                where: str) -> liberty.CellTables:
+    edges, leakage = {}, []
+    for outcome in outcomes:
+        if outcome["kind"] == "arc":
+            edges.setdefault(outcome["pin"], []).extend(outcome["edges"])
+        elif outcome["kind"] == "leakage":
+            leakage = outcome["leakage"]
+    mean_leakage = sum(watts for _, watts in leakage) / len(leakage) if leakage else 0.0
+    tables = liberty.CellTables(
+        name=cell.name, area=cell.area, inputs=cell.inputs, outputs=cell.outputs,
+        functions={out: liberty_function(cell.function[out], cell.latch) for out in cell.outputs},
+        slews=slews, loads=loads, constraint_slews=coarse, latch=cell.latch,
+        clock=cell.latch["enable"] if cell.latch else "")
+
+    if cell.latch:
+        enable, data, state = cell.latch["enable"], cell.latch["data"], cell.latch["state"]
+        for out in cell.outputs:
+            sense = "positive_unate" if cell.output(out, {state: 1}) else "negative_unate"
+            for pin, arc_sense, timing_type in ((data, sense, "combinational"), (enable, "non_unate", "rising_edge")):
+                tables.arcs.append(liberty.Arc(pin, out, arc_sense, timing_type,
+                                               liberty.arc_tables(edges, pin, out, slews, loads, where,
+                                                                  mean_leakage)))
+    else:
+        for arc in logic.combinational_arcs(cell):
+            tables.arcs.append(liberty.Arc(arc.pin, arc.output, arc.sense, "combinational",
+                                           liberty.arc_tables(edges, arc.pin, arc.output, slews, loads, where,
+                                                              mean_leakage)))
+
+    names = {}
+    if cell.latch:
+        for out in cell.outputs:
+            if cell.function[out].replace(" ", "") == cell.latch["state"]:
+                names[cell.latch["state"]] = out
+    for outcome in outcomes:
+        if outcome["kind"] == "capacitance":
+            tables.capacitance = liberty.capacitances(outcome["capacitance"])
+        elif outcome["kind"] == "leakage":
+            tables.leakage = liberty.leakages(outcome["leakage"], names)
+        elif outcome["kind"] in ("setup", "hold"):
+            timing_type = f"{outcome['kind']}_falling"
+            entry = next((c for c in tables.constraints if c[2] == timing_type), None)
+            if entry is None:
+                entry = (cell.latch["data"], cell.latch["enable"], timing_type, {})
+                tables.constraints.append(entry)
+            rows = [[outcome["values"][(d, e)] for e in coarse] for d in coarse]
+            entry[3]["rise_constraint" if outcome["rising"] else "fall_constraint"] = rows
+        elif outcome["kind"] == "pulse":
+            tables.pulses.append((cell.latch["enable"], [outcome["values"][(e,)] for e in coarse]))
+    for constrained, related, timing_type, found in tables.constraints:
+        if set(found) != {"rise_constraint", "fall_constraint"}:
+            raise CharError(f"{where}: {timing_type} lacks a direction")
+    return tables
+
+
+def table_record(tables: liberty.CellTables, seconds: float) -> dict:
+    return {
+        "cell": tables.name, "slews": tables.slews, "loads": tables.loads, "seconds": round(seconds, 2),
+        "arcs": [{"pin": a.pin, "output": a.output, "sense": a.sense, "timing_type": a.timing_type,
+                  "tables": a.tables} for a in tables.arcs],
+        "capacitance": tables.capacitance, "leakage": tables.leakage,
+        "constraints": [{"pin": c[0], "related": c[1], "timing_type": c[2], "tables": c[3]}
+                        for c in tables.constraints],
+        "pulses": [{"pin": p, "values": v} for p, v in tables.pulses],
+    }
+
+
+# RUN
+def execute(job: measure.Job):
+    try:
+        return job, measure.run(job), None
+    except CharError as error:
+        return job, None, str(error)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="rulix.char")
+    parser.add_argument("cells", nargs="*", type=Path, help="cell tomls")
+    parser.add_argument("--kit-cells", nargs="*", default=[], help="kit cells set beside the kit's own tables")
+    parser.add_argument("--corners", type=Path, default=Path("signoff/rulix.limits.toml"))
+    parser.add_argument("--only", nargs="*", default=None, help="corner names")
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--lib", type=Path, default=Path("build/lib"))
+    parser.add_argument("--work", type=Path, default=Path("build/char"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    try:
+        kit = read.library(kit_library("tt"))
+        slews, loads = kit_index(kit)
+        chosen = [c for c in corners(args.corners) if args.only is None or c.name in args.only]
+        if args.only and len(chosen) != len(args.only):
+            raise CharError(f"unknown corner among {', '.join(args.only)}")
+        areas = {}
+        for path in args.cells:
+            lef = args.lef / f"{path.stem}.lef"
+            try:
+                areas.update(results.kit_areas(lef))
+            except results.ResultsError as error:
+                raise CharError(str(error)) from error
+        ours = []
+        for path in args.cells:
+            if path.stem not in areas:
+                raise CharError(f"{args.lef / (path.stem + '.lef')}: no SIZE for {path.stem}")
+            cell = logic.from_toml(path, areas[path.stem])
+            netlist = args.extracted / f"{cell.name}.spice"
+            cell.ports = logic.subckt_ports(netlist, cell.name)
+            ours.append((cell, netlist))
+        theirs = [(kit_cell(kit, name, args.extracted / f"{name}.spice"), args.extracted / f"{name}.spice")
+                  for name in args.kit_cells]
+    except CharError as error:
+        print(f"rulix.char: {error}", file=sys.stderr)
+        return 1
+
+    root = args.work / "runs"
+    jobs, groups = [], {}
+    for corner in chosen:
+        corner_slews, corner_loads = grid(corner, slews, loads)
+        for cell, netlist in ours:
+            found = plan(cell, corner, netlist, root, corner_slews, corner_loads, slews[0], False)
+            groups[(cell.name, corner.name)] = len(found)
+            jobs += found
+        if corner.name in REFERENCE_CORNERS:
+            for cell, netlist in theirs:
+                found = plan(cell, corner, netlist, root, corner_slews, corner_loads, slews[0], True)
+                groups[(cell.name, corner.name)] = len(found)
+                jobs += found
+    jobs.sort(key=cost, reverse=True)
+
+    outcomes, seconds, failures = {}, {}, []
+    with multiprocessing.get_context("fork").Pool(max(1, args.jobs)) as pool:
+        for job, outcome, error in pool.imap_unordered(execute, jobs):
+            key = (job.cell.name, job.corner.name)
+            if error:
+                failures.append(error)
+                print(f"rulix.char: {error}", file=sys.stderr, flush=True)
+                continue
+            outcomes.setdefault(key, []).append(outcome)
+            seconds[key] = seconds.get(key, 0.0) + outcome["seconds"]
+            if len(outcomes[key]) == groups[key]:
+                print(f"rulix.char: {key[0]} at {key[1]}, {groups[key]} decks, {seconds[key]:.1f} core-s",
+                      flush=True)
+    if failures:
+        print(f"rulix.char: {len(failures)} of {len(jobs)} decks failed", file=sys.stderr)
+        return 1
+
+    try:
+        for corner in chosen:
+            corner_slews, corner_loads = grid(corner, slews, loads)
+            coarse = tuple(slews[i] for i in COARSE)
+            written = []
+            folder = args.work / "tables" / corner.name
+            folder.mkdir(parents=True, exist_ok=True)
+            for cell, _ in ours + (theirs if corner.name in REFERENCE_CORNERS else []):
+                key = (cell.name, corner.name)
+                tables = cell_tables(cell, outcomes[key], corner_slews, corner_loads, coarse,
+                                     f"{cell.name} at {corner.name}")
+                (folder / f"{cell.name}.json").write_text(json.dumps(table_record(tables, seconds[key]), indent=1))
+                if cell.name in {c.name for c, _ in ours}:
+                    written.append(tables)
+            if written:
+                args.lib.mkdir(parents=True, exist_ok=True)
+                path = args.lib / f"{corner.liberty_name}.lib"
+                path.write_text(liberty.library_text(corner.liberty_name, corner, written, GENERATOR))
+                print(f"rulix.char: wrote {path}")
+        budget = {f"{cell} {corner}": round(value, 1) for (cell, corner), value in sorted(seconds.items())}
+        (args.work / "seconds.json").write_text(json.dumps(budget, indent=1) + "\n")
+    except CharError as error:
+        print(f"rulix.char: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,336 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from rulix import spice_run
+from rulix.char.logic import CharError
+
+# The kit's straight ramp: the 20 % to 80 % slew spans 60 % of the full edge.
+SLEW_SHARE = 0.6
+DELAY_LEVEL = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+SETTLED = 0.05
+OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-12 numdgt=12"
+
+
+# CORNERS
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def liberty_name(self) -> str:
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        degrees = f"{self.temp:g}".replace("-", "m")
+        return f"rulix_{self.process}_{volts}V_{degrees}C"
+
+
+# WAVES
+class Wave:
+    """Piecewise-linear input in shares of the supply, edges placed by their 50 % time."""
+
+    def __init__(self, level: int):
+        self.points = [(0.0, float(level))]
+
+    @property
+    def level(self) -> float:
+        return self.points[-1][1]
+
+    def edge(self, middle: float, slew: float, to: int) -> "Wave":
+        half = slew / SLEW_SHARE / 2
+        start = middle - half
+        if start <= self.points[-1][0]:
+            raise CharError(f"an edge at {middle:g} ns starts before the previous point of its wave")
+        if float(to) == self.level:
+            raise CharError(f"an edge at {middle:g} ns does not change the level")
+        self.points += [(start, self.level), (middle + half, float(to))]
+        return self
+
+    def pulse(self, middle: float, width: float, slew: float) -> "Wave":
+        """A pulse to the other level whose 50 % points lie width apart; it is a triangle
+        that stops short of the rail when width is less than one full edge."""
+        full = slew / SLEW_SHARE
+        if width >= full:
+            return self.edge(middle, slew, 1 - int(self.level)).edge(middle + width, slew, 1 - int(self.level))
+        if width <= 0:
+            raise CharError(f"a pulse of {width:g} ns")
+        start = middle - full / 2
+        if start <= self.points[-1][0]:
+            raise CharError(f"a pulse at {middle:g} ns starts before the previous point of its wave")
+        base = self.level
+        peak = 0.5 + width / full / 2
+        self.points += [(start, base), (middle + width / 2, abs(base - peak)), (middle + width + full / 2, base)]
+        return self
+
+    def complement(self) -> "Wave":
+        other = Wave(0)
+        other.points = [(t, 1.0 - v) for t, v in self.points]
+        return other
+
+    def pwl(self, vdd: float) -> str:
+        return " ".join(f"{t * 1e-9:.6e} {v * vdd:.6g}" for t, v in self.points)
+
+
+@dataclass
+class Run:
+    """One transient of the single instance: its input waves, the load on every output,
+    the stop time, the first and largest steps, and inputs whose source current is saved."""
+    waves: dict
+    load: float
+    stop: float
+    step: float
+    largest_step: float
+    current_pins: tuple = ()
+    probes: tuple = ()
+
+
+@dataclass
+class Result:
+    time: numpy.ndarray
+    columns: dict = field(default_factory=dict)
+
+    def __getitem__(self, name: str) -> numpy.ndarray:
+        return self.columns[name]
+
+
+def node(pin: str) -> str:
+    return f"n_{pin.lower()}"
+
+
+def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models: Path) -> tuple[str, list]:
+    """One instance, and one transient a run that alters the sources and loads, so that the
+    models load once a deck and each run costs only its own points."""
+    if not runs:
+        raise CharError(f"{name}: no runs")
+    first = runs[0]
+    for run in runs:
+        missing = [pin for pin in cell.inputs if pin not in run.waves]
+        if missing:
+            raise CharError(f"{cell.name} {name}: a run drives no wave on {', '.join(missing)}")
+
+    connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
+    lines = [
+        f"* {cell.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {len(runs)} runs",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".include {netlist.resolve()}",
+        OPTIONS,
+        f"x0 {' '.join(connections)} {cell.name}",
+        f"vdd vdd 0 {corner.vdd:g}",
+    ]
+    for pin in cell.inputs:
+        lines.append(f"v_{pin.lower()} {node(pin)} 0 pwl({first.waves[pin].pwl(corner.vdd)})")
+    for out in cell.outputs:
+        lines.append(f"c_{out.lower()} {node(out)} 0 {first.load:g}p")
+    lines += [".control", "set wr_singlescale"]
+
+    files = []
+    for index, run in enumerate(runs):
+        vectors = [f"v({node(out)})" for out in cell.outputs] + ["i(vdd)"]
+        vectors += [f"i(v_{pin.lower()})" for pin in run.current_pins]
+        vectors += [f"v(x0.{net})" for net in run.probes]
+        if index:
+            for pin in cell.inputs:
+                lines.append(f"alter @v_{pin.lower()}[pwl] = [ {run.waves[pin].pwl(corner.vdd)} ]")
+            for out in cell.outputs:
+                lines.append(f"alter c_{out.lower()} = {run.load * 1e-12:.6e}")
+        data = f"{name}.{index}.txt"
+        lines += [
+            f"save {' '.join(vectors)}",
+            f"tran {run.step * 1e-9:.4e} {run.stop * 1e-9:.6e} 0 {run.largest_step * 1e-9:.4e}",
+            f"wrdata {data} {' '.join(vectors)}",
+            "destroy all",
+        ]
+        files.append((data, vectors))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), files
+
+
+def internal_nets(netlist: Path, name: str) -> list[str]:
+    """Nets of a subcircuit that are not its ports, from its device and parasitic lines."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise CharError(f"{netlist}: {error}") from error
+    ports, nets, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = set(words[2:]), True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            count = {"x": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0].lower())
+            if count is None:
+                raise CharError(f"{netlist}: cannot read '{line.strip()}'")
+            for net in words[1:1 + count]:
+                if net not in ports and net != "0" and net not in nets:
+                    nets.append(net)
+    if ports is None:
+        raise CharError(f"{netlist}: no .subckt {name}")
+    return nets
+
+
+def worker_folder(root: Path) -> Path:
+    folder = Path(root) / f"worker{os.getpid()}"
+    if not (folder / ".spiceinit").is_file():
+        spice_run.write_spiceinit(folder)
+    return folder
+
+
+def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: str) -> tuple[list, float]:
+    """Results of each run and the CPU seconds that ngspice took."""
+    try:
+        models = spice_run.kit_folder() / "models"
+    except spice_run.BenchError as error:
+        raise CharError(str(error)) from error
+    folder = worker_folder(root)
+    text, files = deck_text(cell, corner, netlist, runs, name, models)
+    (folder / f"{name}.sp").write_text(text)
+    for data, _ in files:
+        (folder / data).unlink(missing_ok=True)
+
+    before = os.times()
+    try:
+        output = spice_run.run_ngspice(folder, f"{name}.sp")
+    except spice_run.BenchError as error:
+        raise CharError(f"{cell.name} {name}: {error}") from error
+    after = os.times()
+    (folder / f"{name}.log").write_text(output)
+    if re.search(r"^\s*error\b|simulation\(s\) aborted|timestep too small", output, re.MULTILINE | re.IGNORECASE):
+        raise CharError(f"{cell.name} {name}: ngspice reported an error, see {folder / (name + '.log')}")
+    seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    return [read_data(folder / data, vectors) for data, vectors in files], seconds
+
+
+def operating_points(cell, corner: Corner, netlist: Path, states: list, root: Path, name: str,
+                     nodesets: dict | None = None) -> tuple[list, float]:
+    """Power in W drawn from the supply and the inputs at the DC operating point of each state."""
+    try:
+        models = spice_run.kit_folder() / "models"
+    except spice_run.BenchError as error:
+        raise CharError(str(error)) from error
+    connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
+    lines = [
+        f"* {cell.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {len(states)} operating points",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".include {netlist.resolve()}",
+        OPTIONS,
+        f"x0 {' '.join(connections)} {cell.name}",
+        f"vdd vdd 0 {corner.vdd:g}",
+    ]
+    for pin in cell.inputs:
+        lines.append(f"v_{pin.lower()} {node(pin)} 0 0")
+    for net, volts in (nodesets or {}).items():
+        lines.append(f".nodeset v({net})={volts:.6g}")
+    lines += [".control"]
+    for index, state in enumerate(states):
+        missing = [pin for pin in cell.inputs if pin not in state]
+        if missing:
+            raise CharError(f"{cell.name} {name}: a state sets no level on {', '.join(missing)}")
+        for pin in cell.inputs:
+            lines.append(f"alter v_{pin.lower()} = {state[pin] * corner.vdd:g}")
+        # Power from every source, so that gate leakage fed by the inputs counts too
+        power = " + ".join([f"{corner.vdd:g} * i(vdd)"] + [f"{state[pin] * corner.vdd:g} * i(v_{pin.lower()})"
+                                                           for pin in cell.inputs if state[pin]])
+        lines += ["op", f"let power = {power}", f"echo leakage{index} = $&power", "destroy all"]
+    lines += [".endc", ".end", ""]
+
+    folder = worker_folder(root)
+    (folder / f"{name}.sp").write_text("\n".join(lines))
+    before = os.times()
+    try:
+        output = spice_run.run_ngspice(folder, f"{name}.sp")
+    except spice_run.BenchError as error:
+        raise CharError(f"{cell.name} {name}: {error}") from error
+    after = os.times()
+    (folder / f"{name}.log").write_text(output)
+    currents = {}
+    for line in output.splitlines():
+        match = re.match(r"^leakage(\d+) = (\S+)\s*$", line.strip())
+        if match:
+            try:
+                currents[int(match.group(1))] = -float(match.group(2))
+            except ValueError as error:
+                raise CharError(f"{cell.name} {name}: unreadable power '{line.strip()}'") from error
+    if sorted(currents) != list(range(len(states))):
+        raise CharError(f"{cell.name} {name}: {len(currents)} of {len(states)} operating points printed, "
+                        f"see {folder / (name + '.log')}")
+    seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    return [currents[index] for index in range(len(states))], seconds
+
+
+def read_data(path: Path, vectors: list[str]) -> Result:
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CharError(f"{path}: cannot read the waveforms: {error}") from error
+    if table.shape[1] != len(vectors) + 1:
+        raise CharError(f"{path}: {table.shape[1]} columns, expected {len(vectors) + 1}")
+    if table.shape[0] < 3:
+        raise CharError(f"{path}: only {table.shape[0]} time points")
+    result = Result(time=table[:, 0] * 1e9)
+    for column, vector in enumerate(vectors, start=1):
+        result.columns[vector] = table[:, column]
+    return result
+
+
+# MEASUREMENTS
+def crossing(times, values, level: float, rising: bool, start: float, stop: float) -> float:
+    """First time after start at which values pass level in the given direction."""
+    inside = (times >= start) & (times <= stop)
+    index = numpy.nonzero(inside)[0]
+    if len(index) < 2:
+        raise CharError(f"no samples between {start:g} and {stop:g} ns")
+    t, v = times[index], values[index]
+    if rising:
+        passed = numpy.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        passed = numpy.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    if len(passed) == 0:
+        raise CharError(f"the signal does not {'rise' if rising else 'fall'} through {level:g} "
+                        f"between {start:g} and {stop:g} ns")
+    k = passed[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def value_at(times, values, moment: float) -> float:
+    # The last sample may fall short of the stop time by rounding
+    if moment > times[-1] and moment - times[-1] < 1e-6 * max(1.0, abs(moment)):
+        moment = times[-1]
+    if moment < times[0] or moment > times[-1]:
+        raise CharError(f"{moment:g} ns lies outside the simulation")
+    return float(numpy.interp(moment, times, values))
+
+
+def transition(times, values, vdd: float, rising: bool, start: float, stop: float) -> tuple[float, float]:
+    """Time of the 50 % crossing and the 20 % to 80 % slew of one output edge."""
+    settled = value_at(times, values, stop)
+    target = vdd if rising else 0.0
+    if abs(settled - target) > SETTLED * vdd:
+        raise CharError(f"the output has not settled {'high' if rising else 'low'} by {stop:g} ns "
+                        f"({settled:.3f} V)")
+    middle = crossing(times, values, DELAY_LEVEL * vdd, rising, start, stop)
+    low = crossing(times, values, SLEW_LOW * vdd, rising, start, stop)
+    high = crossing(times, values, SLEW_HIGH * vdd, rising, start, stop)
+    slew = high - low if rising else low - high
+    if slew <= 0:
+        raise CharError(f"an output edge between {start:g} and {stop:g} ns has a slew of {slew:g} ns")
+    return middle, slew
+
+
+def charge(times, current, start: float, stop: float) -> float:
+    """Charge in pC delivered by a source between two times, positive out of its plus node."""
+    inside = (times >= start) & (times <= stop)
+    t = numpy.concatenate(([start], times[inside], [stop]))
+    i = numpy.interp(t, times, -current)
+    return float(numpy.trapezoid(i, t)) * 1e-9 * 1e12

@@ -1,0 +1,410 @@
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy
+
+from rulix.char.deck import (SLEW_SHARE, Corner, Run, Wave, charge, internal_nets, node, operating_points,
+                             simulate, transition)
+from rulix.char.logic import CharError
+
+# Each run's settling time grows with its load. Preparation edges (a latch's
+# state, a side input) use the kit's fastest slew index.
+LEAD = 0.1
+QUIET = 0.3
+SETTLE_BASE = 1.0
+SETTLE_PER_PF = 30.0
+STEPS_A_WINDOW = 50
+PUSH_OUT = 0.01
+GLITCH = 0.5
+CAPACITANCE_SLEW = 0.05
+CAPACITANCE_LOAD = 0.001
+BISECTION_STEPS = 10
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    cell: object
+    corner: Corner
+    netlist: Path
+    root: Path
+    pin: str = ""
+    state: tuple = ()
+    slews: tuple = ()
+    loads: tuple = ()
+    related_slews: tuple = ()
+    fast: float = 0.0
+    rising: bool = True
+
+    @property
+    def name(self) -> str:
+        state = "".join(f"_{p.lower()}{v}" for p, v in self.state)
+        edge = "" if self.kind in ("arc", "enable", "capacitance", "leakage", "pulse") else ("_rise" if self.rising else "_fall")
+        return f"{self.cell.name}_{self.corner.name}_{self.kind}_{self.pin.lower()}{state}{edge}"
+
+
+def full(slew: float) -> float:
+    return slew / SLEW_SHARE
+
+
+def settle(load: float) -> float:
+    return SETTLE_BASE + SETTLE_PER_PF * load
+
+
+def driven(cell, waves: dict) -> dict:
+    """Adds each partner's complementary wave and holds every other input low."""
+    waves = dict(waves)
+    for pin in list(waves):
+        partner = cell.partner(pin)
+        if partner is not None and partner not in waves:
+            waves[partner] = waves[pin].complement()
+    for pin in cell.inputs:
+        if pin not in waves:
+            partner = cell.partner(pin)
+            waves[pin] = waves[partner].complement() if partner in waves else Wave(0)
+    return waves
+
+
+def side_waves(state) -> dict:
+    return {pin: Wave(level) for pin, level in dict(state).items()}
+
+
+def run_for(cell, waves: dict, load: float, stop: float, slew: float, currents: tuple = ()) -> Run:
+    return Run(waves=driven(cell, waves), load=load, stop=stop, step=full(slew) / 10,
+               largest_step=stop / STEPS_A_WINDOW, current_pins=currents)
+
+
+def supply_energy(result, vdd: float, start: float, stop: float) -> float:
+    """Energy in pJ drawn from the supply over a window. The cell's leakage over the
+    window is taken off later, from the operating points."""
+    return charge(result.time, result["i(vdd)"], start, stop) * vdd
+
+
+def output_edge(job, result, out: str, rises: bool, start: float, stop: float, where: str) -> tuple[float, float]:
+    try:
+        return transition(result.time, result[f"v(n_{out.lower()})"], job.corner.vdd, rises, start, stop)
+    except CharError as error:
+        raise CharError(f"{job.name}, {where}, {out}: {error}") from error
+
+
+# COMBINATIONAL ARCS AND THE OPEN LATCH
+def arc_run(job: Job) -> dict:
+    """Both edges of one pin at one side state, one run a point."""
+    cell, corner = job.cell, job.corner
+    points = [(s, c) for s in job.slews for c in job.loads]
+    runs, times = [], []
+    for slew, load in points:
+        window = full(slew) + settle(load) + QUIET
+        first = LEAD + full(slew) / 2
+        second = first + window
+        wave = Wave(0).edge(first, slew, 1).edge(second, slew, 0)
+        runs.append(run_for(cell, {job.pin: wave, **side_waves(job.state)}, load, second + window, slew))
+        times.append((first, second, second + window))
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
+
+    state = dict(job.state)
+    before = {out: cell.settled(out, {**state, job.pin: 0}) for out in cell.outputs}
+    after = {out: cell.settled(out, {**state, job.pin: 1}) for out in cell.outputs}
+    edges = []
+    for (slew, load), (first, second, stop), result in zip(points, times, results):
+        half = full(slew) / 2
+        for middle, end, rising in ((first, second - half, True), (second, stop, False)):
+            energy = supply_energy(result, corner.vdd, middle - half, end)
+            outputs = {}
+            for out in cell.outputs:
+                if before[out] == after[out]:
+                    continue
+                out_rises = (after[out] == 1) == rising
+                crossed, out_slew = output_edge(job, result, out, out_rises, middle - half, end,
+                                                f"slew {slew:g} ns, load {load:g} pF")
+                outputs[out] = (out_rises, crossed - middle, out_slew)
+                if out_rises:
+                    energy -= load * corner.vdd ** 2
+            edges.append({"slew": slew, "load": load, "input_rises": rising, "outputs": outputs, "energy": energy,
+                          "window": end - middle + half})
+    return {"job": job.name, "kind": "arc", "pin": job.pin, "state": job.state, "edges": edges, "seconds": seconds}
+
+
+# LATCH ENABLE TO OUTPUT
+def enable_run(job: Job) -> dict:
+    """The latch closes, D moves, and the enable opens at the point's slew, once for each
+    output direction."""
+    cell, corner = job.cell, job.corner
+    enable, data = cell.latch["enable"], cell.latch["data"]
+    fast = full(job.fast)
+    points = [(s, c) for s in job.slews for c in job.loads]
+    runs, times = [], []
+    for slew, load in points:
+        window = full(slew) + settle(load) + QUIET
+        close_first = LEAD + fast
+        data_first = close_first + fast + QUIET
+        open_first = data_first + fast + QUIET + full(slew) / 2
+        close_second = open_first + window
+        data_second = close_second + full(slew) / 2 + fast + QUIET
+        open_second = data_second + fast + QUIET + full(slew) / 2
+        stop = open_second + window
+        enable_wave = (Wave(1).edge(close_first, job.fast, 0).edge(open_first, slew, 1)
+                       .edge(close_second, slew, 0).edge(open_second, slew, 1))
+        data_wave = Wave(0).edge(data_first, job.fast, 1).edge(data_second, job.fast, 0)
+        runs.append(run_for(cell, {enable: enable_wave, data: data_wave}, load, stop, min(slew, job.fast)))
+        times.append(((open_first, close_second - full(slew) / 2, 1), (open_second, stop, 0)))
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
+
+    state = cell.latch["state"]
+    edges = []
+    for (slew, load), windows, result in zip(points, times, results):
+        half = full(slew) / 2
+        for middle, end, stored in windows:
+            energy = supply_energy(result, corner.vdd, middle - half, end)
+            outputs = {}
+            for out in cell.outputs:
+                out_rises = cell.output(out, {state: stored}) == 1
+                crossed, out_slew = output_edge(job, result, out, out_rises, middle - half, end,
+                                                f"slew {slew:g} ns, load {load:g} pF")
+                outputs[out] = (out_rises, crossed - middle, out_slew)
+                if out_rises:
+                    energy -= load * corner.vdd ** 2
+            edges.append({"slew": slew, "load": load, "input_rises": True, "outputs": outputs,
+                          "energy": energy, "window": end - middle + half, "data": stored})
+    return {"job": job.name, "kind": "arc", "pin": enable, "state": (), "edges": edges, "seconds": seconds}
+
+
+# CONSTRAINTS
+def constraint_run(job: Job) -> dict:
+    """Setup, hold or pulse width at each point, by a bisection of a fixed number of steps
+    between ends that must fail and work."""
+    if job.kind == "pulse":
+        points = [(None, s, level) for s in job.related_slews for level in (0, 1)]
+    else:
+        points = [(d, e, None) for d in job.slews for e in job.related_slews]
+    low, high = bracket(job)
+    lows, highs = [low] * len(points), [high] * len(points)
+
+    # BRACKET
+    trial = trial_run(job, points + points, lows + highs, None, "bracket")
+    seconds = trial["seconds"]
+    reference = trial["delays"][len(points):]
+    for index, point in enumerate(points):
+        if trial["works"][index]:
+            raise CharError(f"{job.name} at {point}: the cell works at {low:g} ns, the lower end of the search")
+        if not trial["works"][len(points) + index]:
+            raise CharError(f"{job.name} at {point}: the cell fails at {high:g} ns, the upper end of the search")
+
+    # BISECTION
+    for step in range(BISECTION_STEPS):
+        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
+        trial = trial_run(job, points, middles, reference, f"step{step}")
+        seconds += trial["seconds"]
+        for index, works in enumerate(trial["works"]):
+            if works:
+                highs[index] = middles[index]
+            else:
+                lows[index] = middles[index]
+
+    values = {}
+    for (d, e, level), value in zip(points, highs):
+        key = (e,) if job.kind == "pulse" else (d, e)
+        values[key] = max(values.get(key, -numpy.inf), value)
+    return {"job": job.name, "kind": job.kind, "rising": job.rising, "values": values,
+            "resolution": (high - low) / 2 ** BISECTION_STEPS, "seconds": seconds}
+
+
+def bracket(job: Job) -> tuple[float, float]:
+    slowest = full(max(job.slews + job.related_slews))
+    if job.kind == "setup":
+        return -slowest, 2 * slowest + 2.0
+    if job.kind == "hold":
+        return -2 * slowest - 2.0, slowest + 1.0
+    return full(min(job.related_slews)) / 10, 2 * slowest + 3.0
+
+
+def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict:
+    """One run a point: the latch is judged to work when its output ends right with no
+    glitch and, where a reference delay exists, with less push-out than PUSH_OUT."""
+    cell, corner = job.cell, job.corner
+    enable, data = cell.latch["enable"], cell.latch["data"]
+    load = job.loads[0]
+    fast = full(job.fast)
+    runs, moments = [], []
+    for (d_slew, e_slew, level), value in zip(points, values):
+        slowest = full(max(e_slew, d_slew or 0, job.fast))
+        moment = LEAD + 2 * fast + QUIET + slowest + abs(value)
+        stop = moment + abs(value) + slowest + settle(load) + QUIET
+        if job.kind == "setup":
+            new = 1 if job.rising else 0
+            waves = {enable: Wave(1).edge(moment, e_slew, 0), data: Wave(1 - new).edge(moment - value, d_slew, new)}
+        elif job.kind == "hold":
+            old = 0 if job.rising else 1
+            waves = {enable: Wave(1).edge(moment, e_slew, 0), data: Wave(old).edge(moment + value, d_slew, 1 - old)}
+        else:
+            waves = {enable: Wave(1).edge(LEAD + fast, job.fast, 0).pulse(moment, value, e_slew),
+                     data: Wave(1 - level).edge(LEAD + 2 * fast + QUIET / 2, job.fast, level)}
+        runs.append(run_for(cell, waves, load, stop, min(e_slew, d_slew or e_slew, job.fast)))
+        moments.append(moment)
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_{tag}")
+
+    state = cell.latch["state"]
+    works, delays = [], []
+    for index, (((d_slew, e_slew, level), value), moment, result) in enumerate(zip(zip(points, values), moments,
+                                                                                   results)):
+        if job.kind == "setup":
+            stored, start = (1 if job.rising else 0), moment - value
+        elif job.kind == "hold":
+            stored, start = (0 if job.rising else 1), moment
+        else:
+            stored, start = level, moment
+        waves = {out: result[f"v({node(out)})"] for out in cell.outputs}
+        expected = {out: cell.output(out, {state: stored}) for out in cell.outputs}
+        if job.kind == "hold":
+            works.append(stands(result.time, waves, expected, min(start, moment + value), corner.vdd))
+            delays.append(())
+        else:
+            ok, found = captured(result.time, waves, expected, start, min(start, moment) - full(e_slew), corner.vdd,
+                                 None if reference is None else reference[index])
+            works.append(ok)
+            delays.append(found)
+    return {"works": works, "delays": delays, "seconds": seconds}
+
+
+def stands(times, waves: dict, expected: dict, since: float, vdd: float) -> bool:
+    """Every output ends at its level and strays from it by less than GLITCH of the swing."""
+    inside = times >= since
+    for out, wave in waves.items():
+        rail = vdd * expected[out]
+        if (wave[-1] > vdd / 2) != bool(expected[out]):
+            return False
+        if numpy.max(numpy.abs(wave[inside] - rail)) >= GLITCH * vdd:
+            return False
+    return True
+
+
+def captured(times, waves: dict, expected: dict, start: float, search_from: float, vdd: float,
+             reference: tuple | None) -> tuple[bool, tuple]:
+    """Every output reaches its new level, and no later than PUSH_OUT beyond its reference delay."""
+    delays = []
+    for position, (out, wave) in enumerate(waves.items()):
+        if (wave[-1] > vdd / 2) != bool(expected[out]):
+            return False, tuple(delays)
+        try:
+            crossed, _ = transition(times, wave, vdd, bool(expected[out]), search_from, times[-1])
+        except CharError:
+            return False, tuple(delays)
+        delay = crossed - start
+        delays.append(delay)
+        if reference is not None and delay > reference[position] + PUSH_OUT * abs(reference[position]):
+            return False, tuple(delays)
+    return True, tuple(delays)
+
+
+# CAPACITANCE
+def capacitance_cases(cell) -> list[tuple[str, int, dict]]:
+    """Each leading pin with its first level and side state. A latch starts open, so that
+    every run begins from a known state; a data pin that moves while the latch is
+    closed starts at the level that the latch stores."""
+    cases = []
+    for pin in cell.related:
+        others = [p for p in cell.related if p != pin]
+        for side in cell.states(others):
+            if cell.latch and pin == cell.latch["enable"]:
+                cases.append((pin, 1, side))
+            elif cell.latch and side.get(cell.latch["enable"]) == 0:
+                cases += [(pin, 0, side), (pin, 1, side)]
+            else:
+                cases.append((pin, 0, side))
+    return cases
+
+
+def capacitance_run(job: Job) -> dict:
+    """Charge over swing of each pin and its partner, moved to the other level and back at
+    every case."""
+    cell, corner = job.cell, job.corner
+    slew = CAPACITANCE_SLEW
+    ramp = full(slew)
+    close = LEAD + full(job.fast)
+    first = close + full(job.fast) + QUIET + ramp / 2
+    second = first + ramp + settle(CAPACITANCE_LOAD) + QUIET
+    stop = second + ramp / 2 + settle(CAPACITANCE_LOAD) + QUIET
+    cases = capacitance_cases(cell)
+
+    runs = []
+    for pin, level, side in cases:
+        waves = {pin: Wave(level).edge(first, slew, 1 - level).edge(second, slew, level)}
+        for other, value in side.items():
+            wave = Wave(1 if cell.latch and other == cell.latch["enable"] else value)
+            if wave.level != value:
+                wave.edge(close, job.fast, value)
+            waves[other] = wave
+        partner = cell.partner(pin)
+        currents = (pin,) + ((partner,) if partner else ())
+        runs.append(run_for(cell, waves, CAPACITANCE_LOAD, stop, min(slew, job.fast), currents))
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
+
+    capacitance = []
+    for (pin, level, side), result in zip(cases, results):
+        partner = cell.partner(pin)
+        for name, start in ((pin, level), (partner, 1 - level)):
+            if name is None:
+                continue
+            source = result[f"i(v_{name.lower()})"]
+            away = charge(result.time, source, first - ramp / 2, second - ramp / 2) / corner.vdd
+            back = charge(result.time, source, second - ramp / 2, stop) / corner.vdd
+            # Charge flows out of a source whose node rises
+            rise, fall = (away, -back) if start == 0 else (back, -away)
+            capacitance.append((name, rise, fall))
+    return {"job": job.name, "kind": "capacitance", "capacitance": capacitance, "seconds": seconds}
+
+
+# LEAKAGE
+def leakage_run(job: Job) -> dict:
+    """Supply current at the DC operating point of every legal state. A closed latch is
+    bistable, so its stored level is first written in a transient whose final node
+    voltages seed the operating point."""
+    cell, corner = job.cell, job.corner
+    open_states, closed_states = [], []
+    for state in cell.states(cell.related):
+        if cell.latch and state[cell.latch["enable"]] == 0:
+            closed_states += [(state, 0), (state, 1)]
+        else:
+            open_states.append((state, state.get(cell.latch["data"], 0) if cell.latch else 0))
+
+    powers, seconds = operating_points(cell, corner, job.netlist, [cell.full_state(s) for s, _ in open_states],
+                                         job.root, job.name)
+    found = list(zip(open_states, powers))
+    if closed_states:
+        enable, data = cell.latch["enable"], cell.latch["data"]
+        probes = tuple(internal_nets(job.netlist, cell.name))
+        fast = full(job.fast)
+        close = LEAD + fast
+        later = close + fast + QUIET
+        stop = later + fast + settle(CAPACITANCE_LOAD) + QUIET
+        runs = []
+        for state, stored in closed_states:
+            data_wave = Wave(stored)
+            if state[data] != stored:
+                data_wave.edge(later, job.fast, state[data])
+            waves = {enable: Wave(1).edge(close, job.fast, 0), data: data_wave}
+            runs.append(replace(run_for(cell, waves, CAPACITANCE_LOAD, stop, job.fast), probes=probes))
+        results, spent = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_preset")
+        seconds += spent
+        for index, ((state, stored), result) in enumerate(zip(closed_states, results)):
+            nodesets = {f"x0.{net}": float(result[f"v(x0.{net})"][-1]) for net in probes}
+            nodesets.update({node(out): float(result[f"v({node(out)})"][-1]) for out in cell.outputs})
+            power, spent = operating_points(cell, corner, job.netlist, [cell.full_state(state)], job.root,
+                                              f"{job.name}_closed{index}", nodesets)
+            seconds += spent
+            found.append(((state, stored), power[0]))
+    leakage = []
+    for (state, stored), watts in found:
+        values = dict(state)
+        if cell.latch:
+            values[cell.latch["state"]] = stored
+        leakage.append((tuple(sorted(values.items())), watts))
+    return {"job": job.name, "kind": "leakage", "leakage": leakage, "seconds": seconds}
+
+
+RUNNERS = {"arc": arc_run, "enable": enable_run, "setup": constraint_run, "hold": constraint_run,
+           "pulse": constraint_run, "capacitance": capacitance_run, "leakage": leakage_run}
+
+
+def run(job: Job) -> dict:
+    return RUNNERS[job.kind](job)
