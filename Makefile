@@ -73,7 +73,7 @@ place: build/template.json build/rules.json | setup
 # characterised at every corner, one ngspice run a worker.
 lib: extract | setup
 	$(STEP) characterisation $(PYTHON) -m rulix.char $(TOMLS) --kit-cells $(REFERENCE_CELLS)
-	$(STEP) reference $(PYTHON) -m rulix.char.reference $(REFERENCE_CELLS)
+	$(STEP) reference $(PYTHON) -m rulix.char.reference $(REFERENCE_CELLS) --ours $(CELLS)
 
 verilog: lib | setup
 	$(STEP) verilog $(PYTHON) -m rulix.verilog $(TOMLS) --liberty $(TYPICAL_LIBERTY) --out build/verilog

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Characterisation at a fine step on full grids and benches run twice put CI far over its 60 and 120 minute limits.
      - high
      - Benches run once inside signoff, the counter is split into a coarse power deck and short fine windows, characterisation scales each point's step and uses 5 by 5 grids, and the budget is kept in core-minutes.
-     - CI prints each step's time, and ``doc/results.md`` keeps the figures of the run that made them. Characterisation and benches are not built yet.
+     - CI prints each step's time, and ``doc/results.md`` keeps the figures of the run that made them. Characterisation is built and prints the core-seconds of each cell and corner, which ``doc/results.md`` scales to eleven cells. The benches other than ratio are not built yet.
    * - S1
      - The ratio rows run at tt and ss only. A weak NMOS stack against a strong PMOS load is worst at sf, so a cell can pass every row at ss and still fail at sf and -40 C after extraction.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Liberty and the count rows use ss at 125 C, but a ratioed carry chain is slowest cold, so static timing and the count rows can pass while the counter misses a carry at -40 C.
      - high
      - Add an ss, 1.08 V, -40 C Liberty and block timing corner, and run the counter count rows there too.
-     - The cold and hot delay probe in ``doc/sizing.md``. The specification now has the ss_cold corner, and logic on ru_culg_nand3_1 passes there in CI. Liberty and the count rows come with characterisation and the counter bench (pending ``rulix:liberty:run`` and ``rulix:spec:counter_*``).
+     - The cold and hot delay probe in ``doc/sizing.md``. The specification now has the ss_cold corner, and logic on ru_culg_nand3_1 passes there in CI. ``build/lib/rulix_ss_1p08V_m40C.lib`` holds the three built cells, and signoff's liberty and arcs checks pass on it in CI. The count rows come with the counter bench (pending ``rulix:spec:counter_*``).
    * - S3
      - The CULG counter's PHI1 and PHI2 come from the unmeasured stimulus supply, while each sg13g2_dfrbp_1 makes its clock phases from the measured supply, so the dI/dt comparison leaves out the CULG side's clock generator.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The cold corner of S2 adds about 30 core-minutes of characterisation and 15 to 25 of cold count runs, which takes the 2-core run to roughly 135 to 145 minutes against the 120-minute limit.
      - high
      - The cold Liberty holds delay, slew and 3 by 3 constraint tables only, the cold count rows run on the 7E and FE window decks of the ratioed versions, and the budget gets a cold row before the work goes in.
-     - Not built yet. CI's step times, once characterisation runs at the cold corners (pending ``rulix:liberty:run``).
+     - Partly built. The cold Liberty files hold delay, slew, energy, capacitance, leakage and 3 by 3 constraint tables, and CI prints the core-seconds of each cell and corner (``doc/results.md``). The cold count rows come with the counter bench (pending ``rulix:spec:counter_*``).
    * - S6
      - Near the ratio limit the switching time rises steeply with supply and width. In a stand-in probe at mos_sf and -40 C a stack that switches in 0.82 ns at 1.08 V takes 5.65 ns at 1.03 V, and the complementary node rises after 1 ns.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The kit ships no sg13g2_stdcell Liberty at ss, 1.08 V, -40 C, so a cold block corner lacks timing for the kit cells. A probe found kit inverter and NAND3 stage delays within 3 % between -40 and 125 C at ss.
      - medium
      - The cold block corner uses our cold Liberty for ru_ cells and the kit's slow_1p08V_125C with a 5 % derate for kit cells.
-     - Replaced by B3, which characterises the block's kit cells at the cold corners instead of derating. Not built yet (pending ``rulix:liberty:run`` and ``rulix:routed:run``).
+     - Replaced by B3, which characterises the block's kit cells at the cold corners instead of derating. Not built yet (pending ``rulix:routed:run``).
    * - S8
      - With one x1 ru_nolap_clk_1 driving sixteen latch clock inputs, slow edges can leave both phases above the NMOS threshold while the gap between 50 % crossings still reads 30 ps.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - ORFS's ihp-sg13g2 platform times only at its typical Liberty unless CORNERS is set, and the kit has no stdcell Liberty at 1.08 V and -40 C, so the cold carry chain is never timed in the block.
      - medium
      - The block sets CORNERS with one list a corner, and our characteriser also runs on the block's kit cells at ss_cold and sf_cold.
-     - Not built yet. OpenSTA's slack at every corner and the median error against the kit's tables (pending ``rulix:routed:run`` and ``rulix:liberty:run``).
+     - The median error against the kit's tables at tt and ss is printed in CI for sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dlhq_1 (``doc/results.md``). The block's kit cells at the cold corners and OpenSTA's slack come with the block (pending ``rulix:routed:run``).
    * - B4
      - The ratio rows are judged at 1.08 V only, and a stack that switches in 0.82 ns at 1.08 V took 5.65 ns at 1.03 V in a probe.
      - medium
@@ -160,5 +160,65 @@ The plan was reviewed before design work for ordinary operation, limits and mode
    * - C10
      - The block's kit cells at ss_cold and sf_cold are characterised by our own tool with no reference at those corners, and the tt and ss comparison with the kit's tables decides nothing.
      - low
-     - A median delay or slew error against the kit's tables beyond 10 % at tt or ss will be a listed miss with its cause.
-     - Not built yet (pending ``rulix:liberty:run``).
+     - A median delay or slew error against the kit's tables beyond 10 % at tt or ss is a listed miss with its cause.
+     - ``rulix.char.reference`` in CI, whose figures ``doc/results.md`` keeps. The kit cells of the block come with the block (pending ``rulix:routed:run``).
+   * - D1
+     - Each point runs as its own transient after ``alter``. If a transient started from the state the previous point left, or from a bistable operating point of the closed latch, a point could measure the wrong edge or none.
+     - high
+     - Each ``tran`` computes its own DC operating point, and every latch run starts with PHI1 high, where that point is unique. Every measured output edge must start within 5 % of one rail and end within 5 % of the other, or the run stops with the point named.
+     - signoff's arcs check re-simulates the PHI1 arc of ru_culg_lat_1 from its own one-point decks at the four corners and agrees in CI. The unit tests of ``deck.transition``.
+   * - D2
+     - PHI2 switches as the exact complement of PHI1 in every latch run. The Liberty has no PHI2 timing, and nothing shows how long the latch keeps its level with both phases low, which the non-overlap clock makes on purpose.
+     - high
+     - None in this change. The latch is characterised over the states that its ``legal`` expression allows, and both phases low lies outside them, as it does for logic. Retention beside the non-overlap gaps comes with ru_nolap_clk_1 and its bench.
+     - Not built yet (pending ``rulix:spec:nolap_gap_rise``, ``rulix:spec:nolap_gap_fall`` and the ru_nolap_clk_1 rows).
+   * - D3
+     - A complement such as A_N gets a capacitance but no arc, so in the block static timing misses the delay of the kit inverter that makes it, and a late complement is never timed.
+     - high
+     - None in this change. signoff asks for arcs from the pins that the function names, and the three cells pass with those. The block must time its complement inverters, which comes with the block.
+     - Not built yet (pending ``rulix:routed:run``).
+   * - D4
+     - Every side state at which an output moves gets a deck. For the LUT cells with ten single-rail inputs that is well over a thousand decks a corner, past the budget, and a `when` would be needed to state which state each table holds.
+     - high
+     - None needed for the three built cells, which have one to four side states a pin and 14 decks at most a corner. The LUT cells will need `when` groups or a screen of the side states at a few points before the full grid.
+     - CI's core-seconds a cell and corner (``doc/results.md``). The LUT cells are not built yet (pending rows of ru_tg_lut3_1 and ru_dcvspg_lut3_1).
+   * - D5
+     - If the window after an edge is too short for a slow ramp at a cold corner, the next edge starts before the output has settled and its delay and slew come out short.
+     - medium
+     - The window is the full input edge plus a settling time that grows with the load, each edge must start and end settled, and both ends of every bisection are run and checked before its first step.
+     - ``rulix.char`` stops with the point named when a window is short. The first CI-like run stopped on sg13g2_nand3_1 at ss at 0.3 pF, and the settling time per pF was raised from 20 to 30 ns.
+   * - D6
+     - A setup or pulse run works within 1 % of a reference delay from another run, which may lie near the step noise for short delays, so the bisection could land on noise.
+     - medium
+     - None. signoff runs the cell at each constraint and 30 % short of it at one grid point, and the three constraint kinds of ru_culg_lat_1 pass at the four corners.
+     - signoff's arcs items ``setup``, ``hold`` and ``pulse`` of ru_culg_lat_1 in CI.
+   * - D7
+     - A hold run works while the outputs stray by less than half the swing, so a run in which both rails move toward mid-rail passes. The latch's hold is negative, and a simulator without negative timing checks reads it as zero.
+     - medium
+     - Half the swing is the bound that signoff's own hold items state. doc/characterisation.md notes the negative hold in ``$setuphold``.
+     - signoff's arcs ``hold`` items of ru_culg_lat_1 in CI, which failed at -283.5 ps while our runs judged only Q and a tenth of the swing. The runs now judge every output at half the swing.
+   * - D8
+     - C and C_N of the XOR3 drive sources of the pass network, so their charge over swing includes conduction and differs by about three times between side states. The geometric middle is neither a capacitance nor the worst case.
+     - medium
+     - None in this change. signoff's capacitance items accept the middle within a factor of 1.35 of every state. The plan drives these pins from a buffer, whose timing with the real load comes with the block.
+     - signoff's ``capacitance/C`` and ``capacitance/C_N`` items of ru_culg_xor3_1 in CI. The block is pending (``rulix:routed:run``).
+   * - D9
+     - Energy is shared among the outputs that move, so an edge that moves no output, such as PHI1 while D equals Q, adds no internal power, and the clock power of the latch is missing.
+     - medium
+     - Each leading input pin now carries the mean supply energy of its rising and falling edges that move no output, from the capacitance runs. The leakage taken off each window is below 0.1 % of the smallest arc energy (150 pW over 10 ns is 1.5 aJ against 3.5 fJ), so the mean of the states serves.
+     - signoff's ``energy`` items of the input pins (A, B and C of ru_culg_nand3_1, D and PHI1 of ru_culg_lat_1) in CI. A PHI1 edge with D equal to Q draws almost nothing from VDD, because the clock's gate charge comes from the clock's driver and shows in the pin's capacitance.
+   * - D10
+     - Only the latch's sequential shape is described. The flip-flop, the hit latch and the counter bit need other capture and output edges, and the block's kit cells need constraints at the cold corners.
+     - medium
+     - These come with those cells and with the block. The characteriser reads the latch's shape from the cell's ``latch`` table, and a new shape gets its own table.
+     - Not built yet (pending rows of ru_culg_dff_1, ru_hit_lat_1, ru_cnt_bit_1 and ``rulix:routed:run``).
+   * - D11
+     - The reference judges only the median, so a wrong column could pass, and the kit cells might not share the index points of sg13g2_inv_1.
+     - medium
+     - The worst error, with its point, is printed beside each median. ``reference.errors`` stops when one of our points is not an index point of the kit cell's own table, so all three kit cells share ours.
+     - ``rulix.char.reference`` in CI (``doc/results.md``).
+   * - D12
+     - The cold corners and constraints use 3 by 3 points, so the small loads and short slews of most nets are read by interpolation between the first two points.
+     - medium
+     - ``rulix.char.reference`` reads each tt table of our cells from its 3 by 3 subset at the dropped points and prints the error, so that the cost of the coarse grid is known. The grid stays as the plan sets it.
+     - ``rulix.char.reference`` in CI (``doc/results.md``).

@@ -15,5 +15,14 @@ module ru_culg_lat_1 (D, D_N, PHI1, PHI2, Q, Q_N);
 
   assign Q = IQ;
   assign Q_N = ~IQ;
+
+  specify
+    (D => Q) = (0.463, 0.618);
+    (posedge PHI1 => (Q +: D)) = (0.456, 0.607);
+    (D => Q_N) = (0.462, 0.620);
+    (posedge PHI1 => (Q_N -: D)) = (0.450, 0.617);
+    $setuphold(negedge PHI1, D, 0.548, -0.374);
+    $width(posedge PHI1, 0.513);
+  endspecify
 endmodule
 `endcelldefine

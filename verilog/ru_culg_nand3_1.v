@@ -13,5 +13,14 @@ module ru_culg_nand3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N);
 
   assign Y = ~(A & B & C);
   assign Y_N = A & B & C;
+
+  specify
+    (A => Y) = (0.452, 0.589);
+    (B => Y) = (0.449, 0.579);
+    (C => Y) = (0.449, 0.563);
+    (A => Y_N) = (0.439, 0.606);
+    (B => Y_N) = (0.429, 0.625);
+    (C => Y_N) = (0.413, 0.648);
+  endspecify
 endmodule
 `endcelldefine

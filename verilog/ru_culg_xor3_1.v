@@ -13,5 +13,14 @@ module ru_culg_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N);
 
   assign Y = A ^ B ^ C;
   assign Y_N = ~(A ^ B ^ C);
+
+  specify
+    (A => Y) = (0.471, 0.565);
+    (B => Y) = (0.486, 0.585);
+    (C => Y) = (0.494, 0.569);
+    (A => Y_N) = (0.474, 0.569);
+    (B => Y_N) = (0.487, 0.586);
+    (C => Y_N) = (0.492, 0.578);
+  endspecify
 endmodule
 `endcelldefine

@@ -176,6 +176,7 @@ def cell_tables(cell: logic.Cell, outcomes: list, slews: tuple, loads: tuple, co
     for outcome in outcomes:
         if outcome["kind"] == "capacitance":
             tables.capacitance = liberty.capacitances(outcome["capacitance"])
+            tables.passive = liberty.passive_energies(outcome["passive"], mean_leakage)
         elif outcome["kind"] == "leakage":
             tables.leakage = liberty.leakages(outcome["leakage"], names)
         elif outcome["kind"] in ("setup", "hold"):
@@ -270,7 +271,9 @@ def main(argv=None) -> int:
     jobs.sort(key=cost, reverse=True)
 
     outcomes, seconds, failures = {}, {}, []
-    with multiprocessing.get_context("fork").Pool(max(1, args.jobs)) as pool:
+    before = os.times()
+    pool = multiprocessing.get_context("fork").Pool(max(1, args.jobs))
+    try:
         for job, outcome, error in pool.imap_unordered(execute, jobs):
             key = (job.cell.name, job.corner.name)
             if error:
@@ -282,6 +285,16 @@ def main(argv=None) -> int:
             if len(outcomes[key]) == groups[key]:
                 print(f"rulix.char: {key[0]} at {key[1]}, {groups[key]} decks, {seconds[key]:.1f} core-s",
                       flush=True)
+        pool.close()
+    finally:
+        pool.terminate()
+        pool.join()
+
+    # The workers' own CPU time, with their ngspice runs, as a second measure of the cost
+    after = os.times()
+    workers = after.children_user + after.children_system - before.children_user - before.children_system
+    print(f"rulix.char: {sum(seconds.values()):.1f} core-s in ngspice over {len(jobs)} decks, "
+          f"{workers:.1f} s of CPU in the workers")
     if failures:
         print(f"rulix.char: {len(failures)} of {len(jobs)} decks failed", file=sys.stderr)
         return 1
@@ -295,7 +308,9 @@ def main(argv=None) -> int:
             folder.mkdir(parents=True, exist_ok=True)
             for cell, _ in ours + (theirs if corner.name in REFERENCE_CORNERS else []):
                 key = (cell.name, corner.name)
-                tables = cell_tables(cell, outcomes[key], corner_slews, corner_loads, coarse,
+                # Decks finish in any order, so they are put in order of name first
+                ordered = sorted(outcomes[key], key=lambda outcome: outcome["job"])
+                tables = cell_tables(cell, ordered, corner_slews, corner_loads, coarse,
                                      f"{cell.name} at {corner.name}")
                 (folder / f"{cell.name}.json").write_text(json.dumps(table_record(tables, seconds[key]), indent=1))
                 if cell.name in {c.name for c, _ in ours}:

@@ -313,7 +313,12 @@ def value_at(times, values, moment: float) -> float:
 
 
 def transition(times, values, vdd: float, rising: bool, start: float, stop: float) -> tuple[float, float]:
-    """Time of the 50 % crossing and the 20 % to 80 % slew of one output edge."""
+    """Time of the 50 % crossing and the 20 % to 80 % slew of one output edge, which must
+    start settled at one rail and end settled at the other."""
+    before = value_at(times, values, start)
+    if abs(before - (0.0 if rising else vdd)) > SETTLED * vdd:
+        raise CharError(f"the output is not settled {'low' if rising else 'high'} at {start:g} ns "
+                        f"({before:.3f} V)")
     settled = value_at(times, values, stop)
     target = vdd if rising else 0.0
     if abs(settled - target) > SETTLED * vdd:

@@ -45,6 +45,7 @@ class CellTables:
     loads: tuple
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)  # pin -> (both, rise, fall) in pF
+    passive: dict = field(default_factory=dict)  # pin -> (rise, fall) in pJ, edges that move no output
     leakage: list = field(default_factory=list)  # (when, watts)
     constraints: list = field(default_factory=list)  # (pin, related, timing_type, {rise/fall: rows})
     pulses: list = field(default_factory=list)  # (pin, rows along the related slews)
@@ -105,6 +106,16 @@ def capacitances(entries: list) -> dict:
         found[pin][1].append(fall)
     return {pin: (middle_of_range(rises + falls), middle_of_range(rises), middle_of_range(falls))
             for pin, (rises, falls) in found.items()}
+
+
+def passive_energies(entries: list, leakage: float) -> dict:
+    """Mean energy of a pin's rising and falling edges that move no output, less leakage (W)."""
+    found = {}
+    for pin, rise, fall, rise_window, fall_window in entries:
+        found.setdefault(pin, ([], []))
+        found[pin][0].append(rise - leakage * rise_window * 1e-9 / WATTS_PER_UNIT)
+        found[pin][1].append(fall - leakage * fall_window * 1e-9 / WATTS_PER_UNIT)
+    return {pin: (sum(rises) / len(rises), sum(falls) / len(falls)) for pin, (rises, falls) in found.items()}
 
 
 def leakages(entries: list, names: dict) -> list:
@@ -222,6 +233,12 @@ def cell_text(cell: CellTables) -> str:
         text += f"      rise_capacitance : {number(rise)};\n"
         text += f"      fall_capacitance : {number(fall)};\n"
         text += f"      max_transition : {number(max(cell.slews))};\n"
+        if pin in cell.passive:
+            rise, fall = cell.passive[pin]
+            text += ("      internal_power () {\n"
+                     f'        rise_power (scalar) {{\n          values ("{number(rise)}");\n        }}\n'
+                     f'        fall_power (scalar) {{\n          values ("{number(fall)}");\n        }}\n'
+                     "      }\n")
         for constrained, related, timing_type, tables in cell.constraints:
             if constrained != pin:
                 continue

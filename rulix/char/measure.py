@@ -339,8 +339,13 @@ def capacitance_run(job: Job) -> dict:
         runs.append(run_for(cell, waves, CAPACITANCE_LOAD, stop, min(slew, job.fast), currents))
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
 
-    capacitance = []
+    capacitance, passive = [], []
     for (pin, level, side), result in zip(cases, results):
+        if not moves_output(cell, pin, level, side):
+            away = supply_energy(result, corner.vdd, first - ramp / 2, second - ramp / 2)
+            back = supply_energy(result, corner.vdd, second - ramp / 2, stop)
+            rise, fall = (away, back) if level == 0 else (back, away)
+            passive.append((pin, rise, fall, second - first, stop - second + ramp / 2))
         partner = cell.partner(pin)
         for name, start in ((pin, level), (partner, 1 - level)):
             if name is None:
@@ -351,7 +356,21 @@ def capacitance_run(job: Job) -> dict:
             # Charge flows out of a source whose node rises
             rise, fall = (away, -back) if start == 0 else (back, -away)
             capacitance.append((name, rise, fall))
-    return {"job": job.name, "kind": "capacitance", "capacitance": capacitance, "seconds": seconds}
+    return {"job": job.name, "kind": "capacitance", "capacitance": capacitance, "passive": passive,
+            "seconds": seconds}
+
+
+def moves_output(cell, pin: str, level: int, side: dict) -> bool:
+    """Whether moving the pin away from its first level and back moves any output. A latch
+    opens at the start and stores its data, as capacitance_cases sets it up."""
+    stored = side.get(cell.latch["data"], level) if cell.latch else 0
+    seen = []
+    for pin_level in (level, 1 - level, level):
+        values = {**side, pin: pin_level}
+        if cell.latch and values[cell.latch["enable"]] == 1:
+            stored = values[cell.latch["data"]]
+        seen.append(tuple(cell.settled(out, values, stored) for out in cell.outputs))
+    return len(set(seen)) > 1
 
 
 # LEAKAGE

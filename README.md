@@ -8,10 +8,10 @@ Both commands do all set-up on a fresh machine, including a virtual environment 
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the library (template, rules, netlists, layout, LEF, Verilog) under build/ and runs the whole sign-off |
+| `make signoff` | builds the library (template, rules, netlists, layout, LEF, extraction, Liberty, Verilog) under build/ and runs the whole sign-off |
 | `make test` | runs pytest, then the same build and sign-off |
 
-`make views` copies the built netlists, LEF, Verilog, the ratio bench's deck, doc/rules.md and the README with its cell table to cells/, lef/, verilog/, benches/, doc/ and the top folder for a commit. The sign-off compares those committed copies with the ones just built, so a stale view fails.
+`make views` copies the built netlists, LEF, Liberty, Verilog, the ratio bench's deck, doc/rules.md and the README with its cell table to cells/, lef/, lib/, verilog/, benches/, doc/ and the top folder for a commit. The sign-off compares those committed copies with the ones just built, so a stale view fails.
 
 Two design steps write into a cell's toml and are not run by CI. Their results are committed with the toml.
 
@@ -19,6 +19,8 @@ Two design steps write into a cell's toml and are not run by CI. Their results a
 - `make place CELL=CELL` searches for a placement that routes and writes it into the `[placement]` table at the end of the toml, with the number of tries and the seconds that the search took. Run it again after a width changes.
 
 `make cells` routes each committed placement once, one process a cell. A cell whose placement does not close is named with the nets that still clash, leaves no views behind, and fails the sign-off, while the other cells go on.
+
+`make lib` extracts the cells with `signoff extract` and characterises them with `rulix.char` at tt, ss, ss_cold and sf_cold, one Liberty file a corner in build/lib. It also characterises sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dlhq_1 at tt and ss and prints how far their tables lie from the kit's own. `make verilog` writes each cell's Verilog model with a specify block from the typical Liberty file. doc/characterisation.md describes the method.
 
 ## Tools
 
@@ -72,11 +74,11 @@ These figures come from the run of `studies/flexcell/run.sh` started on 2026-12-
 
 | folder | holds |
 |---|---|
-| rulix/ | template reader, rule table, netlist writer, sizing script, placer, router, the two layout paths, LEF, Verilog and README table writers |
+| rulix/ | template reader, rule table, netlist writer, sizing script, placer, router, the two layout paths, LEF, Verilog and README table writers, and the characteriser in rulix/char |
 | cells/ | one .toml and one generated .spice per cell |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views |
 | benches/ | the ratio bench's deck (written by rulix.size) and the hand check of the sizing |
 | signoff/ | rulix.toml, rulix.limits.toml (locked copy), pending |
 | tests/ | pytest, with cases/ for our own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
-| doc/ | design_review.rst, rules.md (generated), results.md (generated), sizing.md |
+| doc/ | design_review.rst, characterisation.md, rules.md (generated), results.md (generated), sizing.md |
 | studies/flexcell/ | the drc run on c4m-flexcell's stock cells and its report |

@@ -1,0 +1,76 @@
+# Characterisation
+
+`rulix.char` writes one Liberty file a corner from ngspice runs on the netlists that `signoff extract` writes. `make lib` runs the extraction, the characteriser and the comparison with the kit's own tables, and `make verilog` then writes each cell's specify block from the typical Liberty file.
+
+| corner | models | supply | temperature | Liberty file | grid |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | build/lib/rulix_tt_1p20V_25C.lib | 5 by 5 |
+| ss | mos_ss | 1.08 V | 125 C | build/lib/rulix_ss_1p08V_125C.lib | 5 by 5 |
+| ss_cold | mos_ss | 1.08 V | -40 C | build/lib/rulix_ss_1p08V_m40C.lib | 3 by 3 |
+| sf_cold | mos_sf | 1.08 V | -40 C | build/lib/rulix_sf_1p08V_m40C.lib | 3 by 3 |
+
+The corners are read from signoff/rulix.limits.toml. The models are the kit's PSP sections in cornerMOSlv.lib.
+
+## Conventions
+
+We follow the kit's Liberty files.
+
+- Delay runs from the input's 50 % point to the output's 50 % point.
+- Slew runs from 20 % to 80 % of the swing, with no derating.
+- The input is a straight ramp. Its 20 % to 80 % time is the table's slew, so the full edge lasts the slew divided by 0.6.
+- The load is a capacitor on each output. A cell with two outputs has the same load on both.
+- Time is in ns, capacitance in pF, energy in pJ and leakage in pW.
+
+The slews and loads are five of the seven index points of the kit's sg13g2_inv_1 tables (the first, second, fourth, sixth and last), so that every point of ours lies on a point of the kit's. The cold corners use the first, middle and last of those five, and so do the constraint tables at every corner.
+
+| index | points |
+|---|---|
+| slew, 5 by 5 (ns) | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 |
+| load, 5 by 5 (pF) | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
+| slew, 3 by 3 and constraints (ns) | 0.0186, 0.3294, 2.5074 |
+| load, 3 by 3 (pF) | 0.001, 0.0648, 0.3 |
+
+## Arcs
+
+A pair that the cell's `legal` expression ties, such as A and A_N, switches together, and the arcs start from the pin that the function names. A_N gets a capacitance but no arc.
+
+For each leading pin we list the side states of the other pins under which some output moves. Each side state gets one deck, and that deck runs one transient a point with the pin rising and then falling. The delay and slew tables hold, at each point, the slowest figure over every side state and both input edges at which the output moves that way. A non-unate arc, such as the XOR3's, takes both input edges.
+
+The latch has a transparent arc from D to each output with PHI1 high, and a rising_edge arc from PHI1, in which the latch is closed, D moves, and PHI1 opens at the point's slew. Each run covers both output directions.
+
+Internal energy is the energy drawn from the supply over the edge, less the load's C V^2 where an output rises and less the cell's mean leakage over the window. It is shared equally among the outputs that move on that edge, so that the internal_power groups of one related pin add up to the edge's energy. An edge that moves no output is measured in the capacitance runs below, and its mean energy goes into the input pin's own internal_power.
+
+## Capacitance and leakage
+
+Each leading pin, with its partner, is moved up and back at every side state with a 50 ps slew and a 1 fF load. The charge that each input source gives over the swing is that pin's capacitance at that state. The Liberty figure is the geometric middle of the smallest and largest of them, which lies within the least factor of every state.
+
+Leakage is the power from every source, inputs included, at the DC operating point of each legal state. A transient would leave floating stack nodes far from their DC values, and its last steps gave currents up to a few hundred times the operating point in a probe on ru_culg_nand3_1. A closed latch is bistable, so its stored level is first written in a transient whose final node voltages seed the operating point.
+
+## Constraints
+
+For the latch we find the setup and hold before PHI1 falls, for D rising and falling, and the minimum width of a PHI1 pulse. Each is a bisection of ten steps at every point of a 3 by 3 table, between ends of the search that must fail and work. A run at the upper end gives each output's reference delay.
+
+- A setup or pulse run works when every output reaches its new level no later than 1 % beyond its reference delay.
+- A hold run works when every output ends at its old level and strays from it by less than half the swing.
+
+The table holds the working end of the last step, which is at most one step of the search beyond the boundary. The sign-off runs the cell at each figure and 30 % short of it, and needs the first to work and the second to fail.
+
+The Verilog model's specify block takes the middle entry of each table of the typical Liberty file. Setup and hold go into one `$setuphold`, because the hold of the latch is negative. A simulator without negative timing checks takes that hold as zero.
+
+## Runs and cost
+
+Each deck is one instance of the cell and one transient a point. Sources and loads change between points with `alter`, so the models load once a deck. Each transient starts from its own DC operating point, and every latch run starts with PHI1 high, where that point is unique. A point's window is its full input edge plus a settling time that grows with its load. Every measured output edge must start within 5 % of one rail and end within 5 % of the other, or the run stops with the point named. The decks run in a pool of one worker a core, each worker in its own folder under build/char/runs, and each ngspice run has one thread.
+
+The plan put one instance of the cell a point in a single transient. In a probe on the A arc of ru_culg_nand3_1 at tt, that deck of 25 instances took 13.3 s, and the same 25 points run one after another in one deck took 3.2 s with the same figures. Every instance steps at the pace of the fastest edge in any of them, so the cost grows with the square of the points, and we run the points one after another. The probe script was not committed.
+
+CI prints the core-seconds of every cell and corner. doc/results.md keeps them, scaled to the plan's eleven cells.
+
+## Grids at the cold corners
+
+The cold corners and the constraints use 3 by 3 points, which static timing reads by bilinear interpolation. `rulix.char.reference` also reads each tt table of our cells from its 3 by 3 subset at the sixteen points that the subset drops, and prints the error against the measured entry. doc/results.md keeps those figures. The error is largest at the 23.4 fF load, between the first and middle points.
+
+## Reference
+
+The same runs characterise sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dlhq_1 at tt and ss from their extracted netlists, and `rulix.char.reference` sets each delay and slew entry beside the kit's entry at the same point. It prints the median and the worst error of each cell and corner. A median beyond 10 % is a listed miss. doc/results.md keeps the figures of the run that made them.
+
+The kit cells get no constraint, capacitance or leakage runs, because only their delay and slew tables are compared.
