@@ -1,11 +1,16 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
+import statistics
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+from rulix.char import read
+from rulix.char.logic import CharError
 from rulix.readme import ReadmeError, read_record
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -30,10 +35,42 @@ RATIO_PLACES = ("tt temp=-40", "tt temp=125", "ss temp=-40", "ss temp=125", "ss_
 GUARD_PLACE = "sf_cold temp=-40 vdd=1.03"
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 STEP = re.compile(r"^step (\S+): ([0-9.]+) s \(exit (\d+)\)$")
+KIT_TYPICAL_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_PREFIX = "sg13g2_"
+# Index points of both the kit's grid and ours, in ns and pF
+POINT_SLEW = 0.0966
+POINT_LOAD = 0.0234
+LIBERTY_UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "voltage_unit": "1V"}
+LIBERTY_LOAD_UNIT = [["1", "pf"]]
+PS_PER_NS = 1000.0
+# Liberty energy is in pJ, from its volt and picofarad
+FJ_PER_PJ = 1000.0
+MEDIAN_LIMIT_PCT = 10.0
+CORNERS = ("tt", "ss", "ss_cold", "sf_cold")
+REFERENCE_CORNERS = ("tt", "ss")
+PLANNED_CELLS = 11
+BUDGET_CORE_MINUTES = 100.0
 
 
 class ResultsError(Exception):
     pass
+
+
+@dataclass
+class Figures:
+    delay_ps: float
+    arc: str
+    energy_fj: float
+    leakage_pw: float
+
+
+@dataclass
+class Budget:
+    ours: dict  # cell -> corner -> core-seconds
+    kit: dict
+    means: dict  # corner -> mean of our cells
+    planned_minutes: float
+    share: float
 
 
 def read_report(path: Path) -> dict:
@@ -131,6 +168,201 @@ def ratio_rows(values: dict[tuple[str, str], float]) -> list[tuple[str, list[flo
     return rows
 
 
+# CHARACTERISATION
+def read_liberty(path: Path) -> read.Group:
+    try:
+        library = read.library(path)
+    except CharError as error:
+        raise ResultsError(str(error)) from error
+    for name, unit in LIBERTY_UNITS.items():
+        if library.attributes.get(name) != unit:
+            raise ResultsError(f"{path}: {name} is {library.attributes.get(name)}, not {unit}")
+    if library.complex.get("capacitive_load_unit") != LIBERTY_LOAD_UNIT:
+        raise ResultsError(f"{path}: the capacitive load unit is not 1 pF")
+    return library
+
+
+def slowest(delays: list[tuple[float, str]]) -> tuple[float, str]:
+    if not delays:
+        raise ResultsError("no delays to pick the slowest of")
+    return max(delays, key=lambda delay: delay[0])
+
+
+def outputs(cell: read.Group) -> list[read.Group]:
+    found = [pin for pin in cell.each("pin") if pin.attributes.get("direction") == "output"]
+    if not found:
+        raise ResultsError(f"{cell.arguments[0]} has no output pin")
+    return found
+
+
+def arc_delays(cell: read.Group, templates: dict) -> list[tuple[float, str]]:
+    delays = []
+    for pin in outputs(cell):
+        for timing in pin.each("timing"):
+            if "related_pin" not in timing.attributes:
+                raise ResultsError(f"{cell.arguments[0]}: a timing group of {pin.arguments[0]} has no related_pin")
+            name = f"{timing.attributes['related_pin']} to {pin.arguments[0]}"
+            condition = f", when {timing.attributes['when']}" if "when" in timing.attributes else ""
+            for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+                value = read.table(timing.one(kind), templates).at(POINT_SLEW, POINT_LOAD)
+                delays.append((value * PS_PER_NS, f"{name}, {edge}{condition}"))
+    return delays
+
+
+def edge_energy(cell: read.Group, templates: dict) -> float:
+    by_pin = {}
+    for pin in outputs(cell):
+        groups = {}
+        for group in pin.each("internal_power"):
+            if "related_pin" not in group.attributes:
+                raise ResultsError(f"{cell.arguments[0]}: an internal_power group of {pin.arguments[0]} "
+                                f"has no related_pin")
+            groups.setdefault(group.attributes["related_pin"], []).append(group)
+
+        # The kit gives some edges' energy under when conditions beside the
+        # unconditional figure. Only the unconditional group is taken, since
+        # adding the others would count one edge more than once.
+        for related, found in groups.items():
+            plain = [group for group in found if "when" not in group.attributes]
+            if len(plain) != 1:
+                raise ResultsError(f"{cell.arguments[0]}: {len(plain)} internal_power groups from {related} to "
+                                f"{pin.arguments[0]} without a condition")
+            energy = sum(read.table(plain[0].one(kind), templates).at(POINT_SLEW, POINT_LOAD)
+                         for kind in ("rise_power", "fall_power"))
+            by_pin[related] = by_pin.get(related, 0.0) + energy
+    if not by_pin:
+        raise ResultsError(f"{cell.arguments[0]} has no internal_power group on an output")
+    return statistics.mean(by_pin.values()) * FJ_PER_PJ
+
+
+def cell_figures(library: read.Group, templates: dict, name: str) -> Figures:
+    cell = library.one("cell", name)
+    delay, arc = slowest(arc_delays(cell, templates))
+    return Figures(delay_ps=delay, arc=arc, energy_fj=edge_energy(cell, templates),
+                   leakage_pw=cell.number("cell_leakage_power"))
+
+
+def liberty_figures(path: Path, cells) -> dict[str, Figures]:
+    library = read_liberty(path)
+    try:
+        templates = read.templates(library)
+        return {name: cell_figures(library, templates, name) for name in cells}
+    except (CharError, ResultsError) as error:
+        raise ResultsError(f"{path}: {error}") from error
+
+
+def characterisation_rows(ours: dict[str, Figures], kit: dict[str, Figures]) -> list[tuple]:
+    rows = []
+    for cell, nearest in NEAREST_KIT_CELL.items():
+        if cell not in ours:
+            raise ResultsError(f"our Liberty has no figures for {cell}")
+        if nearest not in kit:
+            raise ResultsError(f"the kit's Liberty has no figures for {nearest}")
+        rows.append((cell, ours[cell], nearest, kit[nearest]))
+    return rows
+
+
+# REFERENCE AND BUDGET
+def read_json(path: Path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ResultsError(f"{path}: {error}") from error
+
+
+def finite(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ResultsError(f"{where}: '{value}' is no number")
+    return float(value)
+
+
+def read_reference(path: Path) -> dict:
+    data = read_json(path)
+    if not isinstance(data, dict) or not isinstance(data.get("rows"), list) or not isinstance(data.get("misses"), list):
+        raise ResultsError(f"{path}: no list of rows and of misses")
+    if not data["rows"]:
+        raise ResultsError(f"{path}: no rows")
+    rows = []
+    for number, row in enumerate(data["rows"], 1):
+        where = f"{path}: row {number}"
+        try:
+            entry = {"cell": str(row["cell"]), "corner": str(row["corner"])}
+            for kind in ("delay", "slew"):
+                entry[kind] = {"median_pct": finite(row[kind]["median_pct"], where),
+                               "worst_pct": finite(row[kind]["worst_pct"], where),
+                               "worst_at": str(row[kind]["worst_at"])}
+        except KeyError as error:
+            raise ResultsError(f"{where} has no {error}") from error
+        except TypeError as error:
+            raise ResultsError(f"{where} is not a cell's figures at a corner") from error
+        rows.append(entry)
+
+    misses = [f"{row['cell']} {kind} at {row['corner']}" for row in rows for kind in ("delay", "slew")
+              if row[kind]["median_pct"] > MEDIAN_LIMIT_PCT]
+    if sorted(misses) != sorted(str(miss) for miss in data["misses"]):
+        raise ResultsError(f"{path}: the listed misses ({', '.join(map(str, data['misses'])) or 'none'}) are not "
+                           f"the medians beyond {MEDIAN_LIMIT_PCT:g} % ({', '.join(misses) or 'none'})")
+    return {"rows": rows, "misses": misses}
+
+
+def read_seconds(path: Path) -> dict[tuple[str, str], float]:
+    data = read_json(path)
+    if not isinstance(data, dict) or not data:
+        raise ResultsError(f"{path}: no core-seconds")
+    seconds = {}
+    for key, value in data.items():
+        words = key.split()
+        if len(words) != 2:
+            raise ResultsError(f"{path}: '{key}' is not a cell and a corner")
+        seconds[words[0], words[1]] = finite(value, f"{path}: {key}")
+        if seconds[words[0], words[1]] <= 0:
+            raise ResultsError(f"{path}: {key} took {value} core-seconds")
+    return seconds
+
+
+def budget(seconds: dict[tuple[str, str], float]) -> Budget:
+    ours = {cell: {} for cell in NEAREST_KIT_CELL}
+    kit = {}
+    for (cell, corner), value in sorted(seconds.items()):
+        if corner not in CORNERS:
+            raise ResultsError(f"core-seconds of {cell} at {corner}, which is not one of {', '.join(CORNERS)}")
+        if cell in ours:
+            ours[cell][corner] = value
+        elif cell.startswith(KIT_PREFIX):
+            kit.setdefault(cell, {})[corner] = value
+        else:
+            raise ResultsError(f"core-seconds of {cell}, which is neither one of our cells nor a kit cell")
+    if not kit:
+        raise ResultsError("no core-seconds of a reference cell")
+    for cells, corners in ((ours, CORNERS), (kit, REFERENCE_CORNERS)):
+        for cell, found in cells.items():
+            for corner in corners:
+                if corner not in found:
+                    raise ResultsError(f"no core-seconds of {cell} at {corner}")
+
+    means = {corner: statistics.mean(ours[cell][corner] for cell in ours) for corner in CORNERS}
+    minutes = PLANNED_CELLS * sum(means.values()) / 60
+    return Budget(ours=ours, kit=kit, means=means, planned_minutes=minutes, share=minutes / BUDGET_CORE_MINUTES)
+
+
+def listed(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def budget_lines(title: str, cells: dict) -> list[str]:
+    lines = []
+    for cell, found in cells.items():
+        figures = [f"{found[corner]:.1f}" if corner in found else "not run" for corner in CORNERS]
+        lines.append(f"| {cell} | " + " | ".join(figures) + f" | {sum(found.values()):.1f} |")
+    sums = []
+    for corner in CORNERS:
+        found = [entry[corner] for entry in cells.values() if corner in entry]
+        sums.append(f"{sum(found):.1f}" if found else "not run")
+    total = sum(sum(found.values()) for found in cells.values())
+    lines.append(f"| {title} | " + " | ".join(sums) + f" | {total:.1f} |")
+    return lines
+
+
 def recorded(value) -> str:
     if value is None:
         return "not recorded"
@@ -147,10 +379,12 @@ def passed_items(report: dict) -> list[tuple[str, str, str]]:
 
 
 def render(report: dict, steps: list, run: str, kit: dict[str, float], record: dict[str, dict],
-           values: dict[tuple[str, str], float]) -> str:
+           values: dict[tuple[str, str], float], ours_figures: dict[str, Figures], kit_figures: dict[str, Figures],
+           reference: dict, seconds: dict[tuple[str, str], float]) -> str:
     lines = [
         "<!-- Generated by rulix.results from build/signoff/rulix/report.json, build/signoff/rulix/spec/values.csv, "
-        "build/steps.txt and build/layout_paths.json; do not edit. -->",
+        "build/steps.txt, build/layout_paths.json, build/lib/rulix_tt_1p20V_25C.lib, build/char/reference.json, "
+        "build/char/seconds.json and the kit's sg13g2_stdcell_typ_1p20V_25C.lib; do not edit. -->",
         "# Results",
         "",
         f"The figures below come from {run}. The sign-off verdict of that run was SIGNOFF {report['verdict']}.",
@@ -184,6 +418,90 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
     ]
     for cell, figures, guard in ratio_rows(values):
         lines.append(f"| {cell} | " + " | ".join(f"{figure:.3f}" for figure in figures) + f" | {guard:.3f} |")
+
+    lines += [
+        "",
+        "## Characterisation at tt",
+        "",
+        "We set each of our cells beside the kit's nearest cell at the typical corner, 1.2 V and 25 C. Our figures "
+        "come from build/lib/rulix_tt_1p20V_25C.lib of the run. The kit's come from its own characterisation in "
+        "sg13g2_stdcell_typ_1p20V_25C.lib, not from ours. Every figure is read at one point that lies on both "
+        f"grids, an input slew of {POINT_SLEW:g} ns and a load of {POINT_LOAD:g} pF.",
+        "",
+        "- Delay is the slowest cell_rise or cell_fall over every timing arc of the cell, and the arc is named.",
+        "- Energy is the internal energy of one rise and one fall of the outputs, summed over the output pins for "
+        "each input and averaged over the inputs. Our dual-rail cells share an edge's energy between their two "
+        "outputs, so the sum over outputs is the figure to set beside the kit's single-output cell. Where the kit "
+        "also gives an input's energy under conditions, we take its unconditional figure. The energy the kit "
+        "books on its input pins is not counted.",
+        "- Leakage is cell_leakage_power.",
+        "",
+        "| cell | slowest arc | delay (ps) | energy (fJ) | leakage (pW) | nearest kit cell | slowest arc "
+        "| delay (ps) | energy (fJ) | leakage (pW) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, ours, nearest, theirs in characterisation_rows(ours_figures, kit_figures):
+        lines.append(f"| {cell} | {ours.arc} | {ours.delay_ps:.1f} | {ours.energy_fj:.2f} | {ours.leakage_pw:.1f} "
+                     f"| {nearest} | {theirs.arc} | {theirs.delay_ps:.1f} | {theirs.energy_fj:.2f} "
+                     f"| {theirs.leakage_pw:.1f} |")
+
+    lines += [
+        "",
+        "## Characteriser against the kit",
+        "",
+        "We characterise the kit cells below from their extracted netlists, as we do ours, and set each entry of "
+        "our delay and slew tables beside the kit's Liberty at the same point. The error is ours over the kit's, "
+        "less one. The median is of its magnitude over all the cell's delay or slew entries at the corner, and the "
+        f"worst keeps its sign. A median beyond {MEDIAN_LIMIT_PCT:g} % is a listed miss.",
+        "",
+        "| cell | corner | delay median (%) | delay worst (%) | worst delay at | slew median (%) | slew worst (%) "
+        "| worst slew at |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in reference["rows"]:
+        delay, slew = row["delay"], row["slew"]
+        lines.append(f"| {row['cell']} | {row['corner']} | {delay['median_pct']:.2f} | {delay['worst_pct']:.2f} "
+                     f"| {delay['worst_at']} | {slew['median_pct']:.2f} | {slew['worst_pct']:.2f} "
+                     f"| {slew['worst_at']} |")
+    lines.append("")
+    if reference["misses"]:
+        plural = len(reference["misses"]) > 1
+        lines.append(f"The median{'s' if plural else ''} of {listed(reference['misses'])} "
+                     f"{'are' if plural else 'is'} beyond {MEDIAN_LIMIT_PCT:g} % and "
+                     f"{'are listed misses' if plural else 'is a listed miss'}.")
+    else:
+        lines.append(f"No median is beyond {MEDIAN_LIMIT_PCT:g} %, so there are no listed misses.")
+
+    plan = budget(seconds)
+    lines += [
+        "",
+        "## Characterisation budget",
+        "",
+        "The table gives the core-seconds of ngspice that each cell took at each corner, summed over its decks. "
+        f"The kit cells are characterised at {' and '.join(REFERENCE_CORNERS)} only, for the comparison above.",
+        "",
+        "| cell | " + " | ".join(CORNERS) + " | total |",
+        "|---|" + "---|" * (len(CORNERS) + 1),
+    ]
+    lines += budget_lines("our cells", plan.ours)
+    lines += budget_lines("reference cells", plan.kit)
+    lines += [
+        "",
+        f"We plan a library of {PLANNED_CELLS} cells and allow {BUDGET_CORE_MINUTES:g} core-minutes to "
+        f"characterise it at every corner. At each corner we scale the mean of our cells above to "
+        f"{PLANNED_CELLS} cells.",
+        "",
+        f"| corner | mean of our cells (core-s) | {PLANNED_CELLS} cells (core-min) |",
+        "|---|---|---|",
+    ]
+    for corner, mean in plan.means.items():
+        lines.append(f"| {corner} | {mean:.1f} | {PLANNED_CELLS * mean / 60:.1f} |")
+    lines += [
+        f"| all corners | {sum(plan.means.values()):.1f} | {plan.planned_minutes:.1f} |",
+        "",
+        f"Scaled to {PLANNED_CELLS} cells, the characterisation would take {plan.planned_minutes:.1f} "
+        f"core-minutes, {100 * plan.share:.0f} % of the budget.",
+    ]
 
     lines += [
         "",
@@ -241,16 +559,24 @@ def main(argv=None) -> int:
     parser.add_argument("--values", type=Path, default=Path("build/signoff/rulix/spec/values.csv"))
     parser.add_argument("--run", required=True, help="words naming the run, for the document")
     parser.add_argument("--out", type=Path, default=Path("doc/results.md"))
+    parser.add_argument("--liberty", type=Path, default=Path("build/lib/rulix_tt_1p20V_25C.lib"))
+    parser.add_argument("--reference", type=Path, default=Path("build/char/reference.json"))
+    parser.add_argument("--seconds", type=Path, default=Path("build/char/seconds.json"))
     parser.add_argument("--kit-lef", type=Path)
+    parser.add_argument("--kit-liberty", type=Path)
     args = parser.parse_args(argv)
 
     try:
-        if args.kit_lef is None:
+        if args.kit_lef is None or args.kit_liberty is None:
             if not os.environ.get("PDK_ROOT"):
                 raise ResultsError("PDK_ROOT is not set")
-            args.kit_lef = Path(os.environ["PDK_ROOT"]) / KIT_LEF
+            args.kit_lef = args.kit_lef or Path(os.environ["PDK_ROOT"]) / KIT_LEF
+            args.kit_liberty = args.kit_liberty or Path(os.environ["PDK_ROOT"]) / KIT_TYPICAL_LIBERTY
         text = render(read_report(args.report), read_steps(args.steps), args.run, kit_areas(args.kit_lef),
-                      read_record(args.record), read_values(args.values))
+                      read_record(args.record), read_values(args.values),
+                      liberty_figures(args.liberty, NEAREST_KIT_CELL),
+                      liberty_figures(args.kit_liberty, NEAREST_KIT_CELL.values()),
+                      read_reference(args.reference), read_seconds(args.seconds))
     except (ResultsError, ReadmeError) as error:
         print(f"rulix.results: {error}", file=sys.stderr)
         return 1
