@@ -282,27 +282,31 @@ def read_reference(path: Path) -> dict:
         raise ResultsError(f"{path}: no list of rows and of misses")
     if not data["rows"]:
         raise ResultsError(f"{path}: no rows")
-    rows = []
-    for number, row in enumerate(data["rows"], 1):
-        where = f"{path}: row {number}"
-        try:
-            entry = {"cell": str(row["cell"]), "corner": str(row["corner"])}
-            for kind in ("delay", "slew"):
-                entry[kind] = {"median_pct": finite(row[kind]["median_pct"], where),
-                               "worst_pct": finite(row[kind]["worst_pct"], where),
-                               "worst_at": str(row[kind]["worst_at"])}
-        except KeyError as error:
-            raise ResultsError(f"{where} has no {error}") from error
-        except TypeError as error:
-            raise ResultsError(f"{where} is not a cell's figures at a corner") from error
-        rows.append(entry)
+    if not isinstance(data.get("coarse"), list) or not data["coarse"]:
+        raise ResultsError(f"{path}: no coarse-grid rows")
+    rows = [error_row(row, f"{path}: row {number}") for number, row in enumerate(data["rows"], 1)]
+    coarse = [error_row(row, f"{path}: coarse row {number}") for number, row in enumerate(data["coarse"], 1)]
 
     misses = [f"{row['cell']} {kind} at {row['corner']}" for row in rows for kind in ("delay", "slew")
               if row[kind]["median_pct"] > MEDIAN_LIMIT_PCT]
     if sorted(misses) != sorted(str(miss) for miss in data["misses"]):
         raise ResultsError(f"{path}: the listed misses ({', '.join(map(str, data['misses'])) or 'none'}) are not "
                            f"the medians beyond {MEDIAN_LIMIT_PCT:g} % ({', '.join(misses) or 'none'})")
-    return {"rows": rows, "misses": misses}
+    return {"rows": rows, "coarse": coarse, "misses": misses}
+
+
+def error_row(row, where: str) -> dict:
+    try:
+        entry = {"cell": str(row["cell"]), "corner": str(row["corner"])}
+        for kind in ("delay", "slew"):
+            entry[kind] = {"median_pct": finite(row[kind]["median_pct"], where),
+                           "worst_pct": finite(row[kind]["worst_pct"], where),
+                           "worst_at": str(row[kind]["worst_at"])}
+    except KeyError as error:
+        raise ResultsError(f"{where} has no {error}") from error
+    except TypeError as error:
+        raise ResultsError(f"{where} is not a cell's figures at a corner") from error
+    return entry
 
 
 def read_seconds(path: Path) -> dict[tuple[str, str], float]:
@@ -471,6 +475,22 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
                      f"{'are listed misses' if plural else 'is a listed miss'}.")
     else:
         lines.append(f"No median is beyond {MEDIAN_LIMIT_PCT:g} %, so there are no listed misses.")
+
+    lines += [
+        "",
+        "The cold corners and the constraints use 3 by 3 grids, which static timing reads by bilinear "
+        "interpolation. To show what that costs, each tt table of our cells is also read from its first, middle "
+        "and last points at the sixteen points that such a grid drops, and set beside the measured entry.",
+        "",
+        "| cell | delay median (%) | delay worst (%) | worst delay at | slew median (%) | slew worst (%) "
+        "| worst slew at |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in reference["coarse"]:
+        delay, slew = row["delay"], row["slew"]
+        lines.append(f"| {row['cell']} | {delay['median_pct']:.2f} | {delay['worst_pct']:.2f} "
+                     f"| {delay['worst_at']} | {slew['median_pct']:.2f} | {slew['worst_pct']:.2f} "
+                     f"| {slew['worst_at']} |")
 
     plan = budget(seconds)
     lines += [

@@ -311,6 +311,18 @@ def test_reference_row_without_its_worst_point_fails(tmp_path):
         read_reference(write(tmp_path, "reference.json", json.dumps(data)))
 
 
+def test_reference_without_coarse_rows_fails(tmp_path):
+    data = json.loads((CASES / "reference.json").read_text())
+    del data["coarse"]
+    with pytest.raises(ResultsError, match="no coarse-grid rows"):
+        read_reference(write(tmp_path, "reference.json", json.dumps(data)))
+
+
+def test_coarse_rows_are_tabulated():
+    text = render(REPORT, [("layout", 1.0, 0)], "run", KIT, RECORD, VALUES, OURS, THEIRS, REFERENCE, SECONDS)
+    assert "| ru_culg_nand3_1 | 1.85 | -10.42 | A-Y cell_rise at 0.0186 ns, 0.0234 pF |" in text
+
+
 # BUDGET
 def test_budget_scales_our_cells_to_eleven():
     # 360 core-s over three cells is 120 a cell, 1320 for eleven cells, 22 core-minutes
