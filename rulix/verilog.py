@@ -67,7 +67,7 @@ def specify(library: read.Group, name: str) -> list[str]:
                 raise CharError(f"{where}: no Verilog form for {kind}")
         checks = {t.attributes.get("timing_type"): t for t in pin.each("timing")}
         if "setup_falling" in checks or "hold_falling" in checks:
-            if set(checks) < {"setup_falling", "hold_falling"}:
+            if ("setup_falling" in checks) != ("hold_falling" in checks):
                 raise CharError(f"{name} pin {pin.arguments[0]}: setup and hold come in pairs")
             figures = []
             for kind in ("setup_falling", "hold_falling"):

@@ -59,6 +59,25 @@ def test_not_binds_before_and_before_xor_before_or(text, reference):
     assert truth_table(Expression(text), names) == expected
 
 
+def test_liberty_binds_xor_before_and():
+    values = {"A": 1, "B": 0, "C": 1}
+    # A & B ^ C is (A & B) ^ C in the cell tables and A & (B ^ C) in Liberty
+    assert Expression("A & B ^ C")(values) == 1
+    assert Expression("A & B ^ C", liberty=True)(values) == 1
+    values = {"A": 0, "B": 0, "C": 1}
+    assert Expression("A & B ^ C")(values) == 1
+    assert Expression("A & B ^ C", liberty=True)(values) == 0
+
+
+def test_bracketed_text_reads_the_same_in_either_order():
+    expression = Expression("!A | B & C ^ D")
+    text = expression.bracketed()
+    assert text == "(!A | ((B & C) ^ D))"
+    for levels in range(16):
+        values = {name: (levels >> bit) & 1 for bit, name in enumerate("ABCD")}
+        assert Expression(text, liberty=True)(values) == expression(values)
+
+
 def test_liberty_star_and_plus_are_and_and_or():
     names = ("A", "B", "C")
     assert truth_table(Expression("A * B + C"), names) == truth_table(Expression("A & B | C"), names)
@@ -136,8 +155,6 @@ def test_open_latch_stores_data_and_closed_latch_keeps_stored():
         assert latch.settled("Q_N", {"PHI1": 0, "D": data}, stored) == 1 - stored
 
 
-@pytest.mark.xfail(strict=True, reason="Cell.settled reads a missing enable level as a closed latch and returns "
-                                       "the stored level instead of failing (logic.py, values.get of the enable)")
 def test_latch_state_without_enable_fails():
     with pytest.raises(CharError):
         toml_cell("ru_culg_lat_1").settled("Q", {"D": 1}, 0)
@@ -181,9 +198,6 @@ def test_pulse_just_past_a_full_edge_reaches_the_rail():
     assert [level for _, level in wave.points] == [0.0, 0.0, 1.0, 1.0, 0.0]
 
 
-@pytest.mark.xfail(strict=True, reason="Wave.pulse sends a width of exactly one full edge to two edges, and the "
-                                       "second starts where the first ends, so it raises 'starts before the "
-                                       "previous point' (deck.py, width >= full)")
 def test_pulse_one_full_edge_wide_reaches_the_rail():
     wave = Wave(0).pulse(2.0, 1.0, 0.6)
     assert max(level for _, level in wave.points) == pytest.approx(1.0)
@@ -218,14 +232,29 @@ def test_output_settled_just_inside_the_limit_passes(rising):
 
 
 @pytest.mark.parametrize("rising", [True, False])
+def test_output_starting_just_inside_the_limit_passes(rising):
+    start = VDD * 0.049 if rising else VDD * (1 - 0.049)
+    values = ramp(rising)
+    values[TIMES <= 1.0] = start
+    deck.transition(TIMES, values, VDD, rising, 0.5, 4.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_starting_just_past_the_limit_fails(rising):
+    start = VDD * 0.051 if rising else VDD * (1 - 0.051)
+    values = ramp(rising)
+    values[TIMES <= 1.0] = start
+    with pytest.raises(CharError, match="not settled"):
+        deck.transition(TIMES, values, VDD, rising, 0.5, 4.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
 def test_output_settled_just_past_the_limit_fails(rising):
     final = VDD * (1 - 0.051) if rising else VDD * 0.051
     with pytest.raises(CharError, match="has not settled"):
         deck.transition(TIMES, ramp(rising, final=final), VDD, rising, 0.5, 4.0)
 
 
-@pytest.mark.xfail(strict=True, reason="deck.transition compares a settled value of nan with the SETTLED limit, "
-                                       "the comparison is false, and the edge passes (deck.py, abs(settled - target))")
 def test_output_settled_at_nan_fails():
     values = ramp(True)
     values[-1] = numpy.nan
@@ -234,7 +263,7 @@ def test_output_settled_at_nan_fails():
 
 
 def test_output_that_never_crosses_fails():
-    with pytest.raises(CharError, match="does not rise"):
+    with pytest.raises(CharError, match="not settled low"):
         deck.transition(TIMES, numpy.full(TIMES.shape, VDD), VDD, True, 0.5, 4.0)
     with pytest.raises(CharError, match="does not fall"):
         deck.crossing(TIMES, ramp(True), VDD / 2, False, 0.5, 4.0)
@@ -259,8 +288,6 @@ def test_charge_of_a_constant_current():
     assert deck.charge(TIMES, current, 1.0005, 1.2505) == pytest.approx(0.25)
 
 
-@pytest.mark.xfail(strict=True, reason="deck.charge holds the last sample past the end of the simulation and "
-                                       "returns a charge for a window that has no data (deck.py, numpy.interp in charge)")
 def test_charge_over_a_window_past_the_simulation_fails():
     with pytest.raises(CharError):
         deck.charge(TIMES, numpy.full(TIMES.shape, -1e-3), 5.0, 6.0)
@@ -304,8 +331,6 @@ def test_missing_data_file_fails(tmp_path):
         deck.read_data(tmp_path / "run.txt", ["v(n_y)", "i(vdd)"])
 
 
-@pytest.mark.xfail(strict=True, reason="deck.read_data returns a nan sample as a number, and the checks downstream "
-                                       "pass it (deck.py, read_data has no finite check)")
 def test_data_with_nan_fails(tmp_path):
     with pytest.raises(CharError):
         deck.read_data(write(tmp_path, "run.txt", "0 0.1 1.2\n1e-9 nan 1.1\n2e-9 0.3 1.0\n"), ["v(n_y)", "i(vdd)"])
@@ -415,22 +440,16 @@ def test_output_standing_at_the_wrong_level_fails():
     assert not measure.stands(TIMES, {"Q": ramp(False)}, {"Q": 1}, 3.0, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="measure.stands judges no output and returns True when it is given none "
-                                       "(measure.py, stands)")
 def test_stands_with_no_output_fails():
     with pytest.raises(CharError):
         measure.stands(TIMES, {}, {}, 1.0, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="measure.stands takes the largest stray over an empty window and raises "
-                                       "numpy's ValueError, not CharError (measure.py, numpy.max in stands)")
 def test_stands_from_past_the_simulation_fails():
     with pytest.raises(CharError):
         measure.stands(TIMES, {"Q": numpy.zeros(TIMES.shape)}, {"Q": 0}, 5.0, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="measure.stands compares a stray of nan with GLITCH, the comparison is "
-                                       "false, and the output stands (measure.py, numpy.max in stands)")
 def test_stands_with_a_nan_sample_fails():
     wave = numpy.zeros(TIMES.shape)
     wave[2000] = numpy.nan
@@ -467,8 +486,6 @@ def test_captured_at_the_wrong_level_fails():
     assert not works
 
 
-@pytest.mark.xfail(strict=True, reason="measure.captured judges no output and returns True when it is given none "
-                                       "(measure.py, captured)")
 def test_captured_with_no_output_fails():
     with pytest.raises(CharError):
         measure.captured(TIMES, {}, {}, 1.0, 0.5, VDD, None)

@@ -299,9 +299,6 @@ def test_setup_without_hold_fails():
         specify(read.parse(CHECKS.replace("OTHER", "")), "c")
 
 
-@pytest.mark.xfail(strict=True, reason="verilog.specify tests the pair by a proper subset of every timing type "
-                                       "on the pin, so a pin that also has a pulse width check passes the test "
-                                       "and then raises KeyError for hold_falling (verilog.py, set(checks) <)")
 def test_setup_without_hold_beside_a_pulse_width_fails():
     with pytest.raises(CharError, match="setup and hold come in pairs"):
         specify(read.parse(CHECKS.replace("OTHER", WIDTH)), "c")

@@ -77,7 +77,7 @@ def liberty_function(text: str, latch: dict | None) -> str:
         state = latch["state"]
         if text.replace(" ", "") in (f"!{state}", f"!({state})"):
             return f"{state}N"
-    return text
+    return logic.Expression(text).bracketed()
 
 
 def kit_cell(kit: read.Group, name: str, netlist: Path) -> logic.Cell:
@@ -99,7 +99,8 @@ def kit_cell(kit: read.Group, name: str, netlist: Path) -> logic.Cell:
                  "data": entry.attributes["data_in"]}
         function = {out: text.replace(f"{latch['state']}N", f"!{latch['state']}") for out, text in function.items()}
     return logic.Cell(name=name, ports=logic.subckt_ports(netlist, name), inputs=tuple(inputs),
-                      outputs=tuple(outputs), function=function, area=group.number("area"), latch=latch)
+                      outputs=tuple(outputs), function=function, area=group.number("area"), latch=latch,
+                      liberty=True)
 
 
 # PLAN
@@ -213,6 +214,9 @@ def execute(job: measure.Job):
         return job, measure.run(job), None
     except CharError as error:
         return job, None, str(error)
+    except Exception as error:
+        # Any other exception is a fault of the run too, named with its deck
+        return job, None, f"{job.name}: {type(error).__name__}: {error}"
 
 
 def main(argv=None) -> int:

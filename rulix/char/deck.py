@@ -56,7 +56,7 @@ class Wave:
         """A pulse to the other level whose 50 % points lie width apart; it is a triangle
         that stops short of the rail when width is less than one full edge."""
         full = slew / SLEW_SHARE
-        if width >= full:
+        if width > full:
             return self.edge(middle, slew, 1 - int(self.level)).edge(middle + width, slew, 1 - int(self.level))
         if width <= 0:
             raise CharError(f"a pulse of {width:g} ns")
@@ -278,6 +278,8 @@ def read_data(path: Path, vectors: list[str]) -> Result:
         raise CharError(f"{path}: {table.shape[1]} columns, expected {len(vectors) + 1}")
     if table.shape[0] < 3:
         raise CharError(f"{path}: only {table.shape[0]} time points")
+    if not numpy.all(numpy.isfinite(table)):
+        raise CharError(f"{path}: a sample is not a finite number")
     result = Result(time=table[:, 0] * 1e9)
     for column, vector in enumerate(vectors, start=1):
         result.columns[vector] = table[:, column]
@@ -316,12 +318,12 @@ def transition(times, values, vdd: float, rising: bool, start: float, stop: floa
     """Time of the 50 % crossing and the 20 % to 80 % slew of one output edge, which must
     start settled at one rail and end settled at the other."""
     before = value_at(times, values, start)
-    if abs(before - (0.0 if rising else vdd)) > SETTLED * vdd:
+    if not abs(before - (0.0 if rising else vdd)) <= SETTLED * vdd:
         raise CharError(f"the output is not settled {'low' if rising else 'high'} at {start:g} ns "
                         f"({before:.3f} V)")
     settled = value_at(times, values, stop)
     target = vdd if rising else 0.0
-    if abs(settled - target) > SETTLED * vdd:
+    if not abs(settled - target) <= SETTLED * vdd:
         raise CharError(f"the output has not settled {'high' if rising else 'low'} by {stop:g} ns "
                         f"({settled:.3f} V)")
     middle = crossing(times, values, DELAY_LEVEL * vdd, rising, start, stop)
@@ -335,6 +337,8 @@ def transition(times, values, vdd: float, rising: bool, start: float, stop: floa
 
 def charge(times, current, start: float, stop: float) -> float:
     """Charge in pC delivered by a source between two times, positive out of its plus node."""
+    value_at(times, current, start)
+    value_at(times, current, stop)
     inside = (times >= start) & (times <= stop)
     t = numpy.concatenate(([start], times[inside], [stop]))
     i = numpy.interp(t, times, -current)

@@ -15,8 +15,12 @@ class CharError(Exception):
 # EXPRESSIONS
 # Liberty writes AND as * and OR as +, the cell tables as & and |.
 class Expression:
-    def __init__(self, text: str):
+    """A boolean expression. The cell tables bind & before ^, as Verilog does, and Liberty
+    binds ^ before &, so a Liberty function is read with liberty=True."""
+
+    def __init__(self, text: str, liberty: bool = False):
         self.text = text
+        self.liberty = liberty
         self.tokens = []
         position = 0
         end = len(text.rstrip())
@@ -46,25 +50,28 @@ class Expression:
         return token
 
     def either(self):
-        node = self.exclusive()
-        while self.peek() == "|":
+        return self.binary("|")
+
+    def binary(self, operator: str):
+        order = ("|", "&", "^") if self.liberty else ("|", "^", "&")
+        level = order.index(operator)
+        below = (lambda: self.binary(order[level + 1])) if level + 1 < len(order) else self.unary
+        node = below()
+        while self.peek() == operator:
             self.take()
-            node = ("|", node, self.exclusive())
+            node = (operator, node, below())
         return node
 
-    def exclusive(self):
-        node = self.both()
-        while self.peek() == "^":
-            self.take()
-            node = ("^", node, self.both())
-        return node
-
-    def both(self):
-        node = self.unary()
-        while self.peek() == "&":
-            self.take()
-            node = ("&", node, self.unary())
-        return node
+    def bracketed(self) -> str:
+        """The expression with every operation in brackets, which reads the same under
+        either binding order."""
+        def text(node) -> str:
+            if isinstance(node, str):
+                return node
+            if node[0] == "!":
+                return f"!{text(node[1])}"
+            return f"({text(node[1])} {node[0]} {text(node[2])})"
+        return text(self.tree)
 
     def unary(self):
         token = self.take()
@@ -120,13 +127,14 @@ class Cell:
     legal: str = ""
     latch: dict | None = None
     start: dict = field(default_factory=dict)
+    liberty: bool = False  # functions written in Liberty's binding order
 
     def __post_init__(self):
         self.pairs = complementary_pairs(self.legal)
         for pin in self.pairs:
             if pin not in self.inputs:
                 raise CharError(f"{self.name}: legal names {pin}, which is not an input")
-        self.expressions = {out: Expression(self.function[out]) for out in self.outputs}
+        self.expressions = {out: Expression(self.function[out], self.liberty) for out in self.outputs}
         self.legal_expression = Expression(self.legal) if self.legal else None
         known = set(self.inputs) | ({self.latch["state"]} if self.latch else set())
         for out, expression in self.expressions.items():
@@ -188,7 +196,10 @@ class Cell:
         """An output once the inputs have settled; an open latch stores its data."""
         values = dict(values)
         if self.latch:
-            if values.get(self.latch["enable"]) == 1:
+            for pin in (self.latch["enable"], self.latch["data"]):
+                if pin not in values:
+                    raise CharError(f"{self.name}: no level for {pin}")
+            if values[self.latch["enable"]] == 1:
                 stored = values[self.latch["data"]]
             values[self.latch["state"]] = stored
         return self.output(out, values)

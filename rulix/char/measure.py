@@ -268,8 +268,14 @@ def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict
 
 def stands(times, waves: dict, expected: dict, since: float, vdd: float) -> bool:
     """Every output ends at its level and strays from it by less than GLITCH of the swing."""
+    if not waves:
+        raise CharError("no output to judge")
     inside = times >= since
+    if not numpy.any(inside):
+        raise CharError(f"no samples after {since:g} ns")
     for out, wave in waves.items():
+        if not numpy.all(numpy.isfinite(wave[inside])):
+            raise CharError(f"{out} has a sample that is not a finite number")
         rail = vdd * expected[out]
         if (wave[-1] > vdd / 2) != bool(expected[out]):
             return False
@@ -281,6 +287,10 @@ def stands(times, waves: dict, expected: dict, since: float, vdd: float) -> bool
 def captured(times, waves: dict, expected: dict, start: float, search_from: float, vdd: float,
              reference: tuple | None) -> tuple[bool, tuple]:
     """Every output reaches its new level, and no later than PUSH_OUT beyond its reference delay."""
+    if not waves:
+        raise CharError("no output to judge")
+    if reference is not None and len(reference) != len(waves):
+        raise CharError(f"{len(reference)} reference delays for {len(waves)} outputs")
     delays = []
     for position, (out, wave) in enumerate(waves.items()):
         if (wave[-1] > vdd / 2) != bool(expected[out]):
