@@ -117,3 +117,45 @@ def test_output_rise_draws_more_energy_than_the_fall(figures):
     # the supply feeds only a short circuit and takes back the input's coupling charge.
     record, _, _ = figures
     assert figure(record, "rise_power", FAST_POINT) > figure(record, "fall_power", FAST_POINT)
+
+
+# KIT CARDS
+def write_models(folder: Path, corner: str, card: str) -> Path:
+    (folder / "cornerMOSlv.lib").write_text(corner)
+    (folder / "sg13g2_moslv_parm.lib").write_text(card)
+    return folder
+
+
+CORNER_FILE = ".LIB mos_tt\n  .param sg13g2_lv_nmos_cjorbot= 2.0000\n.ENDL mos_tt\n"
+CARD_LINES = ("+ cjorbot = '0.001*sg13g2_lv_nmos_cjorbot'  vbirbot = 0.7  pbot = 0.3\n"
+              "+ cjorsti = 2e-11  vbirsti = 0.8  psti = 0.27  cjorgat = 3e-11  vbirgat = 2.0  pgat = 0.5\n"
+              "+ epsroxo = 3.9  toxovo = 2e-09  lov = '3e-08 -((1-pre_layout)*9e-09 )'  cfrw = '2e-16 / ng'\n")
+
+
+def kit_models(folder: Path, corner: str = CORNER_FILE, lines: str = CARD_LINES) -> Path:
+    card = "".join(f".model {name} psp103va type = +1\n{lines}" for name in hand_figures.CARD_NAMES.values())
+    return write_models(folder, corner, card)
+
+
+def test_cards_take_the_corner_multiplier_and_the_extracted_overlap(tmp_path):
+    card = hand_figures.read_cards(kit_models(tmp_path), "mos_tt")["sg13_lv_nmos"]
+    assert card.bottom == pytest.approx((0.002, 0.7, 0.3))
+    assert card.overlap == pytest.approx(3e-08)
+    assert card.overlap_cut == pytest.approx(9e-09)
+    assert card.fringe == pytest.approx(2e-16)
+
+
+def test_cards_without_the_corner_section_fail(tmp_path):
+    with pytest.raises(hand_figures.BenchError, match="no section mos_ss"):
+        hand_figures.read_cards(kit_models(tmp_path), "mos_ss")
+
+
+def test_card_without_a_parameter_fails(tmp_path):
+    with pytest.raises(hand_figures.BenchError, match="no pgat"):
+        hand_figures.read_cards(kit_models(tmp_path, lines=CARD_LINES.replace("pgat = 0.5", "")), "mos_tt")
+
+
+def test_card_expression_with_an_unknown_name_fails(tmp_path):
+    lines = CARD_LINES.replace("'2e-16 / ng'", "'2e-16 / nf'")
+    with pytest.raises(hand_figures.BenchError, match="needs nf"):
+        hand_figures.read_cards(kit_models(tmp_path, lines=lines), "mos_tt")

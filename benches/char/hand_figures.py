@@ -1,4 +1,5 @@
 import argparse
+import functools
 import re
 import sys
 from dataclasses import dataclass
@@ -37,17 +38,94 @@ class Card:
     fringe: float
 
 
-# Values at mos_tt from the kit's sg13g2_moslv_parm.lib (cjorbot, vbirbot, pbot and the sti and gate
-# edge sets; epsroxo, toxovo, lov, cfrw); the mos_tt corner multipliers in cornerMOSlv.lib are all 1.
-# lov loses overlap_cut in an extracted device, whose pre_layout is 0.
-CARDS = {
-    "sg13_lv_nmos": Card(bottom=(0.00097636, 0.70829, 0.31309), sti=(2.5279e-11, 0.79368, 0.27362),
-                         gate=(3e-11, 2.0, 0.5424), permittivity=3.9, overlap_oxide=2.2404e-9,
-                         overlap=2.9423e-8, overlap_cut=9e-9, fringe=2e-16),
-    "sg13_lv_pmos": Card(bottom=(0.00086306, 0.7686, 0.3618), sti=(3.1915e-11, 1.7036, 0.2548),
-                         gate=(2.7474e-11, 1.399, 0.6475), permittivity=3.9, overlap_oxide=1.9704e-9,
-                         overlap=2.5254e-8, overlap_cut=8.85e-9, fringe=1e-16),
-}
+# Each instance model of the extracted netlists and the PSP card that it wraps
+CARD_NAMES = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
+
+
+def corner_parameters(path: Path, section: str) -> dict:
+    """The .param values of one section of the kit's corner file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    values, inside = {}, False
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            return values
+        elif inside and words[:1] == [".param"]:
+            text = line.strip()[len(".param"):]
+            for name, value in ASSIGNMENT.findall(text):
+                if not NUMBER.match(value):
+                    raise BenchError(f"{path}: {name} of {section} is '{value}', not a number")
+                values[name] = float(value)
+    raise BenchError(f"{path}: no section {section}")
+
+
+def card_values(path: Path, card: str) -> dict:
+    """Every parameter of one .model card, as written, with quotes taken off."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    values, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".model", card]:
+            inside = True
+            continue
+        if inside and not line.startswith("+"):
+            break
+        if inside:
+            for name, value in ASSIGNMENT.findall(line[1:]):
+                values[name] = value.strip("'")
+    if not values:
+        raise BenchError(f"{path}: no .model {card}")
+    return values
+
+
+def evaluate(text: str, names: dict, where: str) -> float:
+    """A card expression of numbers, names, + - * / and brackets, with the names given."""
+    if not re.fullmatch(r"[\w.+\-*/() ]+", text):
+        raise BenchError(f"{where}: cannot evaluate '{text}'")
+    for name in re.findall(r"[A-Za-z_]\w*", text):
+        if name not in names and not re.fullmatch(r"[eE]", name):
+            raise BenchError(f"{where}: '{text}' needs {name}")
+    try:
+        return float(eval(text, {"__builtins__": {}}, names))
+    except (ArithmeticError, SyntaxError, NameError, TypeError) as error:
+        raise BenchError(f"{where}: cannot evaluate '{text}': {error}") from error
+
+
+@functools.cache
+def kit_cards() -> dict:
+    return read_cards(kit_folder() / "models", SECTION)
+
+
+def read_cards(models: Path, section: str) -> dict:
+    """The charge parameters of both cards at one corner section. lov loses its cut in an
+    extracted device, whose pre_layout is 0, and cfrw is per finger."""
+    multipliers = corner_parameters(models / "cornerMOSlv.lib", section)
+    cards = {}
+    for model, card in CARD_NAMES.items():
+        values = card_values(models / "sg13g2_moslv_parm.lib", card)
+        where = f"{card} at {section}"
+
+        def get(name, pre_layout=0.0):
+            if name not in values:
+                raise BenchError(f"{where}: no {name}")
+            return evaluate(values[name], {**multipliers, "pre_layout": pre_layout, "ng": 1.0}, f"{where}: {name}")
+
+        junction = lambda part: (get(f"cjor{part}"), get(f"vbir{part}"), get(f"p{part}"))
+        drawn = get("lov", pre_layout=1.0)
+        cards[model] = Card(bottom=junction("bot"), sti=junction("sti"), gate=junction("gat"),
+                            permittivity=get("epsroxo"), overlap_oxide=get("toxovo"), overlap=drawn,
+                            overlap_cut=drawn - get("lov", pre_layout=0.0), fringe=get("cfrw"))
+    return cards
 
 
 @dataclass(frozen=True)
@@ -62,7 +140,7 @@ class Device:
 
     @property
     def card(self) -> Card:
-        return CARDS[self.model]
+        return kit_cards()[self.model]
 
     def line(self, drain: str, gate: str, source: str, bulk: str) -> str:
         words = " ".join(f"{key}={value}" for key, value in self.parameters.items())
@@ -158,8 +236,9 @@ def inverter(path: Path, name: str) -> Inverter:
         raise BenchError(f"{path}: no .subckt {name}")
 
     models = sorted(device.model for device in devices)
-    if models != sorted(CARDS):
-        raise BenchError(f"{path}: {name} has devices {', '.join(models)}, not one of each of {', '.join(CARDS)}")
+    if models != sorted(CARD_NAMES):
+        raise BenchError(f"{path}: {name} has devices {', '.join(models)}, not one of each of "
+                         f"{', '.join(CARD_NAMES)}")
     nmos = next(device for device in devices if device.model == "sg13_lv_nmos")
     pmos = next(device for device in devices if device.model == "sg13_lv_pmos")
     if nmos.gate != pmos.gate:

@@ -40,6 +40,8 @@ The latch has a transparent arc from D to each output with PHI1 high, and a risi
 
 Internal energy is the energy drawn from the supply over the edge, less the load's C V^2 where an output rises and less the cell's mean leakage over the window. It is shared equally among the outputs that move on that edge, so that the internal_power groups of one related pin add up to the edge's energy. An edge that moves no output is measured in the capacitance runs below, and its mean energy goes into the input pin's own internal_power.
 
+The supply charges the output's own capacitance when the output rises, so that energy lands in rise_power. When the output falls on a fast edge, the input's coupling charge can flow back into the supply, and fall_power comes out slightly negative, as it does for sg13g2_inv_1 at the fastest slew. The kit splits the same energy about evenly between the two, and the sums agree (tests/test_char_hand.py compares ours with a hand calculation).
+
 ## Capacitance and leakage
 
 Each leading pin, with its partner, is moved up and back at every side state with a 50 ps slew and a 1 fF load. The charge that each input source gives over the swing is that pin's capacitance at that state. The Liberty figure is the geometric middle of the smallest and largest of them, which lies within the least factor of every state.
