@@ -295,6 +295,12 @@ def read_reference(path: Path) -> dict:
     return {"rows": rows, "coarse": coarse, "misses": misses}
 
 
+def error_cells(row: dict) -> str:
+    delay, slew = row["delay"], row["slew"]
+    return (f"{delay['median_pct']:.2f} | {delay['worst_pct']:.2f} | {delay['worst_at']} | {slew['median_pct']:.2f} "
+            f"| {slew['worst_pct']:.2f} | {slew['worst_at']}")
+
+
 def error_row(row, where: str) -> dict:
     try:
         entry = {"cell": str(row["cell"]), "corner": str(row["corner"])}
@@ -462,11 +468,7 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         "| worst slew at |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for row in reference["rows"]:
-        delay, slew = row["delay"], row["slew"]
-        lines.append(f"| {row['cell']} | {row['corner']} | {delay['median_pct']:.2f} | {delay['worst_pct']:.2f} "
-                     f"| {delay['worst_at']} | {slew['median_pct']:.2f} | {slew['worst_pct']:.2f} "
-                     f"| {slew['worst_at']} |")
+    lines += [f"| {row['cell']} | {row['corner']} | {error_cells(row)} |" for row in reference["rows"]]
     lines.append("")
     if reference["misses"]:
         plural = len(reference["misses"]) > 1
@@ -486,11 +488,7 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         "| worst slew at |",
         "|---|---|---|---|---|---|---|",
     ]
-    for row in reference["coarse"]:
-        delay, slew = row["delay"], row["slew"]
-        lines.append(f"| {row['cell']} | {delay['median_pct']:.2f} | {delay['worst_pct']:.2f} "
-                     f"| {delay['worst_at']} | {slew['median_pct']:.2f} | {slew['worst_pct']:.2f} "
-                     f"| {slew['worst_at']} |")
+    lines += [f"| {row['cell']} | {error_cells(row)} |" for row in reference["coarse"]]
 
     plan = budget(seconds)
     lines += [

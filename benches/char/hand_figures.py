@@ -44,14 +44,17 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
 
 
-def corner_parameters(path: Path, section: str) -> dict:
-    """The .param values of one section of the kit's corner file."""
+def model_lines(path: Path) -> list[str]:
     try:
-        lines = Path(path).read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"{path}: {error}") from error
+
+
+def corner_parameters(path: Path, section: str) -> dict:
+    """The .param values of one section of the kit's corner file."""
     values, inside = {}, False
-    for line in lines:
+    for line in model_lines(path):
         words = line.lower().split()
         if words[:2] == [".lib", section]:
             inside = True
@@ -68,12 +71,8 @@ def corner_parameters(path: Path, section: str) -> dict:
 
 def card_values(path: Path, card: str) -> dict:
     """Every parameter of one .model card, as written, with quotes taken off."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
     values, inside = {}, False
-    for line in lines:
+    for line in model_lines(path):
         words = line.split()
         if words[:2] == [".model", card]:
             inside = True

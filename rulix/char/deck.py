@@ -103,6 +103,20 @@ def node(pin: str) -> str:
     return f"n_{pin.lower()}"
 
 
+def instance_lines(cell, corner: Corner, netlist: Path, models: Path, what: str) -> list[str]:
+    """Title, models, temperature and the single instance on its supply."""
+    connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
+    return [
+        f"* {cell.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {what}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".include {netlist.resolve()}",
+        OPTIONS,
+        f"x0 {' '.join(connections)} {cell.name}",
+        f"vdd vdd 0 {corner.vdd:g}",
+    ]
+
+
 def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models: Path) -> tuple[str, list]:
     """One instance, and one transient a run that alters the sources and loads, so that the
     models load once a deck and each run costs only its own points."""
@@ -114,16 +128,7 @@ def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models
         if missing:
             raise CharError(f"{cell.name} {name}: a run drives no wave on {', '.join(missing)}")
 
-    connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
-    lines = [
-        f"* {cell.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {len(runs)} runs",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".include {netlist.resolve()}",
-        OPTIONS,
-        f"x0 {' '.join(connections)} {cell.name}",
-        f"vdd vdd 0 {corner.vdd:g}",
-    ]
+    lines = instance_lines(cell, corner, netlist, models, f"{len(runs)} runs")
     for pin in cell.inputs:
         lines.append(f"v_{pin.lower()} {node(pin)} 0 pwl({first.waves[pin].pwl(corner.vdd)})")
     for out in cell.outputs:
@@ -186,18 +191,17 @@ def worker_folder(root: Path) -> Path:
     return folder
 
 
-def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: str) -> tuple[list, float]:
-    """Results of each run and the CPU seconds that ngspice took."""
+def kit_models() -> Path:
     try:
-        models = spice_run.kit_folder() / "models"
+        return spice_run.kit_folder() / "models"
     except spice_run.BenchError as error:
         raise CharError(str(error)) from error
-    folder = worker_folder(root)
-    text, files = deck_text(cell, corner, netlist, runs, name, models)
-    (folder / f"{name}.sp").write_text(text)
-    for data, _ in files:
-        (folder / data).unlink(missing_ok=True)
 
+
+def run_deck(cell, text: str, root: Path, name: str) -> tuple[str, Path, float]:
+    """Runs one deck in the worker's folder, and gives ngspice's output, the folder and its CPU seconds."""
+    folder = worker_folder(root)
+    (folder / f"{name}.sp").write_text(text)
     before = os.times()
     try:
         output = spice_run.run_ngspice(folder, f"{name}.sp")
@@ -208,26 +212,23 @@ def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: 
     if re.search(r"^\s*error\b|simulation\(s\) aborted|timestep too small", output, re.MULTILINE | re.IGNORECASE):
         raise CharError(f"{cell.name} {name}: ngspice reported an error, see {folder / (name + '.log')}")
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    return output, folder, seconds
+
+
+def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: str) -> tuple[list, float]:
+    """Results of each run and the CPU seconds that ngspice took."""
+    text, files = deck_text(cell, corner, netlist, runs, name, kit_models())
+    folder = worker_folder(root)
+    for data, _ in files:
+        (folder / data).unlink(missing_ok=True)
+    _, folder, seconds = run_deck(cell, text, root, name)
     return [read_data(folder / data, vectors) for data, vectors in files], seconds
 
 
 def operating_points(cell, corner: Corner, netlist: Path, states: list, root: Path, name: str,
                      nodesets: dict | None = None) -> tuple[list, float]:
     """Power in W drawn from the supply and the inputs at the DC operating point of each state."""
-    try:
-        models = spice_run.kit_folder() / "models"
-    except spice_run.BenchError as error:
-        raise CharError(str(error)) from error
-    connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
-    lines = [
-        f"* {cell.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {len(states)} operating points",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".include {netlist.resolve()}",
-        OPTIONS,
-        f"x0 {' '.join(connections)} {cell.name}",
-        f"vdd vdd 0 {corner.vdd:g}",
-    ]
+    lines = instance_lines(cell, corner, netlist, kit_models(), f"{len(states)} operating points")
     for pin in cell.inputs:
         lines.append(f"v_{pin.lower()} {node(pin)} 0 0")
     for net, volts in (nodesets or {}).items():
@@ -245,28 +246,19 @@ def operating_points(cell, corner: Corner, netlist: Path, states: list, root: Pa
         lines += ["op", f"let power = {power}", f"echo leakage{index} = $&power", "destroy all"]
     lines += [".endc", ".end", ""]
 
-    folder = worker_folder(root)
-    (folder / f"{name}.sp").write_text("\n".join(lines))
-    before = os.times()
-    try:
-        output = spice_run.run_ngspice(folder, f"{name}.sp")
-    except spice_run.BenchError as error:
-        raise CharError(f"{cell.name} {name}: {error}") from error
-    after = os.times()
-    (folder / f"{name}.log").write_text(output)
-    currents = {}
+    output, folder, seconds = run_deck(cell, "\n".join(lines), root, name)
+    powers = {}
     for line in output.splitlines():
         match = re.match(r"^leakage(\d+) = (\S+)\s*$", line.strip())
         if match:
             try:
-                currents[int(match.group(1))] = -float(match.group(2))
+                powers[int(match.group(1))] = -float(match.group(2))
             except ValueError as error:
                 raise CharError(f"{cell.name} {name}: unreadable power '{line.strip()}'") from error
-    if sorted(currents) != list(range(len(states))):
-        raise CharError(f"{cell.name} {name}: {len(currents)} of {len(states)} operating points printed, "
+    if sorted(powers) != list(range(len(states))):
+        raise CharError(f"{cell.name} {name}: {len(powers)} of {len(states)} operating points printed, "
                         f"see {folder / (name + '.log')}")
-    seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    return [currents[index] for index in range(len(states))], seconds
+    return [powers[index] for index in range(len(states))], seconds
 
 
 def read_data(path: Path, vectors: list[str]) -> Result:
