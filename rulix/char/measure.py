@@ -259,7 +259,11 @@ def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict
             works.append(stands(result.time, waves, expected, min(start, moment + value), corner.vdd))
             delays.append(())
         else:
-            ok, found = captured(result.time, waves, expected, start, min(start, moment) - full(e_slew), corner.vdd,
+            # Each output is searched from the start of the earlier of the two edges
+            earliest = moment - full(e_slew) / 2
+            if job.kind == "setup":
+                earliest = min(earliest, start - full(d_slew) / 2)
+            ok, found = captured(result.time, waves, expected, start, earliest, corner.vdd,
                                  None if reference is None else reference[index])
             works.append(ok)
             delays.append(found)
