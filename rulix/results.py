@@ -47,6 +47,8 @@ PS_PER_NS = 1000.0
 FJ_PER_PJ = 1000.0
 MEDIAN_LIMIT_PCT = 10.0
 CORNERS = ("tt", "ss", "ss_cold", "sf_cold")
+# Checks whose items run to hundreds, which are counted rather than listed
+COUNTED_CHECKS = ("logic", "liberty", "arcs")
 REFERENCE_CORNERS = ("tt", "ss")
 PLANNED_CELLS = 11
 BUDGET_CORE_MINUTES = 100.0
@@ -382,10 +384,28 @@ def recorded(value) -> str:
 def passed_items(report: dict) -> list[tuple[str, str, str]]:
     rows = []
     for name, check in sorted(report["checks"].items()):
+        if name in COUNTED_CHECKS:
+            continue
         for item in check.get("items", []):
             if item.get("status") == "pass":
                 rows.append((name, item.get("name", "?"), item.get("text", "")))
     return rows
+
+
+def counted_items(report: dict) -> list[tuple[str, str, str, int, int]]:
+    """Passed and total items of the model checks, a cell and corner at a time. An item
+    named by a corner alone belongs to the library."""
+    counts = {}
+    for name in COUNTED_CHECKS:
+        for item in report["checks"].get(name, {}).get("items", []):
+            parts = item.get("name", "?").split("/")
+            if parts[0] in CORNERS:
+                cell, corner = "library", parts[0]
+            else:
+                cell, corner = parts[0], parts[1] if len(parts) > 1 and parts[1] in CORNERS else "all"
+            passed, total = counts.get((name, cell, corner), (0, 0))
+            counts[name, cell, corner] = (passed + (item.get("status") == "pass"), total + 1)
+    return [(check, cell, corner, passed, total) for (check, cell, corner), (passed, total) in sorted(counts.items())]
 
 
 def render(report: dict, steps: list, run: str, kit: dict[str, float], record: dict[str, dict],
@@ -518,7 +538,8 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         f"| all corners | {sum(plan.means.values()):.1f} | {plan.planned_minutes:.1f} |",
         "",
         f"Scaled to {PLANNED_CELLS} cells, the characterisation would take {plan.planned_minutes:.1f} "
-        f"core-minutes, {100 * plan.share:.0f} % of the budget.",
+        f"core-minutes, {100 * plan.share:.0f} % of the budget. The LUT cells will have many more side states "
+        "a pin than these three, so the figure is a lower bound until they are characterised.",
     ]
 
     lines += [
@@ -559,7 +580,26 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
 
     lines += [
         "",
+        "## Model checks",
+        "",
+        "The items of logic, liberty and arcs are counted for each cell and corner.",
+        "",
+        "| check | cell | corner | passed | items |",
+        "|---|---|---|---|---|",
+    ]
+    counts = counted_items(report)
+    lines += [f"| {check} | {cell} | {corner} | {passed} | {total} |"
+              for check, cell, corner, passed, total in counts if passed]
+    idle = sorted({cell for _, cell, _, passed, _ in counts}
+                  - {cell for _, cell, _, passed, _ in counts if passed})
+    if idle:
+        lines += ["", f"No item of {listed(idle)} passed. Their rows stand in signoff/pending."]
+
+    lines += [
+        "",
         "## Items that passed",
+        "",
+        "The items of the other checks that passed.",
         "",
         "| check | item | signoff's words |",
         "|---|---|---|",

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from rulix.results import (GUARD_PLACE, RATIO_PLACES, RATIO_ROWS, VALUE_COLUMNS, Figures, ResultsError, budget,
-                           kit_areas, liberty_figures, read_reference, read_report, read_seconds, read_steps,
-                           read_values, render, slowest)
+                           counted_items, kit_areas, liberty_figures, passed_items, read_reference, read_report,
+                           read_seconds, read_steps, read_values, render, slowest)
 
 CASES = Path(__file__).resolve().parent / "cases" / "results"
 
@@ -321,6 +321,24 @@ def test_reference_without_coarse_rows_fails(tmp_path):
 def test_coarse_rows_are_tabulated():
     text = render(REPORT, [("layout", 1.0, 0)], "run", KIT, RECORD, VALUES, OURS, THEIRS, REFERENCE, SECONDS)
     assert "| ru_culg_nand3_1 | 1.85 | -10.42 | A-Y cell_rise at 0.0186 ns, 0.0234 pF |" in text
+
+
+# MODEL CHECKS
+def test_model_check_items_are_counted_by_cell_and_corner():
+    report = {"verdict": "OPEN", "figures": {}, "checks": {
+        "arcs": {"items": [{"name": "ru_culg_nand3_1/tt/delay/A-Y/fall", "status": "pass"},
+                           {"name": "ru_culg_nand3_1/tt/slew/A-Y/fall", "status": "fail"},
+                           {"name": "ru_culg_nand3_1/ss/delay/A-Y/fall", "status": "pass"}]},
+        "liberty": {"items": [{"name": "tt/opensta", "status": "pass"},
+                              {"name": "ru_culg_nand3_1/specify", "status": "pass"}]},
+        "drc": {"items": [{"name": "ru_culg_nand3_1", "status": "pass", "text": "no violation"}]}}}
+    assert counted_items(report) == [
+        ("arcs", "ru_culg_nand3_1", "ss", 1, 1),
+        ("arcs", "ru_culg_nand3_1", "tt", 1, 2),
+        ("liberty", "library", "tt", 1, 1),
+        ("liberty", "ru_culg_nand3_1", "all", 1, 1),
+    ]
+    assert passed_items(report) == [("drc", "ru_culg_nand3_1", "no violation")]
 
 
 # BUDGET
