@@ -7,12 +7,11 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from rulix import results
+from rulix import results, spice_run
 from rulix.char import liberty, logic, measure, read
 from rulix.char.deck import Corner
 from rulix.char.logic import CharError
 
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 INDEX_CELL = "sg13g2_inv_1"
 # Five of the kit's seven index points, denser where the tables bend, and the
@@ -25,17 +24,14 @@ GENERATOR = "rulix.char"
 
 
 # INPUTS
-def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set")
-    return Path(root)
-
-
 def kit_library(corner: str) -> Path:
     if corner not in KIT_FILES:
         raise CharError(f"the kit ships no Liberty for corner {corner}")
-    return kit_root() / KIT_LIBERTY / KIT_FILES[corner]
+    try:
+        folder = spice_run.kit_folder().parents[1] / "libs.ref" / "sg13g2_stdcell" / "lib"
+    except spice_run.BenchError as error:
+        raise CharError(str(error)) from error
+    return folder / KIT_FILES[corner]
 
 
 def corners(path: Path) -> list[Corner]:

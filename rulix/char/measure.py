@@ -87,6 +87,23 @@ def output_edge(job, result, out: str, rises: bool, start: float, stop: float, w
         raise CharError(f"{job.name}, {where}, {out}: {error}") from error
 
 
+def edge_record(job, result, slew: float, load: float, middle: float, end: float, input_rises: bool,
+                rises: dict) -> dict:
+    """Delay and slew of each output that moves on one input edge, and the edge's energy less
+    the load's C V^2 where an output rises."""
+    half = full(slew) / 2
+    energy = supply_energy(result, job.corner.vdd, middle - half, end)
+    outputs = {}
+    for out, out_rises in rises.items():
+        crossed, out_slew = output_edge(job, result, out, out_rises, middle - half, end,
+                                        f"slew {slew:g} ns, load {load:g} pF")
+        outputs[out] = (out_rises, crossed - middle, out_slew)
+        if out_rises:
+            energy -= load * job.corner.vdd ** 2
+    return {"slew": slew, "load": load, "input_rises": input_rises, "outputs": outputs, "energy": energy,
+            "window": end - middle + half}
+
+
 # COMBINATIONAL ARCS AND THE OPEN LATCH
 def arc_run(job: Job) -> dict:
     """Both edges of one pin at one side state, one run a point."""
@@ -105,23 +122,13 @@ def arc_run(job: Job) -> dict:
     state = dict(job.state)
     before = {out: cell.settled(out, {**state, job.pin: 0}) for out in cell.outputs}
     after = {out: cell.settled(out, {**state, job.pin: 1}) for out in cell.outputs}
+    moving = [out for out in cell.outputs if before[out] != after[out]]
     edges = []
     for (slew, load), (first, second, stop), result in zip(points, times, results):
         half = full(slew) / 2
         for middle, end, rising in ((first, second - half, True), (second, stop, False)):
-            energy = supply_energy(result, corner.vdd, middle - half, end)
-            outputs = {}
-            for out in cell.outputs:
-                if before[out] == after[out]:
-                    continue
-                out_rises = (after[out] == 1) == rising
-                crossed, out_slew = output_edge(job, result, out, out_rises, middle - half, end,
-                                                f"slew {slew:g} ns, load {load:g} pF")
-                outputs[out] = (out_rises, crossed - middle, out_slew)
-                if out_rises:
-                    energy -= load * corner.vdd ** 2
-            edges.append({"slew": slew, "load": load, "input_rises": rising, "outputs": outputs, "energy": energy,
-                          "window": end - middle + half})
+            rises = {out: (after[out] == 1) == rising for out in moving}
+            edges.append(edge_record(job, result, slew, load, middle, end, rising, rises))
     return {"job": job.name, "kind": "arc", "pin": job.pin, "state": job.state, "edges": edges, "seconds": seconds}
 
 
@@ -153,19 +160,9 @@ def enable_run(job: Job) -> dict:
     state = cell.latch["state"]
     edges = []
     for (slew, load), windows, result in zip(points, times, results):
-        half = full(slew) / 2
         for middle, end, stored in windows:
-            energy = supply_energy(result, corner.vdd, middle - half, end)
-            outputs = {}
-            for out in cell.outputs:
-                out_rises = cell.output(out, {state: stored}) == 1
-                crossed, out_slew = output_edge(job, result, out, out_rises, middle - half, end,
-                                                f"slew {slew:g} ns, load {load:g} pF")
-                outputs[out] = (out_rises, crossed - middle, out_slew)
-                if out_rises:
-                    energy -= load * corner.vdd ** 2
-            edges.append({"slew": slew, "load": load, "input_rises": True, "outputs": outputs,
-                          "energy": energy, "window": end - middle + half, "data": stored})
+            rises = {out: cell.output(out, {state: stored}) == 1 for out in cell.outputs}
+            edges.append(edge_record(job, result, slew, load, middle, end, True, rises))
     return {"job": job.name, "kind": "arc", "pin": enable, "state": (), "edges": edges, "seconds": seconds}
 
 
