@@ -1,7 +1,7 @@
 import argparse
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -29,6 +29,16 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Part:
+    """One part of a composite cell: its instance name, its cell and the composite net on each of its ports."""
+
+    name: str
+    cell: "Cell"
+    nets: dict
+    source: Path
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple[str, ...]
@@ -39,6 +49,13 @@ class Cell:
     devices: tuple[Device, ...]
     latch: dict | None = None
     placement: dict | None = None  # the [placement] table as written, checked by rulix.place.committed
+    register: dict | None = None
+    parts: tuple[Part, ...] = ()
+    pins: dict = field(default_factory=dict)
+
+    @property
+    def composite(self) -> bool:
+        return bool(self.parts)
 
     def nets(self) -> list[str]:
         seen = list(self.ports)
@@ -49,12 +66,106 @@ class Cell:
         return seen
 
 
+def part_path(composite: Path, name: str) -> Path:
+    """A part's toml, from the composite's parts folder or, for a library cell, beside the composite."""
+    for folder in (composite.parent / "parts", composite.parent):
+        found = folder / f"{name}.toml"
+        if found.exists():
+            return found
+    raise NetlistError(f"{composite}: no part {name} in {composite.parent / 'parts'} or {composite.parent}")
+
+
+def load_composite(path: Path, data: dict) -> Cell:
+    for key in ("name", "ports", "part"):
+        if key not in data:
+            raise NetlistError(f"{path}: no '{key}'")
+    if "device" in data or "placement" in data:
+        raise NetlistError(f"{path}: a composite has parts, and no devices or placement of its own")
+    ports = tuple(data["ports"])
+    for rail in ("VDD", "VSS"):
+        if rail not in ports:
+            raise NetlistError(f"{path}: no {rail} port")
+
+    parts, names, ends = [], set(), {}
+    for entry in data["part"]:
+        try:
+            name, cell_name, nets = entry["name"], entry["cell"], dict(entry["nets"])
+        except KeyError as error:
+            raise NetlistError(f"{path}: a part has no {error}") from error
+        if name in names:
+            raise NetlistError(f"{path}: part {name} appears twice")
+        names.add(name)
+        source = part_path(path, cell_name)
+        cell = load(source)
+        if cell.composite:
+            raise NetlistError(f"{path}: part {name} is itself a composite")
+        for port in nets:
+            if port not in cell.ports or port in ("VDD", "VSS"):
+                raise NetlistError(f"{path}: part {name} has no signal port {port}")
+        missing = [port for port in cell.ports if port not in nets and port not in ("VDD", "VSS")]
+        if missing:
+            raise NetlistError(f"{path}: part {name} leaves {', '.join(missing)} unconnected")
+        nets |= {"VDD": "VDD", "VSS": "VSS"}
+        for port, net in nets.items():
+            ends.setdefault(net, []).append(f"{name}.{port}")
+        parts.append(Part(name, cell, nets, source))
+
+    for port in ports:
+        if port not in ends:
+            raise NetlistError(f"{path}: port {port} reaches no part")
+    for net, found in ends.items():
+        if net not in ports and len(found) < 2:
+            raise NetlistError(f"{path}: net {net} reaches only {found[0]}")
+    folded = {}
+    for net in sorted(ends):
+        other = folded.setdefault(net.lower(), net)
+        if other != net:
+            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
+
+    # Each port's pin is the named part pin, else the first part pin on its net
+    pins = {}
+    chosen = dict(data.get("pins", {}))
+    for port in ports:
+        if port in ("VDD", "VSS"):
+            continue
+        pin = chosen.pop(port, ends[port][0])
+        if pin not in ends[port]:
+            raise NetlistError(f"{path}: the pin of {port} is {pin}, which is not on net {port}")
+        pins[port] = pin
+    if chosen:
+        raise NetlistError(f"{path}: pins names {', '.join(chosen)}, which are not ports")
+
+    register = data.get("register")
+    if register is not None:
+        for key in ("state", "next", "master", "slave"):
+            if key not in register:
+                raise NetlistError(f"{path}: register has no '{key}'")
+        for key in ("master", "slave"):
+            if register[key] not in data.get("inputs", ()):
+                raise NetlistError(f"{path}: register {key} '{register[key]}' is not an input")
+
+    return Cell(
+        name=data["name"],
+        ports=ports,
+        inputs=tuple(data.get("inputs", ())),
+        outputs=tuple(data.get("outputs", ())),
+        function=dict(data.get("function", {})),
+        legal=data.get("legal", ""),
+        devices=(),
+        register=dict(register) if register is not None else None,
+        parts=tuple(parts),
+        pins=pins,
+    )
+
+
 def load(path: Path) -> Cell:
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise NetlistError(f"{path}: {error}") from error
+    if "part" in data:
+        return load_composite(path, data)
 
     for key in ("name", "ports", "device"):
         if key not in data:
@@ -126,17 +237,30 @@ def um(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def spice(cell: Cell, source: str) -> str:
-    lines = [
-        f"* Generated by rulix.netlist from {source}; do not edit.",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
-    ]
+def subcircuit(cell: Cell) -> list[str]:
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    if cell.composite:
+        for part in cell.parts:
+            nets = " ".join(part.nets[port] for port in part.cell.ports)
+            lines.append(f"X{part.name} {nets} {part.cell.name}")
+        return lines + [".ends"]
     for device in cell.devices:
         lines.append(
             f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
             f"{MODELS[device.type]} w={um(device.width)} l={um(device.length)} ng=1 m=1"
         )
-    lines += [".ends", ""]
+    return lines + [".ends"]
+
+
+def spice(cell: Cell, source: str) -> str:
+    """The cell's subcircuit, and a composite's parts before it, each once."""
+    lines = [f"* Generated by rulix.netlist from {source}; do not edit."]
+    written = set()
+    for part in cell.parts:
+        if part.cell.name not in written:
+            written.add(part.cell.name)
+            lines += subcircuit(part.cell)
+    lines += subcircuit(cell) + [""]
     return "\n".join(lines)
 
 
