@@ -1,11 +1,15 @@
 PYTHON ?= .venv/bin/python
 STEP := scripts/step
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+PARTS := $(basename $(notdir $(wildcard cells/parts/*.toml)))
+# A composite cell is laid out from its parts' layouts, not placed flat
+COMPOSITES := $(basename $(notdir $(shell grep -l '^\[\[part\]\]' cells/*.toml)))
+FLAT := $(filter-out $(COMPOSITES),$(CELLS))
 TOMLS := $(CELLS:%=cells/%.toml)
 SIGNOFF_CONFIG := signoff/rulix.toml
 # Cells laid out at once when make runs without -j
 LAYOUT_JOBS ?= $(shell nproc 2>/dev/null || echo 1)
-LAYOUT_CODE := $(addprefix rulix/,layout.py place.py route.py pdkmaster_path.py lef.py tech.py netlist.py)
+LAYOUT_CODE := $(addprefix rulix/,layout.py place.py route.py pdkmaster_path.py lef.py tech.py netlist.py drawing.py landing.py)
 LAYOUT_RECORDS := $(CELLS:%=build/layout/%.json)
 # Kit cells characterised beside the kit's own tables
 REFERENCE_CELLS := sg13g2_inv_1 sg13g2_nand3_1 sg13g2_dlhq_1
@@ -45,6 +49,9 @@ netlists: $(CELLS:%=build/netlists/%.spice)
 build/netlists/%.spice: cells/%.toml rulix/netlist.py | setup
 	$(PYTHON) -m rulix.netlist $< --out build/netlists
 
+# A composite's schematic holds its parts' subcircuits
+$(COMPOSITES:%=build/netlists/%.spice): $(PARTS:%=cells/parts/%.toml) $(FLAT:%=cells/%.toml)
+
 # LAYOUT
 # One process a cell routes the placement committed in its toml, in one try
 # and with no search. A cell that does not close stops with the nets that
@@ -53,6 +60,23 @@ build/gds/%.gds build/lef/%.lef build/layout/%.json: cells/%.toml build/netlists
     build/template.json build/rules.json $(LAYOUT_CODE) | setup
 	$(PYTHON) -m rulix.layout --template build/template.json --rules build/rules.json \
 	  --gds build/gds --lef build/lef --records build/layout $<
+
+# A part is laid out like a cell from its committed placement, but is not in the library
+build/parts/gds/%.gds build/parts/lef/%.lef build/parts/layout/%.json: cells/parts/%.toml \
+    build/template.json build/rules.json $(LAYOUT_CODE) | setup
+	$(PYTHON) -m rulix.layout --template build/template.json --rules build/rules.json \
+	  --gds build/parts/gds --lef build/parts/lef --records build/parts/layout $<
+
+# A composite lays its parts' layouts side by side and joins them on Metal2.
+# Its prerequisites are the layout records of the parts that its toml names.
+part_record = $(if $(filter $(1),$(PARTS)),build/parts/layout/$(1).json,build/layout/$(1).json)
+define composite_rule
+build/layout/$(1).json: cells/$(1).toml build/netlists/$(1).spice rulix/composite.py $(LAYOUT_CODE) \
+    $(foreach part,$(shell sed -n 's/^cell = "\(.*\)"$$/\1/p' cells/$(1).toml),$(call part_record,$(part))) | setup
+	$$(PYTHON) -m rulix.composite --template build/template.json --rules build/rules.json \
+	  --parts build/parts/gds build/gds --gds build/gds --lef build/lef --records build/layout $$<
+endef
+$(foreach cell,$(COMPOSITES),$(eval $(call composite_rule,$(cell))))
 
 # Lays out every cell it can, then merges the cells' records into
 # build/layout_paths.json and names the cells that did not build. It goes on

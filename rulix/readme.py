@@ -30,8 +30,13 @@ def read_record(path: Path) -> dict[str, dict]:
         for key, kind in (("path", str), ("sites", int), ("pdkmaster_stopped", str)):
             if not isinstance(entry.get(key), kind) or isinstance(entry.get(key), bool):
                 raise ReadmeError(f"{path}: {name} has no '{key}' of the right kind")
-        if entry["path"] not in ("PDKMaster", "klayout.db"):
+        if entry["path"] not in ("PDKMaster", "klayout.db", "composite"):
             raise ReadmeError(f"{path}: {name} names an unknown path '{entry['path']}'")
+        if entry["path"] == "composite":
+            parts = entry.get("parts")
+            if not isinstance(parts, list) or not parts or not all(
+                    isinstance(part, dict) and part.get("path") in ("PDKMaster", "klayout.db") for part in parts):
+                raise ReadmeError(f"{path}: the composite {name} names no parts with their layout paths")
         if (entry["path"] == "klayout.db") != bool(entry["pdkmaster_stopped"].strip()):
             raise ReadmeError(f"{path}: {name} must give a reason exactly when it fell back to klayout.db")
     return cells
@@ -57,7 +62,19 @@ def function(path: Path) -> str:
     if cell.latch:
         latch = cell.latch
         text = f"{latch['state']} = {latch['data']} while {latch['enable']} is high, else held; {text}"
+    if cell.register:
+        register = cell.register
+        text = (f"{register['state']} takes {register['next']} when {register['master']} falls and shows it when "
+                f"{register['slave']} rises; {text}")
     return text
+
+
+def layout_path(entry: dict) -> str:
+    if entry["path"] != "composite":
+        return entry["path"]
+    paths = sorted({part["path"] for part in entry["parts"]})
+    names = ", ".join(dict.fromkeys(part["cell"] for part in entry["parts"]))
+    return f"composite of {names}, each on the {' or '.join(paths)} path"
 
 
 # TABLE
@@ -77,7 +94,7 @@ def table(library: list[str], record: dict[str, dict], cells: Path) -> list[str]
             continue
         reason = entry["pdkmaster_stopped"].replace("|", "\\|")
         lines.append(f"| {name} | {function(cells / f'{name}.toml')} | built, {entry['sites']} sites "
-                     f"| {entry['path']} | {reason} |")
+                     f"| {layout_path(entry)} | {reason} |")
     lines.append(END)
     return lines
 

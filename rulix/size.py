@@ -69,6 +69,7 @@ class Case:
     falls: str
     start: dict
     edges: tuple
+    state: dict = field(default_factory=dict)
 
     def level(self, pin: str, edges_done: int) -> int:
         level = self.start[pin]
@@ -149,6 +150,26 @@ def expected_output(cell: netlist.Cell, levels: dict, output: str):
     return evaluate(cell.function[output], cell.inputs + tuple(state), levels | state, f"{cell.name} {output}")
 
 
+def part_node(cell: netlist.Cell, node: str, where: str) -> None:
+    """A composite names an inner node as PART.NODE, which must be a net of that part."""
+    part_name, _, inner = node.partition(".")
+    part = next((part for part in cell.parts if part.name == part_name), None)
+    if part is None or inner not in part.cell.nets() or inner in part.cell.ports:
+        raise SizeError(f"{where}: {node} is no inner node of a part")
+
+
+def read_state(cell: netlist.Cell, entry: dict, where: str) -> dict:
+    """Levels that a composite's case sets on inner nodes of its parts at the start, such as a latch's state."""
+    state = dict(entry.get("state", {}))
+    if state and not cell.composite:
+        raise SizeError(f"{where}: only a composite's case sets inner nodes")
+    for node, level in state.items():
+        part_node(cell, node, where)
+        if level not in (0, 1):
+            raise SizeError(f"{where}: state {node} = {level} is not 0 or 1")
+    return state
+
+
 def read_case(cell: netlist.Cell, group: str, entry: dict, pair: tuple, where: str) -> Case:
     try:
         name, falls, given, edges = entry["name"], entry["falls"], entry["start"], entry["edges"]
@@ -159,6 +180,7 @@ def read_case(cell: netlist.Cell, group: str, entry: dict, pair: tuple, where: s
         raise SizeError(f"{where}: a case name is lower-case letters, digits and _")
     if falls not in pair:
         raise SizeError(f"{where}: falls {falls} is not one of the pair {', '.join(pair)}")
+    state = read_state(cell, entry, where)
 
     pairs = complements(cell)
     start = {}
@@ -188,11 +210,15 @@ def read_case(cell: netlist.Cell, group: str, entry: dict, pair: tuple, where: s
         steps.append(tuple(pins) + tuple(pairs[pin] for pin in pins if pin in pairs))
     if not steps:
         raise SizeError(f"{where}: no edges")
-    case = Case(name, falls, start, tuple(steps))
+    case = Case(name, falls, start, tuple(steps), state)
 
     for label, levels in (("start", case.start), ("end", case.end())):
         if cell.legal and not evaluate(cell.legal, cell.inputs, levels, f"{cell.name} legal"):
             raise SizeError(f"{where}: the {label} state is not legal")
+    if cell.composite:
+        # The part's own sizing judged which output each node drives; a case that does not switch the pair
+        # gives NO_SWITCH_NS and fails its row
+        return case
     output = output_of(cell, falls)
     for label, levels, wanted in (("start", case.start, 0), ("end", case.end(), 1)):
         level = expected_output(cell, levels, output)
@@ -214,6 +240,9 @@ def load(path: Path) -> RatioCell:
     groups, names, owned = [], set(), set()
     for entry in data.get("ratio", []):
         where = path.as_posix()
+        if cell.composite:
+            groups.append(composite_group(cell, entry, where, names))
+            continue
         try:
             name, members, pair = entry["group"], tuple(entry["devices"]), tuple(entry["pair"])
         except KeyError as error:
@@ -244,9 +273,33 @@ def load(path: Path) -> RatioCell:
             raise SizeError(f"{where}: ratio group {name} names a case twice")
         groups.append(Group(name, members, pair, cases, drivers, entry.get("set_by", "")))
     all_cases = [case.name for group in groups for case in group.cases]
+    if cell.composite and not groups:
+        raise SizeError(f"{path}: a composite has no [[ratio]] group")
     if len(set(all_cases)) != len(all_cases):
         raise SizeError(f"{path}: two ratio groups share a case name")
     return RatioCell(path, cell, tuple(groups))
+
+
+def composite_group(cell: netlist.Cell, entry: dict, where: str, names: set) -> Group:
+    """A composite's group: a pair of inner nodes of one part, timed from the composite's pins. Its devices
+    are sized in the part's own toml, so the group names none."""
+    try:
+        name, pair = entry["group"], tuple(entry["pair"])
+    except KeyError as error:
+        raise SizeError(f"{where}: a [[ratio]] table has no {error}") from error
+    if name in names:
+        raise SizeError(f"{where}: ratio group {name} appears twice")
+    names.add(name)
+    if "devices" in entry or "drivers" in entry:
+        raise SizeError(f"{where}: ratio group {name} of a composite names no devices or drivers")
+    if len(pair) != 2:
+        raise SizeError(f"{where}: ratio group {name}: pair is two nets")
+    for node in pair:
+        part_node(cell, node, f"{where}: ratio group {name}")
+    cases = tuple(read_case(cell, name, case, pair, where) for case in entry.get("cases", []))
+    if not cases:
+        raise SizeError(f"{where}: ratio group {name} has no cases")
+    return Group(name, (), pair, cases)
 
 
 # THE DECK
@@ -268,6 +321,12 @@ def timing(cases) -> tuple:
     last = max(len(case.edges) for case in cases)
     stop = FIRST_EDGE + (last - 1) * EDGE_GAP + WINDOW + EDGE_GAP
     return stop, stop - RAMP
+
+
+def node_path(instance: str, node: str) -> str:
+    """A node of the cell as ngspice names it; a composite's PART.NODE lies in the part's instance."""
+    part, dot, inner = node.partition(".")
+    return f"{instance}.x{part}.{inner}" if dot else f"{instance}.{node}"
 
 
 def case_lines(rcell: RatioCell, group: Group, case: Case, stop: float, settle: float) -> tuple[list, list]:
@@ -295,17 +354,23 @@ def case_lines(rcell: RatioCell, group: Group, case: Case, stop: float, settle: 
     nets = {port: f"{tag}_{port.lower()}" for port in cell.ports} | {"VDD": "vdd_dut", "VSS": "0"}
     lines.append(f"{instance} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
     for node in group.pair:
-        lines.append(f"c{tag}_{node} {instance}.{node} 0 {LOAD}")
+        lines.append(f"c{tag}_{node.replace('.', '_')} {node_path(instance, node)} 0 {LOAD}")
     for output in cell.outputs:
         lines.append(f"c{tag}_{output.lower()} {nets[output]} 0 {LOAD}")
     partner = next(node for node in group.pair if node != case.falls)
-    lines.append(f".nodeset v({instance}.{case.falls})={{vdd}} v({instance}.{partner})=0")
+    falling, rising = node_path(instance, case.falls), node_path(instance, partner)
+    lines.append(f".nodeset v({falling})={{vdd}} v({rising})=0")
+    # A latch's state is forced through the operating point, because a nodeset on a deck of many bistable
+    # instances let ngspice settle one of them half way between its states
+    if case.state:
+        lines.append(".ic " + " ".join(f"v({node_path(instance, node)})={LEVELS[level]}"
+                                             for node, level in case.state.items()))
     # The watched levels follow the falling node and its partner, but cross half supply at the deadline at the
     # latest, so that a node that never switches still gives a time (the whole window) and no measure fails.
     deadline = edge_times[-1] + RAMP / 2 + WINDOW
-    lines.append(f"b{tag}_watch {tag}_watch 0 v=min(v({instance}.{case.falls}), "
+    lines.append(f"b{tag}_watch {tag}_watch 0 v=min(v({falling}), "
                  f"vdd/2+vdd*({seconds(deadline)}-time)/{seconds(RAMP)})")
-    lines.append(f"b{tag}_rise {tag}_rise 0 v=max(v({instance}.{partner}), "
+    lines.append(f"b{tag}_rise {tag}_rise 0 v=max(v({rising}), "
                  f"vdd/2-vdd*({seconds(deadline)}-time)/{seconds(RAMP)})")
 
     measures = []
@@ -324,8 +389,8 @@ def case_lines(rcell: RatioCell, group: Group, case: Case, stop: float, settle: 
         f".meas tran {tag}_x when v({tag}_watch)={{vdd/2}} fall=1",
         f".meas tran {tag}_y when v({tag}_rise)={{vdd/2}} rise=1",
         f".meas tran {tag}_t param='max({tag}_x, {tag}_y)-{earliest}'",
-        f".meas tran {tag}_e find v({instance}.{case.falls}) at={seconds(settle)}",
-        f".meas tran {tag}_h find v({instance}.{partner}) at={seconds(settle)}",
+        f".meas tran {tag}_e find v({falling}) at={seconds(settle)}",
+        f".meas tran {tag}_h find v({rising}) at={seconds(settle)}",
         f".meas tran {tag}_ns param='{tag}_e>{SETTLED_FRACTION}*vdd ? {NO_SWITCH_NS} : "
         f"({tag}_h<{1 - SETTLED_FRACTION:g}*vdd ? {NO_SWITCH_NS} : {tag}_t*1e9)'",
     ]
@@ -746,6 +811,8 @@ def main(argv=None) -> int:
         check_sections(kit_folder() / "models" / CORNER_LIB, points)
         failing = []
         for rcell in rcells:
+            if rcell.cell.composite:
+                raise SizeError(f"{rcell.cell.name} is a composite, whose devices are sized in its parts' tomls")
             if args.action == "size":
                 if args.netlist or args.widths:
                     raise SizeError("size simulates the schematic at the widths it tries; use check for those")
