@@ -87,10 +87,11 @@ cells: build/template.json build/rules.json | setup
 	  $(LAYOUT_RECORDS)
 	$(PYTHON) -m rulix.record --records build/layout --out build/layout_paths.json $(CELLS)
 
-# Design step, not run by CI: make place CELL=ru_culg_xor3_1
+# Design step, not run by CI: make place CELL=ru_culg_xor3_1, or a part such as CELL=ru_cnt_bit_sum
 place: build/template.json build/rules.json | setup
 	@test -n "$(CELL)" || { echo "make place: name the cell, e.g. make place CELL=ru_culg_nand3_1" >&2; exit 2; }
-	$(PYTHON) -m rulix.search --template build/template.json --rules build/rules.json $(CELL:%=cells/%.toml)
+	$(PYTHON) -m rulix.search --template build/template.json --rules build/rules.json \
+	  $(foreach cell,$(CELL),$(firstword $(wildcard cells/$(cell).toml cells/parts/$(cell).toml) cells/$(cell).toml))
 
 # Every signal pin must keep two Via1 landings clear of the cell's own Metal2,
 # because ORFS routes from Metal2 down. A cell that did not build has no LEF

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rulix import landing, lef
+from rulix import landing, lef, place
 from rulix.layout import rectangles, write_gds
 from rulix.netlist import Cell, NetlistError, Part, load
 from rulix.tech import DBU, LayoutError, Rules, Template, manufacturing_grid, read_json, snap_down, snap_up
@@ -319,7 +319,8 @@ def record_entry(cell: Cell, placed_widths: dict, joins: list[Join], sites: int,
         "pdkmaster_stopped": "",
         "seconds": round(seconds, 1),
         "parts": [{"name": part.name, "cell": part.cell.name, "sites": placed_widths[part.name],
-                   "path": paths.get(part.cell.name, "")} for part in cell.parts],
+                   "path": paths[part.cell.name], "search_tries": place.committed(part.cell).tries,
+                   "search_seconds": place.committed(part.cell).search_seconds} for part in cell.parts],
         "joins": {join.net: {"track_um": round(join.track * DBU, 3), "ends": [name for name, _ in join.ends],
                              "vias_um": [[round(x * DBU, 3), round(y * DBU, 3)] for x, y in join.vias]}
                   for join in joins},

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from rulix.char import read
 from rulix.char.logic import CharError
-from rulix.readme import ReadmeError, read_record
+from rulix.readme import ReadmeError, layout_path, read_record
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 # The kit's nearest single cell, and the kit cells that give the same function with both outputs
@@ -19,16 +19,19 @@ NEAREST_KIT_CELL = {
     "ru_culg_nand3_1": "sg13g2_nand3_1",
     "ru_culg_xor3_1": "sg13g2_xor2_1",
     "ru_culg_lat_1": "sg13g2_dlhq_1",
+    "ru_cnt_bit_1": "sg13g2_dfrbp_1",
 }
 SAME_FUNCTION = {
     "ru_culg_nand3_1": ("sg13g2_nand3_1", "sg13g2_inv_1"),
     "ru_culg_xor3_1": ("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_inv_1"),
     "ru_culg_lat_1": ("sg13g2_dlhq_1", "sg13g2_inv_1"),
+    "ru_cnt_bit_1": ("sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_dfrbp_1", "sg13g2_inv_1"),
 }
 RATIO_ROWS = {
     "ru_culg_nand3_1": ("ratio_culg_nand3", "ratio_guard_culg_nand3"),
     "ru_culg_xor3_1": ("ratio_culg_xor3", "ratio_guard_culg_xor3"),
     "ru_culg_lat_1": ("ratio_culg_lat", "ratio_guard_culg_lat"),
+    "ru_cnt_bit_1": ("ratio_cnt_bit", "ratio_guard_cnt_bit"),
 }
 RATIO_PLACES = ("tt temp=-40", "tt temp=125", "ss temp=-40", "ss temp=125", "ss_cold temp=-40", "ss_cold temp=125",
                 "sf_cold temp=-40", "sf_cold temp=125")
@@ -52,6 +55,10 @@ COUNTED_CHECKS = ("logic", "liberty", "arcs")
 REFERENCE_CORNERS = ("tt", "ss")
 PLANNED_CELLS = 11
 BUDGET_CORE_MINUTES = 100.0
+# The cells that the ORFS study routed
+STUDY_CELLS = ("ru_culg_nand3_1", "ru_culg_xor3_1", "ru_culg_lat_1")
+# The plan's figure for one composite cell over the four corners
+COMPOSITE_CORE_MINUTES = 10.0
 LANDING_GENERATOR = "rulix.landing"
 STUDY_GENERATOR = "studies/pin_access/report.py"
 STUDY_COMMAND = "studies/pin_access/run.sh"
@@ -538,7 +545,7 @@ def study_run(entry, where: str) -> dict:
     if not isinstance(points, dict):
         raise ResultsError(f"{where}: least_access_points is not an object")
     run["points"] = {}
-    for cell in NEAREST_KIT_CELL:
+    for cell in STUDY_CELLS:
         pins = points.get(cell)
         if not isinstance(pins, dict) or not pins:
             raise ResultsError(f"{where}: no access points of {cell}")
@@ -598,7 +605,7 @@ def access_rows(study: dict[str, dict]) -> list[list[str]]:
     """Each cell's access points a pin, the fewest over its instances, in each run that routed."""
     routed = [run for run in study.values() if run["routed"]]
     rows = []
-    for cell in NEAREST_KIT_CELL:
+    for cell in STUDY_CELLS:
         row = [cell]
         for run in study.values():
             if not run["routed"]:
@@ -648,7 +655,8 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         "The area is signoff's figure from the drawn layout, and the kit's from the size in sg13g2_stdcell.lef. "
         "Our cells are dual-rail and give both outputs. The kit has no three-input XOR and no latch with both "
         "outputs, so we set each cell beside the kit's nearest single cell and beside the kit cells that give "
-        "the same function with both outputs.",
+        "the same function with both outputs. For the counter bit those are an XOR2 for the sum, an AND2 for "
+        "the carry, a flip-flop whose reset stands in for CLR and an inverter for CO_N.",
         "",
         "| cell | layout path | area (um2) | nearest kit cell | area (um2) | ratio | kit cells, same function "
         "| area (um2) | ratio |",
@@ -657,7 +665,7 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
     for cell, area, nearest, nearest_area, same, same_area in cell_areas(report, kit):
         if cell not in record:
             raise ResultsError(f"the layout record has no entry for {cell}")
-        lines.append(f"| {cell} | {record[cell]['path']} | {area:.2f} | {nearest} | {nearest_area:.2f} "
+        lines.append(f"| {cell} | {layout_path(record[cell])} | {area:.2f} | {nearest} | {nearest_area:.2f} "
                      f"| {area / nearest_area:.2f} | {' + '.join(same)} | {same_area:.2f} | {area / same_area:.2f} |")
 
     lines += [
@@ -802,6 +810,16 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         f"We plan a library of {PLANNED_CELLS} cells and allow {BUDGET_CORE_MINUTES:g} core-minutes to "
         f"characterise it at every corner. At each corner we scale the mean of our cells above to "
         f"{PLANNED_CELLS} cells.",
+    ]
+    composites = {cell: found for cell, found in plan.ours.items() if record.get(cell, {}).get("path") == "composite"}
+    for cell, found in composites.items():
+        minutes = sum(found.values()) / 60
+        lines += [
+            "",
+            f"The composite {cell} took {minutes:.1f} core-minutes over the four corners, against the plan's "
+            f"{COMPOSITE_CORE_MINUTES:g} core-minutes for it.",
+        ]
+    lines += [
         "",
         f"| corner | mean of our cells (core-s) | {PLANNED_CELLS} cells (core-min) |",
         "|---|---|---|",
@@ -828,8 +846,35 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
     ]
     for cell, entry in sorted(record.items()):
         figures = [entry.get("seconds"), entry.get("search_tries"), entry.get("search_seconds")]
-        lines.append(f"| {cell} | {entry['path']} | {entry['sites']} | "
+        if entry["path"] == "composite":
+            figures[1:] = ["parts", "parts"]
+        lines.append(f"| {cell} | {layout_path(entry)} | {entry['sites']} | "
                      + " | ".join(recorded(value) for value in figures) + " |")
+    for cell, entry in sorted(record.items()):
+        if entry["path"] != "composite":
+            continue
+        lines += [
+            "",
+            f"{cell} is laid out from its parts, from left to right as below. Each part was routed once from its "
+            "committed placement, and the composite's layout time above includes only laying them side by side "
+            "and routing the joins. The parts' searches ran at `make place`.",
+            "",
+            "| part | cell | layout path | sites | search tries | search (s) |",
+            "|---|---|---|---|---|---|",
+        ]
+        for part in entry["parts"]:
+            lines.append(f"| {part['name']} | {part['cell']} | {part['path']} | {part['sites']} | "
+                         f"{recorded(part.get('search_tries'))} | {recorded(part.get('search_seconds'))} |")
+        lines += [
+            "",
+            "Each join runs on Metal2 along the row at the height below and drops through a Via1 to each part pin "
+            "it joins.",
+            "",
+            "| join | track (um) | part pins |",
+            "|---|---|---|",
+        ]
+        for net, join in entry["joins"].items():
+            lines.append(f"| {net} | {join['track_um']:.3f} | {', '.join(join['ends'])} |")
 
     lines += [
         "",

@@ -132,12 +132,15 @@ def evaluate(text: str, inputs: tuple, levels: dict, where: str) -> int:
         raise SizeError(str(error)) from error
 
 
-def output_of(cell: netlist.Cell, node: str) -> str:
-    """The output port whose inverter the node drives, so that the node is low when that output is high."""
+def output_of(cell: netlist.Cell, node: str) -> tuple[str, bool]:
+    """The output that the node sets, and whether it is inverted: the output port whose inverter the node
+    drives, or the node itself where it is an output port."""
+    if node in cell.outputs:
+        return node, False
     for output in cell.outputs:
         if any(device.drain == output and device.gate == node for device in cell.devices):
-            return output
-    raise SizeError(f"{cell.name}: node {node} drives no output inverter")
+            return output, True
+    raise SizeError(f"{cell.name}: node {node} drives no output inverter and is no output")
 
 
 def expected_output(cell: netlist.Cell, levels: dict, output: str):
@@ -151,11 +154,11 @@ def expected_output(cell: netlist.Cell, levels: dict, output: str):
 
 
 def part_node(cell: netlist.Cell, node: str, where: str) -> None:
-    """A composite names an inner node as PART.NODE, which must be a net of that part."""
+    """A composite names a node of a part as PART.NODE, which must be a signal net of that part."""
     part_name, _, inner = node.partition(".")
     part = next((part for part in cell.parts if part.name == part_name), None)
-    if part is None or inner not in part.cell.nets() or inner in part.cell.ports:
-        raise SizeError(f"{where}: {node} is no inner node of a part")
+    if part is None or inner not in part.cell.nets() or inner in ("VDD", "VSS"):
+        raise SizeError(f"{where}: {node} is no node of a part")
 
 
 def read_state(cell: netlist.Cell, entry: dict, where: str) -> dict:
@@ -219,8 +222,8 @@ def read_case(cell: netlist.Cell, group: str, entry: dict, pair: tuple, where: s
         # The part's own sizing judged which output each node drives; a case that does not switch the pair
         # gives NO_SWITCH_NS and fails its row
         return case
-    output = output_of(cell, falls)
-    for label, levels, wanted in (("start", case.start, 0), ("end", case.end(), 1)):
+    output, inverted = output_of(cell, falls)
+    for label, levels, wanted in (("start", case.start, 1 - inverted), ("end", case.end(), int(inverted))):
         level = expected_output(cell, levels, output)
         if level is not None and level != wanted:
             raise SizeError(f"{where}: {output} is {level} at the {label}, so {falls} does not fall")
@@ -323,10 +326,17 @@ def timing(cases) -> tuple:
     return stop, stop - RAMP
 
 
-def node_path(instance: str, node: str) -> str:
-    """A node of the cell as ngspice names it; a composite's PART.NODE lies in the part's instance."""
-    part, dot, inner = node.partition(".")
-    return f"{instance}.x{part}.{inner}" if dot else f"{instance}.{node}"
+def node_path(cell: netlist.Cell, instance: str, nets: dict, node: str) -> str:
+    """A node of the cell as ngspice names it. A composite's PART.NODE lies in the part's instance, or on the
+    composite's own net where it is a port of the part, and a port of the cell is the net the deck gives it."""
+    part_name, dot, inner = node.partition(".")
+    if dot:
+        part = next(part for part in cell.parts if part.name == part_name)
+        if inner in part.nets:
+            node = part.nets[inner]
+        else:
+            return f"{instance}.x{part_name}.{inner}"
+    return nets[node] if node in nets else f"{instance}.{node}"
 
 
 def case_lines(rcell: RatioCell, group: Group, case: Case, stop: float, settle: float) -> tuple[list, list]:
@@ -353,17 +363,17 @@ def case_lines(rcell: RatioCell, group: Group, case: Case, stop: float, settle: 
 
     nets = {port: f"{tag}_{port.lower()}" for port in cell.ports} | {"VDD": "vdd_dut", "VSS": "0"}
     lines.append(f"{instance} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
-    for node in group.pair:
-        lines.append(f"c{tag}_{node.replace('.', '_')} {node_path(instance, node)} 0 {LOAD}")
-    for output in cell.outputs:
-        lines.append(f"c{tag}_{output.lower()} {nets[output]} 0 {LOAD}")
+    loaded = {node_path(cell, instance, nets, node): node for node in group.pair}
+    loaded |= {nets[output]: output for output in cell.outputs}
+    for path, node in loaded.items():
+        lines.append(f"c{tag}_{node.lower().replace('.', '_')} {path} 0 {LOAD}")
     partner = next(node for node in group.pair if node != case.falls)
-    falling, rising = node_path(instance, case.falls), node_path(instance, partner)
+    falling, rising = node_path(cell, instance, nets, case.falls), node_path(cell, instance, nets, partner)
     lines.append(f".nodeset v({falling})={{vdd}} v({rising})=0")
     # A latch's state is forced through the operating point, because a nodeset on a deck of many bistable
     # instances let ngspice settle one of them half way between its states
     if case.state:
-        lines.append(".ic " + " ".join(f"v({node_path(instance, node)})={LEVELS[level]}"
+        lines.append(".ic " + " ".join(f"v({node_path(cell, instance, nets, node)})={LEVELS[level]}"
                                              for node, level in case.state.items()))
     # The watched levels follow the falling node and its partner, but cross half supply at the deadline at the
     # latest, so that a node that never switches still gives a time (the whole window) and no measure fails.

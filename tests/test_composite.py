@@ -155,3 +155,37 @@ joined = ["VDD", "VSS"]
     finished = subprocess.run(["signoff", "run", "signoff/case.toml", "--only", "lvs"], cwd=tmp_path,
                               capture_output=True, text=True, timeout=600)
     assert "PASS  lvs" in finished.stdout, finished.stdout + finished.stderr
+
+
+def scene(metal2=(), ports=None):
+    return composite.Scene(4800, 3780, list(metal2), [], ports or {}, Rules(RULES), GRID)
+
+
+def test_pins_with_no_common_height_join_through_a_stub():
+    ends = [("first.Y", (375, 400, 585, 1100)), ("second.A", (1815, 2000, 2025, 2700))]
+    join = composite.Join("mid", ends)
+    assert composite.lay_join(join, scene(), Rules(RULES))
+    heights = sorted(y for _, y in join.vias)
+    assert heights[0] < join.track <= heights[1] or heights[0] <= join.track < heights[1]
+    assert heights[0] <= 1100 - 145 and heights[1] >= 2000 + 145
+
+
+def test_a_join_keeps_its_space_from_a_part_wire_in_both_orders():
+    ends = [("first.Y", (375, 400, 585, 3380)), ("second.A", (1815, 400, 2025, 3380))]
+    rules = Rules(RULES)
+    # A wire just one space above the lowest trunk and one just below the highest leave the middle free
+    for wire in ((900, 100, 1300, 1500), (900, 2000, 1300, 3680)):
+        join = composite.Join("mid", list(ends))
+        assert composite.lay_join(join, scene([wire]), rules)
+        trunk = join.shapes[0]
+        assert landing.distance_squared(trunk, wire) >= rules["M2.b"] ** 2
+
+
+def test_a_join_takes_no_height_that_leaves_a_port_one_landing():
+    # The port's bar is short enough that any join via on it leaves no second landing
+    port = [(1815, 1000, 2025, 1700)]
+    ends = [("first.Y", (375, 400, 585, 3380)), ("second.A", (1815, 1000, 2025, 1700))]
+    join = composite.Join("A", ends)
+    assert not composite.lay_join(join, scene(ports={"A": port}), Rules(RULES))
+    join = composite.Join("A", ends)
+    assert composite.lay_join(join, scene(), Rules(RULES))

@@ -298,3 +298,64 @@ def test_a_later_round_runs_no_trial_twice():
     sized = size.size_cell(size.load(NAND3), runner, (COLD, HOT), 0.15, TARGET, log=lambda text: None)
     assert sized["series"][0] == 0.3 and sized["parallel"][0] == 0.15
     assert len(runner.calls) == len(set(runner.calls))
+
+
+# COMPOSITES
+COUNTER_BIT = ROOT / "cells" / "ru_cnt_bit_1.toml"
+
+
+def composite_copy(tmp_path, old: str, new: str):
+    shutil.copytree(ROOT / "cells" / "parts", tmp_path / "parts")
+    shutil.copy(LATCH, tmp_path / LATCH.name)
+    text = COUNTER_BIT.read_text()
+    assert old in text
+    path = tmp_path / COUNTER_BIT.name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_counter_bit_cases_probe_the_parts_and_force_the_latches():
+    rcell = size.load(COUNTER_BIT)
+    assert [group.name for group in rcell.groups] == ["sum", "carry"]
+    group = rcell.group("sum")
+    lines, _ = size.case_lines(rcell, group, group.cases[0], 30e-9, 29e-9)
+    text = "\n".join(lines)
+    assert "xcnt_bit_sum_en_000.xsum.t 0 5f" in text
+    assert ".nodeset v(xcnt_bit_sum_en_000.xsum.t)={vdd} v(xcnt_bit_sum_en_000.xsum.t_n)=0" in text
+    assert ".ic v(xcnt_bit_sum_en_000.xslave.f_n)={vdd} v(xcnt_bit_sum_en_000.xslave.f)=0" in text
+
+
+def test_a_composite_case_on_no_node_of_the_part_fails(tmp_path):
+    path = composite_copy(tmp_path, 'pair = ["sum.t", "sum.t_n"]', 'pair = ["sum.t", "sum.c_n"]')
+    with pytest.raises(size.SizeError, match="sum.c_n is no node of a part"):
+        size.load(path)
+
+
+def test_a_composite_state_on_an_unknown_part_fails(tmp_path):
+    path = composite_copy(tmp_path, '"slave.f_n" = 1', '"spare.f_n" = 1')
+    with pytest.raises(size.SizeError, match="spare.f_n is no node of a part"):
+        size.load(path)
+
+
+def test_a_composite_state_that_is_no_level_fails(tmp_path):
+    path = composite_copy(tmp_path, '"slave.f_n" = 1', '"slave.f_n" = 2')
+    with pytest.raises(size.SizeError, match="is not 0 or 1"):
+        size.load(path)
+
+
+def test_a_composite_group_with_devices_fails(tmp_path):
+    path = composite_copy(tmp_path, 'group = "carry"', 'group = "carry"\ndevices = ["nen"]')
+    with pytest.raises(size.SizeError, match="names no devices"):
+        size.load(path)
+
+
+def test_a_state_on_a_plain_cell_fails(tmp_path):
+    text = LATCH.read_text().replace('edges = ["D"] },', 'edges = ["D"], state = { f = 1 } },', 1)
+    path = tmp_path / LATCH.name
+    path.write_text(text)
+    with pytest.raises(size.SizeError, match="only a composite's case sets inner nodes"):
+        size.load(path)
+
+
+def test_a_composite_is_not_sized_here(tmp_path):
+    assert size.main(["size", str(COUNTER_BIT), "--out", str(tmp_path)]) == 2

@@ -69,6 +69,25 @@ Each of the three cells still has horizontal Metal2 longer than a site, on inter
 
 studies/pin_access routes four instances of each cell among kit cells with ORFS at 55 and 70 % utilisation, and its report gives the access points that the detailed router found on each pin. `studies/pin_access/run.sh` repeats it. It is not part of CI.
 
+## Composite cells
+
+ru_cnt_bit_1 is not placed flat. It is built from parts, each of which is placed, routed and checked for Via1 landings like a cell, and the composite lays the parts' routed layouts side by side on the row and joins them on Metal2.
+
+| part | cell | what it does |
+|---|---|---|
+| carry | ru_cnt_bit_carry | CULG AND, CO = Q & EN with CO_N, and output inverters for the next bit's EN |
+| sum | ru_cnt_bit_sum | CULG XOR with a switched foot, S = !CLR & (Q ^ EN) with S_N, and the CLR inverter |
+| master | ru_culg_lat_1 | samples S while PHI1 is high |
+| slave | ru_culg_lat_1 | PHI1 and PHI2 exchanged, passes the master's state to Q while PHI2 is high |
+
+- A part is a toml under cells/parts/ with its own devices, [[ratio]] cases, widths from `rulix.size` and committed placement from `make place CELL=PART`. A library cell can also serve as a part. Parts are laid out into build/parts/ and are not in the library.
+- The composite's toml names its parts from left to right and the composite net on each part port. Its schematic holds the parts' subcircuits and one subcircuit that instances them, so LVS compares the flattened layout with the devices the parts were sized with.
+- `python -m rulix.composite` places the parts at their boundaries. Each part keeps half a diffusion space inside its own sides, so every junction has a diffusion break, also where the facing devices share a net. The parts' labels and pin shapes are dropped, and only the composite's ports are labelled.
+- Each join is a Metal2 trunk along the row at one height, with a Via1 on each part pin that it joins and a vertical Metal2 stub where a pin bar does not reach the trunk. A join keeps M2.b from all Metal2 of the parts and of the other joins and V1.b from every Via1, and a height is taken only where each pin of the composite still keeps two Via1 landings. The joins are laid longest first, each at the height with the least Metal2. A join that finds no height is moved to the front and the joins are laid again, at most eight times, and then the cell stops with the join's name.
+- The composite's record in build/layout/ names the track of each join, and doc/results.md shows them. A port's pin is the part pin named in the toml's [pins] table, else the first part pin on its net, and the LEF covers every other part pin and all Metal2 as OBS.
+
+The joins run as horizontal Metal2 across the parts, so they take the block router's vertical Metal2 tracks above them, and a block must cross the composite on Metal4.
+
 ## Why c4m-flexcell's cells are not used
 
 c4m-flexcell's frame cannot meet the kit's row template. It draws the rails and taps inside the cell and grows NWell above it, to 0.32 um over the top edge on inv_x1 in the run below. An earlier probe also found that it widens no diffusion around a contact on a narrow device, which the run below does not single out. We built its stock cells at the kit's 3.78 um height and ran signoff's drc on each, and kept the result in studies/flexcell/report.md. `studies/flexcell/run.sh` repeats the run.
@@ -84,8 +103,8 @@ These figures come from the run of `studies/flexcell/run.sh` started on 2026-12-
 
 | folder | holds |
 |---|---|
-| rulix/ | template reader, rule table, netlist writer, sizing script, placer, placement search, router, the two layout paths, LEF writer, landing check, Verilog and README table writers, the results writer, and the characteriser in rulix/char |
-| cells/ | one .toml and one generated .spice per cell |
+| rulix/ | template reader, rule table, netlist writer, sizing script, placer, placement search, router, the two layout paths, the composite layout, LEF writer, landing check, Verilog and README table writers, the results writer, and the characteriser in rulix/char |
+| cells/ | one .toml and one generated .spice per cell, and the parts' tomls in cells/parts/ |
 | lef/, lib/, verilog/ | committed views |
 | benches/ | the ratio bench's deck (written by rulix.size) and the hand check of the sizing |
 | signoff/ | rulix.toml, rulix.limits.toml (locked copy), pending |
