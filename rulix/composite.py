@@ -1,6 +1,10 @@
 import argparse
 import json
+import os
+import re
+import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,17 +19,6 @@ from rulix.tech import DBU, LayoutError, Rules, Template, manufacturing_grid, re
 GENERATOR = "rulix.composite"
 # Layers that name the part rather than draw it; the composite draws its own
 OWN_LAYERS = ("Metal1.pin", "Metal1.text", "prBoundary")
-# Trunk heights are tried at this many grid steps apart
-TRACK_STEP = 2
-# A join that finds no track is moved to the front and the joins are laid
-# again, at most this many times
-REORDERS = 8
-
-
-class JoinFailed(LayoutError):
-    def __init__(self, message: str, net: str):
-        super().__init__(message)
-        self.net = net
 
 
 @dataclass
@@ -37,17 +30,6 @@ class Placed:
     offset: int
     width: int
     bars: dict
-
-
-@dataclass
-class Join:
-    """The Metal2 that joins one net: a trunk along the row, a Via1 on each part pin, and the stubs between."""
-
-    net: str
-    ends: list
-    track: int = 0
-    vias: list = field(default_factory=list)
-    shapes: list = field(default_factory=list)
 
 
 # PARTS
@@ -113,145 +95,307 @@ def drawn_layers(placed: list[Placed]) -> dict[tuple, db.Region]:
 
 
 # JOINS
-@dataclass
-class Scene:
-    """What the joins must keep clear of, and the composite's own pins whose landings must stay."""
-
-    width: int
-    height: int
-    metal2: list
-    via1: list
-    ports: dict
-    rules: Rules
-    grid: int
-
-    def __post_init__(self):
-        self.via = landing.ViaRules.read(self.rules)
-        margin = snap_up(self.rules["M2.b"] / 2, self.grid)
-        self.low, self.high = margin, self.height - margin
-
-    def clear(self, shapes: list, cuts: list) -> bool:
-        space, cut_space = self.via.metal2_space ** 2, self.via.cut_space ** 2
-        for box in shapes:
-            if box[1] < self.low or box[3] > self.high or box[0] < self.low or box[2] > self.width - self.low:
-                return False
-            if any(landing.distance_squared(box, other) < space for other in self.metal2):
-                return False
-        return all(landing.distance_squared(cut, other) >= cut_space for cut in cuts for other in self.via1)
-
-    def short_ports(self, shapes: list, cuts: list) -> list[str]:
-        """Composite pins that would keep fewer than two landings with these shapes added."""
-        macro = landing.Macro("composite", Path("composite"), 0, self.width, self.height)
-        macro.obstructions["Metal2"] = self.metal2 + shapes
-        macro.obstructions["Via1"] = self.via1 + cuts
-        short = []
-        for name, rects in self.ports.items():
-            found = landing.pin_landings(macro, landing.Pin(name, 0, "SIGNAL", rects), self.via, self.grid)
-            if found.short:
-                short.append(name)
-        return short
+# The joins are routed by OpenROAD's detailed router on Metal2, the block's
+# vertical layer, and Metal3, its horizontal one. The parts are fixed macros,
+# all their Metal1 and Metal2 obstructions, so no wire of a part moves.
+JOIN_LAYERS = ("Metal2", "Metal3")
+KIT = "ihp-sg13g2"
+# Each pass of the detailed router mends the violations of the one before; it
+# stops after this many
+ROUTE_PASSES = 64
+# A stopped or runaway openroad is a failed build, never a pass
+OPENROAD_SECONDS = 900
+# Layers of the routed wiring that the composite draws, by the tech LEF's names
+DRAWN_JOIN_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+VIOLATIONS = re.compile(r"Number of violations = (\d+)")
+NO_ACCESS = re.compile(r"No access point for (\S+)/(\S+)")
+ROUTED_SEGMENT = re.compile(r"(?:\+ ROUTED|NEW) (Metal\d) \( (-?\d+) (-?\d+) \) \( (\*|-?\d+) (\*|-?\d+) \)")
 
 
-def via_shapes(x: int, y: int, via: landing.ViaRules) -> tuple[tuple, tuple]:
-    """A Via1 cut at (x, y) and its Metal2 pad, which is enclosed by M2.c1 on every side so that a wire may
-    leave it in any direction."""
-    low = via.cut // 2
-    cut = (x - low, y - low, x - low + via.cut, y - low + via.cut)
-    enclosure = max(via.metal2_side, via.metal2_end)
-    return cut, landing.grown(cut, enclosure, enclosure)
+class JoinFailed(LayoutError):
+    def __init__(self, message: str, nets):
+        super().__init__(message)
+        self.nets = tuple(nets)
 
 
-def via_range(bar: tuple, via: landing.ViaRules, grid: int) -> tuple[int, int]:
-    low = via.cut // 2
-    return snap_up(bar[1] + via.metal1_end + low, grid), snap_down(bar[3] - via.metal1_end - (via.cut - low), grid)
+def kit_lefs() -> tuple[Path, Path]:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    folder = Path(root) / KIT / "libs.ref" / "sg13g2_stdcell" / "lef"
+    found = folder / "sg13g2_tech.lef", folder / "sg13g2_stdcell.lef"
+    for path in found:
+        if not path.is_file():
+            raise LayoutError(f"{path} not found")
+    return found
 
 
-def lay_join(join: Join, scene: Scene, rules: Rules) -> bool:
-    """Lays the join on the cheapest trunk height that keeps clear of everything laid so far and leaves each
-    composite pin two landings. Returns False where no height does."""
-    via, grid = scene.via, scene.grid
-    half = via.metal2_width // 2
-    step = TRACK_STEP * grid
-    least_area = rules.area("M2.d")
-    xs = [((bar[0] + bar[2]) // 2, bar) for _, bar in join.ends]
-    pad_half = via.cut // 2 + max(via.metal2_side, via.metal2_end)
-    tracks = range(snap_up(scene.low + pad_half, step), snap_down(scene.high - pad_half, step) + 1, step)
-
-    trials = []
-    for track in tracks:
-        trunk = (min(x for x, _ in xs) - half, track - half, max(x for x, _ in xs) + half, track + half)
-        if not scene.clear([trunk], []):
-            continue
-        shapes, cuts, vias, length = [trunk], [], [], trunk[2] - trunk[0]
-        for x, bar in xs:
-            bottom, top = via_range(bar, via, grid)
-            if bottom > top:
-                break
-            heights = sorted(range(bottom, top + 1, grid), key=lambda y: (abs(y - track), y))
-            for y in heights:
-                cut, pad = via_shapes(x, y, via)
-                stub = (x - half, min(y, track) - half, x + half, max(y, track) + half)
-                if scene.clear([pad, stub], [cut]):
-                    shapes += [pad, stub] if y != track else [pad]
-                    cuts.append(cut)
-                    vias.append((x, y))
-                    length += abs(y - track)
-                    break
-            else:
-                break
-        else:
-            trials.append((length, abs(2 * track - scene.height), track, shapes, cuts, vias))
-
-    for _, _, track, shapes, cuts, vias in sorted(trials, key=lambda t: t[:3]):
-        region = db.Region()
-        for box in shapes:
-            region.insert(db.Box(*box))
-        if region.merged().area() < least_area:
-            continue
-        if scene.short_ports(shapes, cuts):
-            continue
-        join.track, join.shapes, join.vias = track, shapes, vias
-        scene.metal2 = scene.metal2 + shapes
-        scene.via1 = scene.via1 + cuts
-        return True
-    return False
-
-
-def joins_of(cell: Cell, placed: list[Placed]) -> list[Join]:
+def join_nets(cell: Cell) -> dict[str, list[str]]:
     ends: dict[str, list] = {}
-    for item in placed:
-        for port, net in item.part.nets.items():
+    for part in cell.parts:
+        for port, net in part.nets.items():
             if net not in ("VDD", "VSS"):
-                ends.setdefault(net, []).append((f"{item.part.name}.{port}", item.bars[port]))
-    # Longest first, since a long trunk has the fewest heights to choose from
-    found = [Join(net, found) for net, found in ends.items() if len(found) > 1]
-    return sorted(found, key=lambda j: -(max(b[2] for _, b in j.ends) - min(b[0] for _, b in j.ends)))
+                ends.setdefault(net, []).append(f"{part.name}.{port}")
+    return {net: found for net, found in ends.items() if len(found) > 1}
 
 
-def route_joins(cell: Cell, joins: list[Join], make_scene) -> list[Join]:
-    """Lays every join, moving one that finds no track to the front and starting again, a fixed number of
-    times."""
-    order = list(joins)
-    for _ in range(REORDERS + 1):
-        scene = make_scene()
-        failed = None
-        for join in order:
-            if not lay_join(join, scene, scene.rules):
-                failed = join
+def verilog(cell: Cell) -> str:
+    """The joins as a netlist with no ports, so that the router sees only the part pins."""
+    nets = sorted({net for part in cell.parts for net in part.nets.values() if net not in ("VDD", "VSS")})
+    lines = [f"module {cell.name} ();", f"  wire {', '.join(nets)};"]
+    for part in cell.parts:
+        pins = ", ".join(f".{port}({net})" for port, net in part.nets.items() if net not in ("VDD", "VSS"))
+        lines.append(f"  {part.cell.name} {part.name} ({pins});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def kept_landings(placed: list[Placed], layers: dict, key: dict, cell: Cell, width: int, height: int,
+                  rules: Rules, grid: int) -> dict[str, list[tuple]]:
+    """Two Via1 landings of each composite pin, the Metal2 pad and a way out of each, that the joins must
+    leave alone. Where the pin is on several parts, each of its bars must keep another landing for its join,
+    so the two are taken where that holds, from the fullest bars first."""
+    macro = landing.Macro(cell.name, Path(cell.name), 0, width, height)
+    macro.obstructions["Metal2"] = rectangles(layers.get(key["Metal2"], db.Region()).merged())
+    macro.obstructions["Via1"] = rectangles(layers.get(key["Via1"], db.Region()).merged())
+    metal1 = layers.get(key["Metal1"], db.Region()).merged()
+    by_name = {item.part.name: item for item in placed}
+    via = landing.ViaRules.read(rules)
+    low = via.cut // 2
+    space = via.metal2_space ** 2
+
+    def pad(point):
+        cut = (point[0] - low, point[1] - low, point[0] - low + via.cut, point[1] - low + via.cut)
+        return landing.grown(cut, via.metal2_side, via.metal2_end)
+
+    def apart(shapes, other):
+        return all(landing.distance_squared(box, other) >= space for box in shapes)
+
+    joined = join_nets(cell)
+    kept = {}
+    for port, pins in cell.pins.items():
+        if port in joined:
+            continue
+        bars = []
+        for pin in pins:
+            part, part_port = pin.split(".")
+            rects = rectangles(metal1.interacting(db.Region(db.Box(*by_name[part].bars[part_port]))))
+            bars.append(landing.pin_landings(macro, landing.Pin(port, 0, "SIGNAL", rects), via, grid).kept)
+
+        # Every landing with a clear way out, fullest bar first, each end of a bar before its middle
+        candidates = []
+        for index in sorted(range(len(bars)), key=lambda i: -len(bars[i])):
+            found = bars[index]
+            for rank, point in sorted(enumerate(found), key=lambda item: min(item[0], len(found) - 1 - item[0])):
+                down, up = landing.escapes(*point, via)
+                for way in ((down, up) if rank < len(found) / 2 else (up, down)):
+                    way = (way[0], max(way[1], 0), way[2], min(way[3], height))
+                    if all(landing.distance_squared(way, r) >= space for r in macro.obstructions["Metal2"]):
+                        candidates.append((index, point, (pad(point), way)))
+
+        def joinable(chosen):
+            if len(bars) == 1:
+                return True
+            taken = [point for _, point, _ in chosen]
+            shapes = [box for _, _, pair in chosen for box in pair]
+            return all(any(point not in taken and apart(shapes, pad(point)) for point in found) for found in bars)
+
+        choice = None
+        for first in range(len(candidates)):
+            for second in range(first + 1, len(candidates)):
+                pair = (candidates[first], candidates[second])
+                if pair[0][1] != pair[1][1] and joinable(pair):
+                    choice = pair
+                    break
+            if choice:
                 break
-        if failed is None:
-            return order
-        if order[0] is failed:
-            break
-        order.remove(failed)
-        order.insert(0, failed)
-    raise JoinFailed(f"{cell.name}: join {failed.net} ({', '.join(name for name, _ in failed.ends)}) "
-                     f"found no Metal2 track", failed.net)
+        if choice is None:
+            raise LayoutError(f"{cell.name}: pin {port} ({', '.join(pins)}) cannot keep two landings for the "
+                              f"block's router and one for each of its joins")
+        kept[port] = [box for _, _, shapes in choice for box in shapes]
+    return kept
+
+
+def script(cell: Cell, placed: list[Placed], width: int, template: Template, rules: Rules, keep: dict,
+           lefs: list[Path], grid: int) -> str:
+    """The OpenROAD script that places the parts and routes the joins."""
+    rail = template.rail // 2
+    pitch = snap_up(rules["M3.a"] + rules["M3.b"], grid)
+    size = f"0 0 {width * DBU:g} {template.height * DBU:g}"
+    lines = [f"read_lef {path}" for path in lefs] + [
+        f"read_verilog {cell.name}.v",
+        f"link_design {cell.name}",
+        f'initialize_floorplan -die_area "{size}" -core_area "{size}" -site {template.site_name}',
+        "set block [ord::get_db_block]",
+        "set tech [[ord::get_db] getTech]",
+        "",
+        "# PARTS",
+    ]
+    for item in placed:
+        lines += [f"set inst [$block findInst {item.part.name}]",
+                  f"$inst setLocation {item.offset} 0",
+                  "$inst setPlacementStatus FIRM"]
+    lines += [
+        "",
+        "# KEEP OUT",
+        "# A block's power grid drops via stacks as tall as a rail onto the rails where its straps cross a",
+        "# row, so the joins keep their space from both rails. Two landings of each pin of the composite",
+        "# stay free for the block's router.",
+        f"foreach name {{{' '.join(JOIN_LAYERS)}}} {{",
+        "  set layer [$tech findLayer $name]",
+        f"  odb::dbObstruction_create $block $layer 0 0 {width} {rail}",
+        f"  odb::dbObstruction_create $block $layer 0 {template.height - rail} {width} {template.height}",
+        "}",
+        "set layer [$tech findLayer Metal2]",
+    ]
+    for port, shapes in keep.items():
+        for box in shapes:
+            lines.append(f"odb::dbObstruction_create $block $layer {' '.join(str(v) for v in box)}")
+    lines += [
+        "",
+        "# TRACKS",
+        "foreach layer [$tech getLayers] {",
+        '  if {[$layer getType] == "ROUTING" && [$layer getName] ni {Metal2 Metal3}} {',
+        "    make_tracks [$layer getName]",
+        "  }",
+        "}",
+        f"make_tracks Metal2 -x_offset 0 -x_pitch {template.site * DBU:g} -y_offset 0 -y_pitch {pitch * DBU:g}",
+        f"make_tracks Metal3 -x_offset 0 -x_pitch {template.site * DBU:g} -y_offset 0 -y_pitch {pitch * DBU:g}",
+        "",
+        "# ROUTE",
+        "set_thread_count 1",
+        f"set_routing_layers -signal {JOIN_LAYERS[0]}-{JOIN_LAYERS[-1]}",
+        "global_route",
+        f"detailed_route -output_drc violations.rpt -droute_end_iter {ROUTE_PASSES}",
+        f"write_def {cell.name}.def",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def routed_segments(text: str) -> dict[str, list[tuple]]:
+    """Each net's routed wires from the DEF, as (layer, x1, y1, x2, y2) in dbu."""
+    start, end = re.search(r"^NETS\b", text, re.MULTILINE), re.search(r"^END NETS\b", text, re.MULTILINE)
+    if not start or not end:
+        raise LayoutError("the routed DEF has no NETS section")
+    nets, net = {}, None
+    for line in text[start.start():end.start()].splitlines():
+        words = line.split()
+        if words[:1] == ["-"]:
+            net = words[1]
+            nets[net] = []
+        for layer, x1, y1, x2, y2 in ROUTED_SEGMENT.findall(line):
+            x2 = x1 if x2 == "*" else x2
+            y2 = y1 if y2 == "*" else y2
+            nets[net].append((layer, int(x1), int(y1), int(x2), int(y2)))
+    return nets
+
+
+def routed_shapes(def_path: Path, lefs: list[Path], placed: list[Placed]) -> tuple[dict, dict]:
+    """The joins' wires and vias from the DEF by layer name, without the parts' abstracts, and each net's
+    Metal2 and Metal3, its vias' pads included."""
+    config = db.LEFDEFReaderConfiguration()
+    config.lef_files = [str(path) for path in lefs]
+    config.produce_net_names = True
+    config.net_property_name = "net"
+    options = db.LoadLayoutOptions()
+    options.lefdef_config = config
+    layout = db.Layout()
+    layout.read(str(def_path), options)
+    for item in placed:
+        part = layout.cell(item.part.cell.name)
+        if part is not None:
+            part.clear()
+    top = layout.top_cell()
+    shapes, wires = {}, {}
+    for index in layout.layer_indexes():
+        name = layout.get_info(index).name
+        if name not in DRAWN_JOIN_LAYERS:
+            continue
+        # A Region read straight from the iterator refers to this layout, which goes when we return
+        flat = shapes.setdefault(name, db.Region())
+        walk = top.begin_shapes_rec(index)
+        while not walk.at_end():
+            if walk.shape().polygon is not None:
+                flat.insert(walk.shape().polygon.transformed(walk.trans()))
+            walk.next()
+        for shape in top.shapes(index).each():
+            net = shape.property("net")
+            if net is not None and shape.polygon is not None:
+                wires.setdefault(net, {}).setdefault(name, db.Region()).insert(shape.polygon)
+    # A via's pads join the net whose wire they touch
+    nets = {}
+    for net, layers in wires.items():
+        nets[net] = {}
+        for name in ("Metal2", "Metal3"):
+            own = layers.get(name, db.Region())
+            nets[net][name] = (own + shapes.get(name, db.Region()).merged().interacting(own)).merged()
+    return shapes, nets
+
+
+def route_joins(cell: Cell, placed: list[Placed], width: int, template: Template, rules: Rules, keep: dict,
+                grid: int, folder: Path) -> tuple[dict, dict, dict]:
+    """Routes the joins with OpenROAD in the folder, and returns their shapes by layer, each join's record
+    and each net's Metal2 and Metal3."""
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lefs = list(kit_lefs())
+    for item in placed:
+        path = folder / f"{item.part.cell.name}.lef"
+        if path not in lefs:
+            path.write_text(lef.text(item.layout, item.part.cell, template, f"the built {item.part.cell.name}"))
+            lefs.append(path)
+    (folder / f"{cell.name}.v").write_text(verilog(cell))
+    (folder / "joins.tcl").write_text(script(cell, placed, width, template, rules, keep, lefs, grid))
+    for stale in (folder / f"{cell.name}.def", folder / "violations.rpt"):
+        stale.unlink(missing_ok=True)
+    try:
+        finished = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "joins.tcl"], cwd=folder,
+                                  capture_output=True, text=True, timeout=OPENROAD_SECONDS)
+    except FileNotFoundError as error:
+        raise LayoutError(f"{cell.name}: openroad is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise LayoutError(f"{cell.name}: openroad did not finish the joins in {OPENROAD_SECONDS} s") from error
+    (folder / "openroad.log").write_text(finished.stdout + finished.stderr)
+    blocked = NO_ACCESS.findall(finished.stdout + finished.stderr)
+    if finished.returncode != 0 and blocked:
+        parts = {part.name: part for part in cell.parts}
+        named = sorted({parts[part].nets[pin] for part, pin in blocked if part in parts and pin in parts[part].nets})
+        raise JoinFailed(f"{cell.name}: join {', '.join(named)} has no way up from "
+                         f"{', '.join('.'.join(item) for item in blocked)}", named)
+    if finished.returncode != 0:
+        raise LayoutError(f"{cell.name}: openroad stopped with exit {finished.returncode}; "
+                          f"see {folder / 'openroad.log'}")
+    counts = VIOLATIONS.findall(finished.stdout)
+    def_path = folder / f"{cell.name}.def"
+    if not counts or not def_path.exists():
+        raise LayoutError(f"{cell.name}: the detailed router gave no violation count or DEF; see {folder}")
+
+    nets = join_nets(cell)
+    if int(counts[-1]):
+        report = (folder / "violations.rpt").read_text() if (folder / "violations.rpt").exists() else ""
+        named = sorted(net for net in nets if re.search(rf"\bnet:?\s*{re.escape(net)}\b", report))
+        raise JoinFailed(f"{cell.name}: {counts[-1]} violations left after routing the joins, on "
+                         f"{', '.join(named) if named else 'joins the report does not name'}", named)
+    segments = routed_segments(def_path.read_text())
+    unrouted = sorted(net for net in nets if not segments.get(net))
+    if unrouted:
+        raise JoinFailed(f"{cell.name}: join {', '.join(unrouted)} found no route on "
+                         f"{' or '.join(JOIN_LAYERS)}", unrouted)
+
+    records = {}
+    for net, ends in nets.items():
+        tracks = sorted({y1 for layer, x1, y1, x2, y2 in segments[net] if layer == "Metal3" and y1 == y2 and x1 != x2})
+        records[net] = {"ends": ends, "layers": sorted({layer for layer, *_ in segments[net]}),
+                        "tracks_um": [round(y * DBU, 3) for y in tracks]}
+    shapes, nets = routed_shapes(def_path, lefs, placed)
+    return shapes, records, nets
 
 
 # BUILD
-def build(cell: Cell, layouts: dict, template: Template, rules: Rules, grid: int) -> tuple[db.Layout, list[Join]]:
-    """The composite's flat layout: its parts side by side and their joins on Metal2."""
+def build(cell: Cell, layouts: dict, template: Template, rules: Rules, grid: int,
+          folder: Path | None = None) -> tuple[db.Layout, dict, dict]:
+    """The composite's flat layout, its parts side by side and their joins routed above them, the record of
+    each join, and the Metal2 and Metal3 of each port's joins, which belong to its pin. OpenROAD runs in the
+    folder, or in a temporary one."""
     if not cell.composite:
         raise LayoutError(f"{cell.name} is not a composite")
     placed = lay_parts(cell, layouts, template)
@@ -260,26 +404,15 @@ def build(cell: Cell, layouts: dict, template: Template, rules: Rules, grid: int
     key = {name: tuple(template.layers[name]) for name in template.layers}
     for name in OWN_LAYERS:
         layers.pop(key[name], None)
-    metal1 = layers.get(key["Metal1"], db.Region()).merged()
 
-    by_name = {item.part.name: item for item in placed}
-    pin_bars = {}
-    for port, pin in cell.pins.items():
-        part, part_port = pin.split(".")
-        pin_bars[port] = by_name[part].bars[part_port]
-    port_metal = {port: rectangles(metal1.interacting(db.Region(db.Box(*bar)))) for port, bar in pin_bars.items()}
-
-    def make_scene():
-        return Scene(width, template.height, rectangles(layers.get(key["Metal2"], db.Region()).merged()),
-                     rectangles(layers.get(key["Via1"], db.Region()).merged()), port_metal, rules, grid)
-
-    joins = route_joins(cell, joins_of(cell, placed), make_scene)
-    for join in joins:
-        for box in join.shapes:
-            layers.setdefault(key["Metal2"], db.Region()).insert(db.Box(*box))
-        for x, y in join.vias:
-            cut, _ = via_shapes(x, y, landing.ViaRules.read(rules))
-            layers.setdefault(key["Via1"], db.Region()).insert(db.Box(*cut))
+    keep = kept_landings(placed, layers, key, cell, width, template.height, rules, grid)
+    if folder is None:
+        with tempfile.TemporaryDirectory() as scratch:
+            joins, records, nets = route_joins(cell, placed, width, template, rules, keep, grid, Path(scratch))
+    else:
+        joins, records, nets = route_joins(cell, placed, width, template, rules, keep, grid, folder)
+    for name, region in joins.items():
+        layers[key[name]] = layers.get(key[name], db.Region()) + region
 
     layout = db.Layout()
     layout.dbu = DBU
@@ -287,18 +420,22 @@ def build(cell: Cell, layouts: dict, template: Template, rules: Rules, grid: int
     for (number, datatype), region in layers.items():
         top.shapes(layout.layer(number, datatype)).insert(region.merged())
 
-    # Pins and labels
+    # Pins and labels, one on each part pin of a port's net
+    by_name = {item.part.name: item for item in placed}
+    pin_bars = {port: [by_name[pin.split(".")[0]].bars[pin.split(".")[1]] for pin in pins]
+                for port, pins in cell.pins.items()}
     rail = template.rail // 2
-    pin_bars["VSS"] = (0, -rail, width, rail)
-    pin_bars["VDD"] = (0, template.height - rail, width, template.height + rail)
+    pin_bars["VSS"] = [(0, -rail, width, rail)]
+    pin_bars["VDD"] = [(0, template.height - rail, width, template.height + rail)]
     pins_layer, text_layer = layout.layer(*key["Metal1.pin"]), layout.layer(*key["Metal1.text"])
     for port in cell.ports:
-        box = pin_bars[port]
-        top.shapes(pins_layer).insert(db.Box(*box))
-        centre = db.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-        top.shapes(text_layer).insert(db.Text(port, db.Trans(centre)))
+        for box in pin_bars[port]:
+            top.shapes(pins_layer).insert(db.Box(*box))
+            centre = db.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+            top.shapes(text_layer).insert(db.Text(port, db.Trans(centre)))
     top.shapes(layout.layer(*key["prBoundary"])).insert(db.Box(0, 0, width, template.height))
-    return layout, joins
+    upper = {port: nets[port] for port in cell.pins if port in nets}
+    return layout, records, upper
 
 
 def read_part(name: str, folders: list[Path]) -> db.Layout:
@@ -311,7 +448,7 @@ def read_part(name: str, folders: list[Path]) -> db.Layout:
     raise LayoutError(f"no layout of {name} in {', '.join(str(f) for f in folders)}")
 
 
-def record_entry(cell: Cell, placed_widths: dict, joins: list[Join], sites: int, seconds: float,
+def record_entry(cell: Cell, placed_widths: dict, joins: dict, sites: int, seconds: float,
                  paths: dict) -> dict:
     return {
         "path": "composite",
@@ -321,9 +458,7 @@ def record_entry(cell: Cell, placed_widths: dict, joins: list[Join], sites: int,
         "parts": [{"name": part.name, "cell": part.cell.name, "sites": placed_widths[part.name],
                    "path": paths[part.cell.name], "search_tries": place.committed(part.cell).tries,
                    "search_seconds": place.committed(part.cell).search_seconds} for part in cell.parts],
-        "joins": {join.net: {"track_um": round(join.track * DBU, 3), "ends": [name for name, _ in join.ends],
-                             "vias_um": [[round(x * DBU, 3), round(y * DBU, 3)] for x, y in join.vias]}
-                  for join in joins},
+        "joins": joins,
     }
 
 
@@ -338,6 +473,8 @@ def main(argv=None) -> int:
     parser.add_argument("--gds", type=Path, required=True)
     parser.add_argument("--lef", type=Path, required=True)
     parser.add_argument("--records", type=Path, required=True)
+    parser.add_argument("--work", type=Path, default=Path("build/composite"),
+                        help="a folder under which each composite has one for OpenROAD's files")
     parser.add_argument("cells", nargs="+", type=Path)
     args = parser.parse_args(argv)
 
@@ -363,8 +500,8 @@ def main(argv=None) -> int:
                 raise LayoutError(f"{path}: the cell is named {cell.name}, and its file must be {cell.name}.toml")
             layouts = {part.cell.name: read_part(part.cell.name, args.parts) for part in cell.parts}
             paths = part_paths(cell, args.parts)
-            layout, joins = build(cell, layouts, template, rules, grid)
-            text = lef.text(layout, cell, template, path.as_posix())
+            layout, joins, upper = build(cell, layouts, template, rules, grid, args.work / cell.name)
+            text = lef.text(layout, cell, template, path.as_posix(), upper)
         except (NetlistError, LayoutError) as error:
             print(f"{GENERATOR}: {error}", file=sys.stderr)
             (args.records / f"{path.stem}.failed").write_text(f"{error}\n")
@@ -380,8 +517,9 @@ def main(argv=None) -> int:
         seconds = time.monotonic() - start
         print(f"{GENERATOR}: {cell.name} from {len(cell.parts)} parts, {sites} sites, {len(joins)} joins, "
               f"{seconds:.1f} s")
-        for join in joins:
-            print(f"{GENERATOR}: {cell.name}: join {join.net} on the track at y = {join.track * DBU:.3f} um")
+        for net, join in joins.items():
+            print(f"{GENERATOR}: {cell.name}: join {net} on {' and '.join(join['layers'])}, "
+                  f"Metal3 tracks at {', '.join(f'{y:g}' for y in join['tracks_um']) or 'none'} um")
         record = {"generator": GENERATOR,
                   "cells": {cell.name: record_entry(cell, widths, joins, sites, seconds, paths)}}
         (args.records / f"{cell.name}.json").write_text(json.dumps(record, indent=2) + "\n")

@@ -19,7 +19,10 @@ LEAST_LANDINGS = 2
 ESCAPE_WIDTHS = 3
 
 USES = ("SIGNAL", "POWER", "GROUND")
-OBSTRUCTION_LAYERS = ("Metal1", "Metal2", "Via1")
+OBSTRUCTION_LAYERS = ("Metal1", "Metal2", "Via1", "Metal3")
+# A composite's pin also holds the Metal2 and Metal3 of its joins, where the
+# block router may connect directly; landings are counted on Metal1
+PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)")
 
 
@@ -30,6 +33,7 @@ class Pin:
     line: int
     use: str = ""
     rects: list = field(default_factory=list)
+    upper: list = field(default_factory=list)
 
 
 @dataclass
@@ -159,10 +163,14 @@ def read_lef(path) -> list[Macro]:
         elif context == "port":
             if keyword == "LAYER":
                 (layer,) = statement("LAYER", 1)
-                if layer != "Metal1":
-                    fail("pin shapes are read on Metal1 only")
+                if layer not in PIN_LAYERS:
+                    fail(f"pin shapes are read on {', '.join(PIN_LAYERS)} only")
             elif keyword == "RECT":
-                pin.rects.append(rectangle())
+                box = rectangle()
+                if layer == "Metal1":
+                    pin.rects.append(box)
+                else:
+                    pin.upper.append(box)
             elif words == ["END"]:
                 context = "pin"
             else:

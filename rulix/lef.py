@@ -25,8 +25,10 @@ def rectangles(region: db.Region) -> list[db.Box]:
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def text(layout: db.Layout, cell: Cell, template: Template, source: str) -> str:
-    """LEF macro of a built cell: each pin is all Metal1 joined to its pin shape, the rest is OBS."""
+def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: dict | None = None) -> str:
+    """LEF macro of a built cell: each pin is all Metal1 joined to its pin shape, the rest is OBS. upper
+    gives a pin's own Metal2 and Metal3 by layer, as a composite's joins draw them, which go into the pin."""
+    upper = upper or {}
     top = layout.cell(cell.name)
     if top is None:
         raise LayoutError(f"{cell.name}: no such cell in the layout")
@@ -92,9 +94,18 @@ def text(layout: db.Layout, cell: Cell, template: Template, source: str) -> str:
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for box in rectangles(ports[net]):
             lines.append(f"        {rect(box, dbu)}")
+        for name, region in upper.get(net, {}).items():
+            if not region.is_empty():
+                lines.append(f"      LAYER {name} ;")
+                lines += [f"        {rect(box, dbu)}" for box in rectangles(region)]
         lines += ["    END", f"  END {net}"]
 
-    obstruction = {"Metal1": metal1 - claimed, "Metal2": layer("Metal2").merged()}
+    obstruction = {"Metal1": metal1 - claimed}
+    for name in ("Metal2", "Metal3"):
+        taken = db.Region()
+        for layers in upper.values():
+            taken += layers.get(name, db.Region())
+        obstruction[name] = layer(name).merged() - taken
     if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for name, region in obstruction.items():

@@ -122,18 +122,8 @@ def load_composite(path: Path, data: dict) -> Cell:
         if other != net:
             raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
 
-    # Each port's pin is the named part pin, else the first part pin on its net
-    pins = {}
-    chosen = dict(data.get("pins", {}))
-    for port in ports:
-        if port in ("VDD", "VSS"):
-            continue
-        pin = chosen.pop(port, ends[port][0])
-        if pin not in ends[port]:
-            raise NetlistError(f"{path}: the pin of {port} is {pin}, which is not on net {port}")
-        pins[port] = pin
-    if chosen:
-        raise NetlistError(f"{path}: pins names {', '.join(chosen)}, which are not ports")
+    # A port's pin is every part pin on its net, since the joins connect them
+    pins = {port: tuple(ends[port]) for port in ports if port not in ("VDD", "VSS")}
 
     register = data.get("register")
     if register is not None:

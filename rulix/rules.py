@@ -15,8 +15,9 @@ C4M_PACKAGE = "c4m-pdk-ihpsg13g2"
 DECIMALS = 6
 
 # The kit's JSON table keeps one set of values for Metal2 to Metal5 under the
-# prefix Mn, and its deck reports them per layer as M2.a, M3.a and so on.
-KIT_PREFIXES = {"M2": "Mn"}
+# prefix Mn, and for Via2 to Via4 under Vn, and its deck reports them per
+# layer as M2.a, M3.a, V2.a and so on.
+KIT_PREFIXES = {"M2": "Mn", "M3": "Mn", "V2": "Vn"}
 
 
 class RuleError(Exception):
@@ -131,8 +132,15 @@ RULES = (
     rule("V1.c", "Via1", "minimum Metal1 enclosure", lambda p: p["Via1"].min_bottom_enclosure[0].first),
     rule("V1.c1", "Via1", "minimum Metal1 endcap enclosure", lambda p: p["Via1"].min_bottom_enclosure[0].second),
 
-    # METAL2
+    # METAL2 AND VIA2
     *metal_rules("M2", "Metal2", "Via1"),
+    rule("V2.a", "Via2", "via size", lambda p: p["Via2"].width),
+    rule("V2.b", "Via2", "minimum space", lambda p: p["Via2"].min_space),
+    rule("V2.c", "Via2", "minimum Metal2 enclosure", lambda p: p["Via2"].min_bottom_enclosure[0].first),
+    rule("V2.c1", "Via2", "minimum Metal2 endcap enclosure", lambda p: p["Via2"].min_bottom_enclosure[0].second),
+
+    # METAL3
+    *metal_rules("M3", "Metal3", "Via2"),
 
     # NWELL
     rule("NW.a", "NWell", "minimum width", lambda p: p["NWell"].min_width),
@@ -264,8 +272,9 @@ def kit_values(table: dict, deck: Path) -> tuple[dict[str, float], list[str]]:
             values[entry.name] = kit_number(entry.name, table[key])
             continue
 
-        # M2.c1 is the one rule of ours that the JSON table lacks. The kit checks
-        # it in its extra rule deck, so we look there before we stop.
+        # The JSON table lacks the endcap enclosures of vias by the metal above
+        # (M2.c1, M3.c1). The kit checks them in its extra rule deck, so we look
+        # there before we stop.
         if extra is None:
             extra = read_extra_deck(deck)
         if entry.name in extra:

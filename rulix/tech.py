@@ -55,7 +55,7 @@ class Rules:
 # ROW TEMPLATE
 LAYER_NAMES = (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text",
-    "Via1", "Metal2", "NWell", "pSD", "prBoundary",
+    "Via1", "Metal2", "Via2", "Metal3", "NWell", "pSD", "prBoundary",
 )
 
 

@@ -22,6 +22,8 @@ LAYER_NAMES = {
     "Metal2": "Metal2.drawing",
     "Metal2.pin": "Metal2.pin",
     "Metal2.text": "Metal2.text",
+    "Via2": "Via2.drawing",
+    "Metal3": "Metal3.drawing",
     "NWell": "NWell.drawing",
     "pSD": "pSD.drawing",
     "prBoundary": "prBoundary.boundary",

@@ -21,8 +21,8 @@ def inverter():
     return layout
 
 
-def build_buffer(layouts):
-    return composite.build(load(BUFFER), layouts, Template.parse(TEMPLATE), Rules(RULES), GRID)
+def build_buffer(layouts, folder=None):
+    return composite.build(load(BUFFER), layouts, Template.parse(TEMPLATE), Rules(RULES), GRID, folder)
 
 
 def write_composite(tmp_path, text):
@@ -72,10 +72,11 @@ def test_an_unconnected_part_port_stops_the_load(tmp_path):
         load(path)
 
 
-def test_a_pin_off_its_net_stops_the_load(tmp_path):
-    path = write_composite(tmp_path, PAIR.format(first="mid", second="mid") + '\n[pins]\nY = "first.Y"\n')
-    with pytest.raises(NetlistError, match="the pin of Y is first.Y"):
-        load(path)
+def test_a_port_pin_is_every_part_pin_on_its_net(tmp_path):
+    assert load(BUFFER).pins == {"A": ("first.A",), "Y": ("second.Y",)}
+    parallel = PAIR.format(first="Y", second="A").replace('nets = { A = "A", Y = "Y" }', 'nets = { A = "A", Y = "Y" }')
+    cell = load(write_composite(tmp_path, parallel))
+    assert cell.pins == {"A": ("first.A", "second.A"), "Y": ("first.Y", "second.Y")}
 
 
 def test_a_missing_part_stops_the_load(tmp_path):
@@ -86,37 +87,70 @@ def test_a_missing_part_stops_the_load(tmp_path):
 
 
 # LAYOUT
-def test_buffer_join_takes_one_track_with_a_via_on_each_pin(inverter):
-    layout, joins = build_buffer({"ru_case_inv": inverter})
-    assert [join.net for join in joins] == ["mid"]
-    join = joins[0]
-    assert len(join.vias) == 2
-    assert {y for _, y in join.vias} == {join.track}
+@pytest.fixture(scope="module")
+def buffer(inverter, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("joins")
+    layout, joins, upper = build_buffer({"ru_case_inv": inverter}, folder)
+    return layout, joins, upper, folder
+
+
+def test_buffer_is_two_parts_wide_and_its_join_is_routed(buffer):
+    layout, joins, upper, _ = buffer
+    assert list(joins) == ["mid"]
+    assert joins["mid"]["ends"] == ["first.Y", "second.A"]
+    assert set(joins["mid"]["layers"]) <= {"Metal2", "Metal3"}
     top = layout.top_cell()
     assert top.name == "ru_case_buf"
     width = top.dbbox_per_layer(layout.layer(*Template.parse(TEMPLATE).layers["prBoundary"])).width()
     assert width == pytest.approx(2 * 1.44)
+    assert upper == {}
 
 
-def test_composite_pins_keep_two_landings(inverter, tmp_path):
-    layout, _ = build_buffer({"ru_case_inv": inverter})
+def test_the_join_keeps_clear_of_the_rails(buffer):
+    layout, _, _, folder = buffer
+    rail = Template.parse(TEMPLATE).rail // 2
+    script = (folder / "joins.tcl").read_text()
+    assert f"odb::dbObstruction_create $block $layer 0 0 2880 {rail}" in script
+    for name in ("Metal2", "Metal3"):
+        index = layout.find_layer(*Template.parse(TEMPLATE).layers[name])
+        joins = db.Region(layout.top_cell().shapes(index))
+        assert joins.is_empty() or (joins.bbox().bottom >= rail and joins.bbox().top <= 3780 - rail)
+
+
+def test_composite_pins_keep_two_landings(buffer, tmp_path):
+    layout, _, upper, _ = buffer
     path = tmp_path / "ru_case_buf.lef"
-    path.write_text(lef.text(layout, load(BUFFER), Template.parse(TEMPLATE), "x"))
+    path.write_text(lef.text(layout, load(BUFFER), Template.parse(TEMPLATE), "x", upper))
     found = landing.check([path], Rules(RULES), GRID)
     assert {result.pin for result in found} == {"A", "Y"}
     assert all(result.count >= 2 for result in found)
 
 
-def test_a_join_blocked_by_a_part_wire_stops_with_its_name(inverter):
-    # A Metal2 strip over the whole height of each part, beside its Y pin
-    blocked = db.Layout()
-    blocked.assign(inverter)
-    top = blocked.cell("ru_case_inv")
-    metal2 = blocked.layer(*Template.parse(TEMPLATE).layers["Metal2"])
-    top.shapes(metal2).insert(db.Box(1000, 110, 1200, 3670))
-    with pytest.raises(composite.JoinFailed, match="join mid .*found no Metal2 track") as caught:
-        build_buffer({"ru_case_inv": blocked})
-    assert caught.value.net == "mid"
+def plated(inverter, name, box):
+    changed = db.Layout()
+    changed.assign(inverter)
+    top = changed.cell("ru_case_inv")
+    top.name = name
+    top.shapes(changed.layer(*Template.parse(TEMPLATE).layers["Metal2"])).insert(db.Box(*box))
+    return changed
+
+
+def test_a_join_blocked_by_a_part_wire_stops_with_its_name(inverter, tmp_path):
+    # A Metal2 plate over the first part's Y pin, between the rails, leaves that pin no way up,
+    # while its A pin keeps its landings
+    (tmp_path / "parts").mkdir()
+    shutil.copy(INVERTER, tmp_path / "parts" / INVERTER.name)
+    (tmp_path / "parts" / "ru_case_inv_plated.toml").write_text(
+        INVERTER.read_text().replace('name = "ru_case_inv"', 'name = "ru_case_inv_plated"'))
+    path = tmp_path / "ru_case_buf.toml"
+    path.write_text(BUFFER.read_text().replace('name = "first"\ncell = "ru_case_inv"',
+                                               'name = "first"\ncell = "ru_case_inv_plated"'))
+    assert "ru_case_inv_plated" in path.read_text()
+    layouts = {"ru_case_inv": inverter,
+               "ru_case_inv_plated": plated(inverter, "ru_case_inv_plated", (250, 220, 600, 3560))}
+    with pytest.raises(composite.JoinFailed, match="mid") as caught:
+        composite.build(load(path), layouts, Template.parse(TEMPLATE), Rules(RULES), GRID, tmp_path / "joins")
+    assert caught.value.nets == ("mid",)
 
 
 def test_a_part_without_its_layout_stops_the_build():
@@ -124,14 +158,40 @@ def test_a_part_without_its_layout_stops_the_build():
         build_buffer({})
 
 
+def test_the_join_netlist_has_no_ports():
+    text = composite.verilog(load(BUFFER))
+    assert text.startswith("module ru_case_buf ();")
+    assert "ru_case_inv first (.A(A), .Y(mid));" in text
+    assert "ru_case_inv second (.A(mid), .Y(Y));" in text
+
+
+def test_routed_segments_read_each_net():
+    text = """NETS 2 ;
+    - mid ( second A ) ( first Y ) + USE SIGNAL
+      + ROUTED Metal2 ( 480 1680 ) ( * 2100 )
+      NEW Metal3 ( 480 2100 ) ( 2400 * )
+      NEW Metal1 ( 480 1680 ) Via1_YY ;
+    - A ( first A ) + USE SIGNAL ;
+END NETS
+"""
+    found = composite.routed_segments(text)
+    assert found["mid"] == [("Metal2", 480, 1680, 480, 2100), ("Metal3", 480, 2100, 2400, 2100)]
+    assert found["A"] == []
+
+
+def test_a_def_without_nets_fails():
+    with pytest.raises(composite.LayoutError, match="no NETS section"):
+        composite.routed_segments("VERSION 5.8 ;\nEND DESIGN\n")
+
+
 # SIGN-OFF
 def test_composite_schematic_and_layout_match_under_lvs(inverter, tmp_path):
     cell = load(BUFFER)
-    layout, _ = build_buffer({"ru_case_inv": inverter})
+    layout, _, upper = build_buffer({"ru_case_inv": inverter}, tmp_path / "joins")
     for folder in ("gds", "lef", "net", "signoff"):
         (tmp_path / folder).mkdir()
     write_gds(layout, tmp_path / "gds" / "ru_case_buf.gds")
-    (tmp_path / "lef" / "ru_case_buf.lef").write_text(lef.text(layout, cell, Template.parse(TEMPLATE), "x"))
+    (tmp_path / "lef" / "ru_case_buf.lef").write_text(lef.text(layout, cell, Template.parse(TEMPLATE), "x", upper))
     (tmp_path / "net" / "ru_case_buf.spice").write_text(spice(cell, "x"))
     (tmp_path / "signoff" / "case.toml").write_text('''kind = "cells"
 kit = "ihp-sg13g2"
@@ -152,40 +212,7 @@ schematic = "net/{cell}.spice"
 lef = ["lef/{cell}.lef"]
 joined = ["VDD", "VSS"]
 ''')
-    finished = subprocess.run(["signoff", "run", "signoff/case.toml", "--only", "lvs"], cwd=tmp_path,
+    finished = subprocess.run(["signoff", "run", "signoff/case.toml", "--only", "lvs,drc"], cwd=tmp_path,
                               capture_output=True, text=True, timeout=600)
     assert "PASS  lvs" in finished.stdout, finished.stdout + finished.stderr
-
-
-def scene(metal2=(), ports=None):
-    return composite.Scene(4800, 3780, list(metal2), [], ports or {}, Rules(RULES), GRID)
-
-
-def test_pins_with_no_common_height_join_through_a_stub():
-    ends = [("first.Y", (375, 400, 585, 1100)), ("second.A", (1815, 2000, 2025, 2700))]
-    join = composite.Join("mid", ends)
-    assert composite.lay_join(join, scene(), Rules(RULES))
-    heights = sorted(y for _, y in join.vias)
-    assert heights[0] < join.track <= heights[1] or heights[0] <= join.track < heights[1]
-    assert heights[0] <= 1100 - 145 and heights[1] >= 2000 + 145
-
-
-def test_a_join_keeps_its_space_from_a_part_wire_in_both_orders():
-    ends = [("first.Y", (375, 400, 585, 3380)), ("second.A", (1815, 400, 2025, 3380))]
-    rules = Rules(RULES)
-    # A wire just one space above the lowest trunk and one just below the highest leave the middle free
-    for wire in ((900, 100, 1300, 1500), (900, 2000, 1300, 3680)):
-        join = composite.Join("mid", list(ends))
-        assert composite.lay_join(join, scene([wire]), rules)
-        trunk = join.shapes[0]
-        assert landing.distance_squared(trunk, wire) >= rules["M2.b"] ** 2
-
-
-def test_a_join_takes_no_height_that_leaves_a_port_one_landing():
-    # The port's bar is short enough that any join via on it leaves no second landing
-    port = [(1815, 1000, 2025, 1700)]
-    ends = [("first.Y", (375, 400, 585, 3380)), ("second.A", (1815, 1000, 2025, 1700))]
-    join = composite.Join("A", ends)
-    assert not composite.lay_join(join, scene(ports={"A": port}), Rules(RULES))
-    join = composite.Join("A", ends)
-    assert composite.lay_join(join, scene(), Rules(RULES))
+    assert "PASS  drc" in finished.stdout, finished.stdout + finished.stderr

@@ -320,7 +320,7 @@ def test_counter_bit_cases_probe_the_parts_and_force_the_latches():
     group = rcell.group("sum")
     lines, _ = size.case_lines(rcell, group, group.cases[0], 30e-9, 29e-9)
     text = "\n".join(lines)
-    assert "xcnt_bit_sum_en_000.xsum.t 0 5f" in text
+    assert "cnt_bit_sum_en_000_s 0 5f" in text
     assert ".nodeset v(xcnt_bit_sum_en_000.xsum.t)={vdd} v(xcnt_bit_sum_en_000.xsum.t_n)=0" in text
     assert ".ic v(xcnt_bit_sum_en_000.xslave.f_n)={vdd} v(xcnt_bit_sum_en_000.xslave.f)=0" in text
 
