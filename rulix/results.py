@@ -37,6 +37,7 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 STEP = re.compile(r"^step (\S+): ([0-9.]+) s \(exit (\d+)\)$")
 KIT_TYPICAL_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_PREFIX = "sg13g2_"
+OUR_PREFIX = "ru_"
 # Index points of both the kit's grid and ours, in ns and pF
 POINT_SLEW = 0.0966
 POINT_LOAD = 0.0234
@@ -348,8 +349,9 @@ def budget(seconds: dict[tuple[str, str], float]) -> Budget:
     for (cell, corner), value in sorted(seconds.items()):
         if corner not in CORNERS:
             raise ResultsError(f"core-seconds of {cell} at {corner}, which is not one of {', '.join(CORNERS)}")
-        if cell in ours:
-            ours[cell][corner] = value
+        # A cell of ours with no nearest kit cell, such as a composite, counts in the budget too
+        if cell in ours or cell.startswith(OUR_PREFIX):
+            ours.setdefault(cell, {})[corner] = value
         elif cell.startswith(KIT_PREFIX):
             kit.setdefault(cell, {})[corner] = value
         else:

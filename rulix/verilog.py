@@ -1,13 +1,16 @@
 import argparse
+import itertools
 import re
 import sys
 from pathlib import Path
 
 from rulix.char import read
-from rulix.char.logic import CharError
+from rulix.char.logic import CharError, Expression
 from rulix.netlist import NetlistError, load
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+# The register model's master latch, the data source of its clock-to-output paths
+MASTER = "master"
 
 
 def expression(text: str, inputs: tuple[str, ...], where: str) -> str:
@@ -41,6 +44,31 @@ def delay(value: float) -> str:
     return f"{value:.3f}"
 
 
+def polarity(function: str, state: str) -> str:
+    """How an output follows the stored state, as a specify path writes it: +: where it never
+    falls as the state rises, -: where it never rises, and : where it does both."""
+    text = re.sub(rf"\b{re.escape(state)}N\b", f"!{state}", function)
+    expression = Expression(text, liberty=True)
+    others = [name for name in expression.names if name != state]
+    rises = falls = False
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, levels))
+        low, high = expression({**values, state: 0}), expression({**values, state: 1})
+        rises |= high > low
+        falls |= high < low
+    return "+:" if rises and not falls else "-:" if falls and not rises else ":"
+
+
+def storage(cell: read.Group, name: str) -> tuple[str, str]:
+    """The stored state of a latch or register and the source of the data that its clock shows."""
+    latches, registers = cell.each("latch"), cell.each("ff")
+    if len(latches) + len(registers) != 1:
+        raise CharError(f"{name}: an edge arc needs one latch or ff group, found {len(latches) + len(registers)}")
+    if latches:
+        return latches[0].arguments[0], latches[0].attributes["data_in"]
+    return registers[0].arguments[0], MASTER
+
+
 def specify(library: read.Group, name: str) -> list[str]:
     templates = read.templates(library)
     cell = library.one("cell", name)
@@ -54,9 +82,9 @@ def specify(library: read.Group, name: str) -> list[str]:
                 rise = middle(read.table(timing.one("cell_rise"), templates))
                 fall = middle(read.table(timing.one("cell_fall"), templates))
                 if kind == "rising_edge":
-                    latch = cell.one("latch")
-                    polarity = "-:" if pin.attributes.get("function") == latch.arguments[1] else "+:"
-                    path = f"(posedge {related} => ({pin.arguments[0]} {polarity} {latch.attributes['data_in']}))"
+                    state, data = storage(cell, name)
+                    sense = polarity(pin.attributes.get("function", ""), state)
+                    path = f"(posedge {related} => ({pin.arguments[0]} {sense} {data}))"
                 else:
                     path = f"({related} => {pin.arguments[0]})"
                 lines.append(f"    {path} = ({delay(rise)}, {delay(fall)});")
@@ -103,7 +131,21 @@ def model(cell, source: str, library: read.Group | None = None) -> str:
     lines.append("")
 
     names = cell.inputs
-    if cell.latch:
+    if cell.register:
+        state, master, slave = cell.register["state"], cell.register["master"], cell.register["slave"]
+        names = cell.inputs + (state,)
+        # The master is a latch, so that it still holds the state from before the edge
+        # when its clock falls and the slave's rises in the same step.
+        lines += [
+            f"  reg {MASTER};",
+            f"  reg {state};",
+            "  always @(*)",
+            f"    if ({master}) {MASTER} = {expression(cell.register['next'], names, f'{source}: next')};",
+            f"  always @(posedge {slave})",
+            f"    {state} <= {MASTER};",
+            "",
+        ]
+    elif cell.latch:
         state, enable, data = cell.latch["state"], cell.latch["enable"], cell.latch["data"]
         names = cell.inputs + (state,)
         lines += [

@@ -643,7 +643,7 @@ def latch_tables():
         slews=SLEWS, loads=LOADS, constraint_slews=STEPS, arcs=arcs,
         capacitance={"D": (0.002, 0.002, 0.002), "PHI1": (0.003, 0.003, 0.003)},
         leakage=[("!D&!PHI1&!Q", 3e-11)], constraints=[("D", "PHI1", "setup_falling", constraint)],
-        pulses=[("PHI1", [0.15, 0.25])], latch={"state": "IQ", "enable": "PHI1", "data": "D"}, clock="PHI1")
+        pulses=[("PHI1", [0.15, 0.25])], latch={"state": "IQ", "enable": "PHI1", "data": "D"}, clocks=("PHI1",))
 
 
 def test_liberty_reads_back_equal():

@@ -365,6 +365,21 @@ def test_budget_without_a_corner_of_our_cell_fails():
         budget(seconds)
 
 
+def test_budget_counts_a_cell_of_ours_with_no_nearest_kit_cell():
+    seconds = {**SECONDS, **{("ru_cnt_bit_1", corner): 80.0 for corner in ("tt", "ss", "ss_cold", "sf_cold")}}
+    plan = budget(seconds)
+    assert plan.ours["ru_cnt_bit_1"] == {corner: 80.0 for corner in ("tt", "ss", "ss_cold", "sf_cold")}
+    assert plan.means["tt"] == pytest.approx(35.0)
+    del seconds["ru_cnt_bit_1", "sf_cold"]
+    with pytest.raises(ResultsError, match="ru_cnt_bit_1 at sf_cold"):
+        budget(seconds)
+
+
+def test_budget_of_a_cell_that_is_neither_ours_nor_the_kits_fails():
+    with pytest.raises(ResultsError, match="neither one of our cells nor a kit cell"):
+        budget({**SECONDS, ("other_inv_1", "tt"): 1.0})
+
+
 def test_budget_without_a_reference_cell_fails():
     seconds = {key: value for key, value in SECONDS.items() if not key[0].startswith("sg13g2_")}
     with pytest.raises(ResultsError, match="no core-seconds of a reference cell"):

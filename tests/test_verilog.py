@@ -9,7 +9,7 @@ import pytest
 from rulix.char import read
 from rulix.char.logic import CharError
 from rulix.netlist import Cell, NetlistError, load
-from rulix.verilog import expression, model, specify
+from rulix.verilog import expression, model, polarity, specify
 
 ROOT = Path(__file__).resolve().parents[1]
 NAND3 = ROOT / "cells" / "ru_culg_nand3_1.toml"
@@ -111,3 +111,71 @@ def test_every_combinational_group_gives_a_path():
     groups = [("combinational", "A", 0.1), ("combinational", "B", 0.2)]
     assert timing_groups(*groups, pin="Y", direction="output") == [
         "  specify", "    (A => Y) = (0.100, 0.100);", "    (B => Y) = (0.200, 0.200);", "  endspecify"]
+
+
+COUNTER = ROOT / "cells" / "ru_cnt_bit_1.toml"
+
+
+def counter_levels(tmp_path, steps):
+    """Q and CO of the counter bit's model after each step of (PHI1, PHI2, EN, CLR)."""
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    (tmp_path / "cell.v").write_text(model(load(COUNTER), "cells/ru_cnt_bit_1.toml"))
+    bench = ["module bench;", "reg EN, CLR, PHI1, PHI2;", "wire Q, Q_N, CO, CO_N;",
+             "ru_cnt_bit_1 dut(.EN(EN), .EN_N(~EN), .CLR(CLR), .PHI1(PHI1), .PHI2(PHI2), .Q(Q), .Q_N(Q_N), "
+             ".CO(CO), .CO_N(CO_N));", "initial begin"]
+    for phi1, phi2, en, clr in steps:
+        bench.append(f"  {{PHI1, PHI2, EN, CLR}} = 4'b{phi1}{phi2}{en}{clr}; #1 "
+                     '$display("%b%b%b%b", Q, Q_N, CO, CO_N);')
+    bench += ["end", "endmodule"]
+    (tmp_path / "bench.v").write_text("\n".join(bench))
+    subprocess.run(["iverilog", "-o", tmp_path / "sim", tmp_path / "cell.v", tmp_path / "bench.v"], check=True)
+    out = subprocess.run(["vvp", tmp_path / "sim"], check=True, capture_output=True, text=True).stdout
+    return re.findall(r"^([01x]{4})$", out, re.M)
+
+
+def test_counter_model_clears_then_toggles_as_phi2_rises(tmp_path):
+    # Each step moves the phases together, as the legal pair does
+    steps = [(1, 0, 1, 1), (0, 1, 1, 1), (1, 0, 1, 0), (0, 1, 1, 0), (1, 0, 1, 0), (0, 1, 1, 0),
+             (1, 0, 0, 0), (0, 1, 0, 0), (1, 0, 1, 0), (1, 0, 0, 0), (0, 1, 0, 0)]
+    assert counter_levels(tmp_path, steps) == [
+        "xxxx", "0101", "0101", "1010", "1010", "0101", "0101", "0101", "0101", "0101", "0101"]
+
+
+def test_counter_model_holds_while_phi1_is_high_and_stores_at_its_fall(tmp_path):
+    # The master follows EN while PHI1 is high; PHI1 falls before PHI2 rises in the last steps
+    steps = [(1, 0, 0, 1), (0, 1, 0, 1), (1, 0, 1, 0), (1, 0, 0, 0), (1, 0, 1, 0), (0, 0, 1, 0), (0, 0, 0, 0),
+             (0, 1, 0, 0)]
+    # CO is known while EN is low, whatever the state
+    assert counter_levels(tmp_path, steps) == [
+        "xx01", "0101", "0101", "0101", "0101", "0101", "0101", "1001"]
+
+
+def register_groups():
+    text = ('library (t) { cell (c) { ff (IQ, IQN) { next_state : "(!CLR & (IQ ^ EN))"; clocked_on : "!PHI1"; '
+            'clocked_on_also : "PHI2"; } ')
+    for pin, function in (("Q", "IQ"), ("Q_N", "IQN"), ("CO", "(IQ & EN)"), ("CO_N", "!(IQ & EN)")):
+        text += (f'pin ({pin}) {{ direction : output; function : "{function}"; timing () {{ related_pin : "PHI2"; '
+                 'timing_type : rising_edge; cell_rise (s) { index_1 ("0.1"); values ("0.2"); } '
+                 'cell_fall (s) { index_1 ("0.1"); values ("0.3"); } } } ')
+    return read.parse(text + "} }")
+
+
+def test_register_edge_paths_follow_the_state_from_the_master():
+    assert specify(register_groups(), "c") == [
+        "  specify", "    (posedge PHI2 => (Q +: master)) = (0.200, 0.300);",
+        "    (posedge PHI2 => (Q_N -: master)) = (0.200, 0.300);",
+        "    (posedge PHI2 => (CO +: master)) = (0.200, 0.300);",
+        "    (posedge PHI2 => (CO_N -: master)) = (0.200, 0.300);", "  endspecify"]
+
+
+@pytest.mark.parametrize("function, sense", [("IQ ^ EN", ":"), ("!(IQ | EN)", "-:"), ("EN", ":"), ("IQN * EN", "-:")])
+def test_polarity_of_an_output_to_its_state(function, sense):
+    assert polarity(function, "IQ") == sense
+
+
+def test_edge_arc_without_a_storage_group_fails():
+    text = ('library (t) { cell (c) { pin (Q) { direction : output; function : "IQ"; timing () { related_pin : "C"; '
+            'timing_type : rising_edge; cell_rise (s) { index_1 ("0.1"); values ("0.2"); } '
+            'cell_fall (s) { index_1 ("0.1"); values ("0.3"); } } } } }')
+    with pytest.raises(CharError, match="needs one latch or ff group, found 0"):
+        specify(read.parse(text), "c")

@@ -8,7 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from rulix import results, spice_run
-from rulix.char import liberty, logic, measure, read
+from rulix.char import deck, liberty, logic, measure, read
 from rulix.char.deck import Corner
 from rulix.char.logic import CharError
 
@@ -68,11 +68,9 @@ def grid(corner: Corner, slews: tuple, loads: tuple) -> tuple[tuple, tuple]:
     return tuple(slews[i] for i in COARSE), tuple(loads[i] for i in COARSE)
 
 
-def liberty_function(text: str, latch: dict | None) -> str:
-    if latch:
-        state = latch["state"]
-        if text.replace(" ", "") in (f"!{state}", f"!({state})"):
-            return f"{state}N"
+def liberty_function(text: str, state: str | None) -> str:
+    if state and text.replace(" ", "") in (f"!{state}", f"!({state})"):
+        return f"{state}N"
     return logic.Expression(text).bracketed()
 
 
@@ -117,6 +115,8 @@ def plan(cell: logic.Cell, corner: Corner, netlist: Path, root: Path, slews: tup
                                                   related_slews=coarse, loads=(loads[0],)))
             jobs.append(replace(base, kind="pulse", pin=enable, slews=(), related_slews=coarse,
                                           loads=(loads[0],)))
+    elif cell.register:
+        jobs += register_plan(cell, base, coarse, reference)
     else:
         seen = set()
         for arc in logic.combinational_arcs(cell):
@@ -124,14 +124,58 @@ def plan(cell: logic.Cell, corner: Corner, netlist: Path, root: Path, slews: tup
                 if (arc.pin, state) not in seen:
                     seen.add((arc.pin, state))
                     jobs.append(replace(base, pin=arc.pin, state=state))
-    if not reference:
+    if not reference and not cell.register:
         jobs.append(replace(base, kind="capacitance", pin="all"))
         jobs.append(replace(base, kind="leakage", pin="all"))
     return jobs
 
 
+def register_constraint_slews(coarse: tuple) -> float:
+    """The one point at which a register's constraints are searched, the middle of the grid."""
+    return coarse[len(coarse) // 2]
+
+
+def register_plan(cell: logic.Cell, base: measure.Job, coarse: tuple, reference: bool) -> list[measure.Job]:
+    """A register's decks: the slave clock and each combinational arc at every side state and
+    stored level that moves an output, setup and hold of each next-state input at every side
+    state where it decides the next state, and capacitance and leakage a clock phase and
+    stored level. Each deck starts from one stored level."""
+    slave, state = cell.register["slave"], cell.state
+    jobs = [replace(base, kind="clock", pin=slave, state=side, stored=stored)
+            for side, stored in logic.clock_cases(cell)]
+    seen = set()
+    for arc in logic.combinational_arcs(cell):
+        for side in arc.states:
+            if (arc.pin, side) not in seen:
+                seen.add((arc.pin, side))
+                stored = dict(side)[state]
+                jobs.append(replace(base, pin=arc.pin, state=tuple(p for p in side if p[0] != state), stored=stored))
+    if reference:
+        return jobs
+
+    middle = (register_constraint_slews(coarse),)
+    for stored in (0, 1):
+        races = []
+        for pin in (p for p in cell.related if p in cell.next_expression.names):
+            others = [p for p in cell.related if p not in (pin, slave)]
+            for side in cell.states(others):
+                if cell.next_state({**side, pin: 0}, stored) != cell.next_state({**side, pin: 1}, stored):
+                    races += [(pin, kind, rising, tuple(sorted(side.items())))
+                              for kind in ("setup", "hold") for rising in (True, False)]
+        if races:
+            jobs.append(replace(base, kind="constraints", pin="all", slews=middle, related_slews=middle,
+                                loads=(base.loads[0],), stored=stored, races=tuple(races)))
+    for phase in (0, 1):
+        for stored in (0, 1):
+            for kind in ("capacitance", "leakage"):
+                jobs.append(replace(base, kind=kind, pin="all", state=((slave, phase),), stored=stored))
+    return jobs
+
+
 def cost(job: measure.Job) -> float:
     points = len(job.slews or (1,)) * len(job.loads or (1,)) * len(job.related_slews or (1,))
+    if job.kind == "constraints":
+        return points * len(job.races) * (measure.REGISTER_STEPS + 2)
     return points * (measure.BISECTION_STEPS + 2 if job.kind in ("setup", "hold", "pulse") else 1)
 
 
@@ -143,13 +187,17 @@ def cell_tables(cell: logic.Cell, outcomes: list, slews: tuple, loads: tuple, co
         if outcome["kind"] == "arc":
             edges.setdefault(outcome["pin"], []).extend(outcome["edges"])
         elif outcome["kind"] == "leakage":
-            leakage = outcome["leakage"]
+            leakage += outcome["leakage"]
     mean_leakage = sum(watts for _, watts in leakage) / len(leakage) if leakage else 0.0
+    clocks = (cell.latch["enable"],) if cell.latch else ()
+    if cell.register:
+        clocks = (cell.register["master"], cell.register["slave"])
     tables = liberty.CellTables(
         name=cell.name, area=cell.area, inputs=cell.inputs, outputs=cell.outputs,
-        functions={out: liberty_function(cell.function[out], cell.latch) for out in cell.outputs},
-        slews=slews, loads=loads, constraint_slews=coarse, latch=cell.latch,
-        clock=cell.latch["enable"] if cell.latch else "")
+        functions={out: liberty_function(cell.function[out], cell.state) for out in cell.outputs},
+        slews=slews, loads=loads, latch=cell.latch, clocks=clocks,
+        constraint_slews=(register_constraint_slews(coarse),) if cell.register else coarse,
+        register={**cell.register, "next": liberty_function(cell.register["next"], None)} if cell.register else None)
 
     if cell.latch:
         enable, data, state = cell.latch["enable"], cell.latch["data"], cell.latch["state"]
@@ -164,18 +212,25 @@ def cell_tables(cell: logic.Cell, outcomes: list, slews: tuple, loads: tuple, co
             tables.arcs.append(liberty.Arc(arc.pin, arc.output, arc.sense, "combinational",
                                            liberty.arc_tables(edges, arc.pin, arc.output, slews, loads, where,
                                                               mean_leakage)))
+    if cell.register:
+        slave = cell.register["slave"]
+        moving = {out for edge in edges.get(slave, []) for out in edge["outputs"]}
+        for out in (o for o in cell.outputs if o in moving):
+            tables.arcs.append(liberty.Arc(slave, out, "non_unate", "rising_edge",
+                                           liberty.arc_tables(edges, slave, out, slews, loads, where, mean_leakage)))
 
     names = {}
-    if cell.latch:
+    if cell.state:
         for out in cell.outputs:
-            if cell.function[out].replace(" ", "") == cell.latch["state"]:
-                names[cell.latch["state"]] = out
+            if cell.function[out].replace(" ", "") == cell.state:
+                names[cell.state] = out
+    capacitance, passive, leakage = [], [], []
     for outcome in outcomes:
         if outcome["kind"] == "capacitance":
-            tables.capacitance = liberty.capacitances(outcome["capacitance"])
-            tables.passive = liberty.passive_energies(outcome["passive"], mean_leakage)
+            capacitance += outcome["capacitance"]
+            passive += outcome["passive"]
         elif outcome["kind"] == "leakage":
-            tables.leakage = liberty.leakages(outcome["leakage"], names)
+            leakage += outcome["leakage"]
         elif outcome["kind"] in ("setup", "hold"):
             timing_type = f"{outcome['kind']}_falling"
             entry = next((c for c in tables.constraints if c[2] == timing_type), None)
@@ -184,11 +239,34 @@ def cell_tables(cell: logic.Cell, outcomes: list, slews: tuple, loads: tuple, co
                 tables.constraints.append(entry)
             rows = [[outcome["values"][(d, e)] for e in coarse] for d in coarse]
             entry[3]["rise_constraint" if outcome["rising"] else "fall_constraint"] = rows
+        elif outcome["kind"] == "constraints":
+            for (pin, kind, rising, _), d, e, value in outcome["values"]:
+                timing_type = f"{kind}_falling"
+                entry = next((c for c in tables.constraints if c[:3] == (pin, cell.register["master"], timing_type)),
+                             None)
+                if entry is None:
+                    entry = (pin, cell.register["master"], timing_type, {})
+                    tables.constraints.append(entry)
+                found = entry[3].setdefault("rise_constraint" if rising else "fall_constraint", {})
+                # The largest over the side states and stored levels searched
+                found[(d, e)] = max(found.get((d, e), value), value)
         elif outcome["kind"] == "pulse":
             tables.pulses.append((cell.latch["enable"], [outcome["values"][(e,)] for e in coarse]))
+    if capacitance:
+        tables.capacitance = liberty.capacitances(capacitance)
+        tables.passive = liberty.passive_energies(passive, mean_leakage)
+    if leakage:
+        tables.leakage = liberty.leakages(leakage, names)
     for constrained, related, timing_type, found in tables.constraints:
         if set(found) != {"rise_constraint", "fall_constraint"}:
-            raise CharError(f"{where}: {timing_type} lacks a direction")
+            raise CharError(f"{where}: {timing_type} of {constrained} lacks a direction")
+        if cell.register:
+            steps = tables.constraint_slews
+            for direction, values in found.items():
+                missing = [(d, e) for d in steps for e in steps if (d, e) not in values]
+                if missing:
+                    raise CharError(f"{where}: {timing_type} of {constrained} has no {direction} at {missing[0]}")
+                found[direction] = [[values[(d, e)] for e in steps] for d in steps]
     return tables
 
 
@@ -248,6 +326,8 @@ def main(argv=None) -> int:
             cell = logic.from_toml(path, areas[path.stem])
             netlist = args.extracted / f"{cell.name}.spice"
             cell.ports = logic.subckt_ports(netlist, cell.name)
+            if cell.register:
+                cell.storage = deck.storage_paths(netlist, cell)
             ours.append((cell, netlist))
         theirs = [(kit_cell(kit, name, args.extracted / f"{name}.spice"), args.extracted / f"{name}.spice")
                   for name in args.kit_cells]

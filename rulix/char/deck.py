@@ -14,6 +14,9 @@ DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLED = 0.05
 OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-12 numdgt=12"
+# A register's constraint runs only judge whether it stores a level and how late its outputs
+# move, so they take ngspice's own truncation tolerance, which needs about a third of the steps.
+JUDGING_OPTIONS = ".option klu method=gear reltol=1e-3 trtol=7 chgtol=1e-16 abstol=1e-12 numdgt=12"
 # Leakage at the cold corners is a few pA, near the transients' abstol, and an
 # operating point solved to 1 pA put a floating XOR3 node 50 nV off and its
 # leakage five times low, so operating points are solved to 0.1 fA.
@@ -92,12 +95,15 @@ class Run:
     largest_step: float
     current_pins: tuple = ()
     probes: tuple = ()
+    initial: dict = field(default_factory=dict)  # nets held at share of the supply for the operating point
+    nodes: bool = False  # write every node's final voltage
 
 
 @dataclass
 class Result:
     time: numpy.ndarray
     columns: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)  # node -> volts at the stop time, where the run wrote them
 
     def __getitem__(self, name: str) -> numpy.ndarray:
         return self.columns[name]
@@ -107,7 +113,7 @@ def node(pin: str) -> str:
     return f"n_{pin.lower()}"
 
 
-def instance_lines(cell, corner: Corner, netlist: Path, models: Path, what: str) -> list[str]:
+def instance_lines(cell, corner: Corner, netlist: Path, models: Path, what: str, options: str = OPTIONS) -> list[str]:
     """Title, models, temperature and the single instance on its supply."""
     connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
     return [
@@ -115,13 +121,14 @@ def instance_lines(cell, corner: Corner, netlist: Path, models: Path, what: str)
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".temp {corner.temp:g}",
         f".include {netlist.resolve()}",
-        OPTIONS,
+        options,
         f"x0 {' '.join(connections)} {cell.name}",
         f"vdd vdd 0 {corner.vdd:g}",
     ]
 
 
-def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models: Path) -> tuple[str, list]:
+def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models: Path,
+              options: str = OPTIONS) -> tuple[str, list]:
     """One instance, and one transient a run that alters the sources and loads, so that the
     models load once a deck and each run costs only its own points."""
     if not runs:
@@ -132,7 +139,14 @@ def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models
         if missing:
             raise CharError(f"{cell.name} {name}: a run drives no wave on {', '.join(missing)}")
 
-    lines = instance_lines(cell, corner, netlist, models, f"{len(runs)} runs")
+    # A register's holding latch is set by .ic, which holds for every transient of the deck
+    for run in runs:
+        if run.initial != first.initial:
+            raise CharError(f"{cell.name} {name}: runs of one deck start from different stored states")
+
+    lines = instance_lines(cell, corner, netlist, models, f"{len(runs)} runs", options)
+    for net, share in first.initial.items():
+        lines.append(f".ic v({net})={share * corner.vdd:g}")
     for pin in cell.inputs:
         lines.append(f"v_{pin.lower()} {node(pin)} 0 pwl({first.waves[pin].pwl(corner.vdd)})")
     for out in cell.outputs:
@@ -154,8 +168,10 @@ def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models
             f"save {' '.join(vectors)}",
             f"tran {run.step * 1e-9:.4e} {run.stop * 1e-9:.6e} 0 {run.largest_step * 1e-9:.4e}",
             f"wrdata {data} {' '.join(vectors)}",
-            "destroy all",
         ]
+        if run.nodes:
+            lines.append(f"wrnodev {name}.{index}.nodes")
+        lines.append("destroy all")
         files.append((data, vectors))
     lines += [".endc", ".end", ""]
     return "\n".join(lines), files
@@ -216,6 +232,47 @@ def internal_nets(netlist: Path, name: str) -> list[str]:
     return nets
 
 
+def storage_paths(netlist: Path, cell) -> dict:
+    """The nets of each register latch that are high when it stores 1 and 0, as the instance
+    x0 reaches them: through the part's instance in a hierarchical netlist, or by the
+    flattened name, part instance and net joined by an underscore."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise CharError(f"{netlist}: {error}") from error
+    instances, inside, found = {}, False, False
+    for line in lines:
+        words = WORD.findall(re.sub(r"\s*=\s*", "=", line))
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell.name:
+            inside = found = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            instance = instance_nets(words)
+            if instance:
+                instances[words[0].lower()] = instance[1]
+    if not found:
+        raise CharError(f"{netlist}: no .subckt {cell.name}")
+    nets = {net.lower(): net for net in internal_nets(netlist, cell.name)}
+
+    paths = {}
+    for role, (part, one, zero) in cell.latches.items():
+        instance = f"x{part}".lower()
+        pair = []
+        for net in (one, zero):
+            if instance in instances:
+                pair.append(f"x0.{instance}.{net}")
+            elif f"{instance}_{net}".lower() in nets:
+                pair.append(f"x0.{nets[f'{instance}_{net}'.lower()]}")
+            else:
+                raise CharError(f"{netlist}: {cell.name} has neither an instance {instance} nor a net "
+                                f"{instance}_{net}, which holds the {role} latch's state")
+        paths[role] = tuple(pair)
+    return paths
+
+
 def worker_folder(root: Path) -> Path:
     folder = Path(root) / f"worker{os.getpid()}"
     if not (folder / ".spiceinit").is_file():
@@ -247,19 +304,54 @@ def run_deck(cell, text: str, root: Path, name: str) -> tuple[str, Path, float]:
     return output, folder, seconds
 
 
-def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: str) -> tuple[list, float]:
+def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: str,
+             options: str = OPTIONS) -> tuple[list, float]:
     """Results of each run and the CPU seconds that ngspice took."""
-    text, files = deck_text(cell, corner, netlist, runs, name, kit_models())
+    text, files = deck_text(cell, corner, netlist, runs, name, kit_models(), options)
     folder = worker_folder(root)
-    for data, _ in files:
+    for index, (data, _) in enumerate(files):
         (folder / data).unlink(missing_ok=True)
+        (folder / f"{name}.{index}.nodes").unlink(missing_ok=True)
     _, folder, seconds = run_deck(cell, text, root, name)
-    return [read_data(folder / data, vectors) for data, vectors in files], seconds
+    results = [read_data(folder / data, vectors) for data, vectors in files]
+    for index, (run, result) in enumerate(zip(runs, results)):
+        if run.nodes:
+            result.nodes = read_nodes(folder / f"{name}.{index}.nodes")
+    return results, seconds
+
+
+NODE_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_nodes(path: Path) -> dict:
+    """Node voltages as ngspice's wrnodev writes them, one .ic line a node."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CharError(f"{path}: cannot read the node voltages: {error}") from error
+    nodes = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            raise CharError(f"{path}: cannot read '{line.strip()}'")
+        try:
+            nodes[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise CharError(f"{path}: cannot read '{line.strip()}'") from error
+        if not numpy.isfinite(nodes[match.group(1)]):
+            raise CharError(f"{path}: {match.group(1)} is not a finite number")
+    if not nodes:
+        raise CharError(f"{path}: no node voltages")
+    return nodes
 
 
 def operating_points(cell, corner: Corner, netlist: Path, states: list, root: Path, name: str,
-                     nodesets: dict | None = None) -> tuple[list, float]:
-    """Power in W drawn from the supply and the inputs at the DC operating point of each state."""
+                     nodesets: dict | None = None, expected: list | None = None) -> tuple[list, float]:
+    """Power in W drawn from the supply and the inputs at the DC operating point of each state.
+    Where expected gives each state's output levels, an output more than a tenth of the
+    supply from its level fails the run."""
     lines = instance_lines(cell, corner, netlist, kit_models(), f"{len(states)} operating points")
     lines.append(OPERATING_POINT_OPTIONS)
     for pin in cell.inputs:
@@ -276,21 +368,36 @@ def operating_points(cell, corner: Corner, netlist: Path, states: list, root: Pa
         # Power from every source, so that gate leakage fed by the inputs counts too
         power = " + ".join([f"{corner.vdd:g} * i(vdd)"] + [f"{state[pin] * corner.vdd:g} * i(v_{pin.lower()})"
                                                            for pin in cell.inputs if state[pin]])
-        lines += ["op", f"let power = {power}", f"echo leakage{index} = $&power", "destroy all"]
+        lines += ["op", f"let power = {power}", f"echo leakage{index} = $&power"]
+        for out in cell.outputs if expected else ():
+            lines += [f"let level = v({node(out)})", f"echo level{index}_{out.lower()} = $&level"]
+        lines += ["destroy all"]
     lines += [".endc", ".end", ""]
 
     output, folder, seconds = run_deck(cell, "\n".join(lines), root, name)
-    powers = {}
+    powers, levels = {}, {}
     for line in output.splitlines():
-        match = re.match(r"^leakage(\d+) = (\S+)\s*$", line.strip())
+        match = re.match(r"^(leakage|level)(\d+)(?:_(\w+))? = (\S+)\s*$", line.strip())
         if match:
             try:
-                powers[int(match.group(1))] = -float(match.group(2))
+                value = float(match.group(4))
             except ValueError as error:
-                raise CharError(f"{cell.name} {name}: unreadable power '{line.strip()}'") from error
+                raise CharError(f"{cell.name} {name}: unreadable figure '{line.strip()}'") from error
+            if match.group(1) == "leakage":
+                powers[int(match.group(2))] = -value
+            else:
+                levels[int(match.group(2)), match.group(3)] = value
     if sorted(powers) != list(range(len(states))):
         raise CharError(f"{cell.name} {name}: {len(powers)} of {len(states)} operating points printed, "
                         f"see {folder / (name + '.log')}")
+    for index, wanted in enumerate(expected or []):
+        for out, level in wanted.items():
+            volts = levels.get((index, out.lower()))
+            if volts is None:
+                raise CharError(f"{cell.name} {name}: no level of {out} at operating point {index}")
+            if abs(volts - level * corner.vdd) > 0.1 * corner.vdd:
+                raise CharError(f"{cell.name} {name}: {out} is {volts:.3g} V at operating point {index}, "
+                                f"where the state gives {level}")
     return [powers[index] for index in range(len(states))], seconds
 
 

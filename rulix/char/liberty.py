@@ -51,7 +51,8 @@ class CellTables:
     pulses: list = field(default_factory=list)  # (pin, rows along the related slews)
     constraint_slews: tuple = ()
     latch: dict | None = None
-    clock: str = ""
+    register: dict | None = None  # state, next in Liberty's form, master and slave
+    clocks: tuple = ()
 
 
 # AGGREGATION
@@ -161,10 +162,9 @@ def table_text(kind: str, template: str, rows: list, index_1, index_2, indent: s
     return text + rows_text(rows, indent + "  ") + f"{indent}}}\n"
 
 
-def templates(slews: tuple, loads: tuple, constraint_slews: tuple) -> str:
+def templates(slews: tuple, loads: tuple, constraint_grids: list) -> str:
     size = f"{len(slews)}x{len(loads)}"
-    steps = f"{len(constraint_slews)}x{len(constraint_slews)}"
-    return f"""\
+    text = f"""\
   lu_table_template (delay_{size}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -177,6 +177,10 @@ def templates(slews: tuple, loads: tuple, constraint_slews: tuple) -> str:
     index_1 ("{index(slews)}");
     index_2 ("{index(loads)}");
   }}
+"""
+    for constraint_slews in constraint_grids:
+        steps = f"{len(constraint_slews)}x{len(constraint_slews)}"
+        text += f"""\
   lu_table_template (constraint_{steps}) {{
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -188,6 +192,7 @@ def templates(slews: tuple, loads: tuple, constraint_slews: tuple) -> str:
     index_1 ("{index(constraint_slews)}");
   }}
 """
+    return text
 
 
 def cell_text(cell: CellTables) -> str:
@@ -227,7 +232,7 @@ def cell_text(cell: CellTables) -> str:
             raise CharError(f"{cell.name}: no capacitance for {pin}")
         both, rise, fall = cell.capacitance[pin]
         text += f"    pin ({pin}) {{\n      direction : input;\n"
-        if pin == cell.clock:
+        if pin in cell.clocks:
             text += "      clock : true;\n"
         text += f"      capacitance : {number(both)};\n"
         text += f"      rise_capacitance : {number(rise)};\n"
@@ -259,6 +264,12 @@ def cell_text(cell: CellTables) -> str:
     if cell.latch:
         text += (f'    latch ({cell.latch["state"]}, {cell.latch["state"]}N) {{\n'
                  f'      enable : "{cell.latch["enable"]}";\n      data_in : "{cell.latch["data"]}";\n    }}\n')
+    if cell.register:
+        # A master-slave pair: the master samples as its clock falls, the slave shows it as its clock rises
+        text += (f'    ff ({cell.register["state"]}, {cell.register["state"]}N) {{\n'
+                 f'      next_state : "{cell.register["next"]}";\n'
+                 f'      clocked_on : "!{cell.register["master"]}";\n'
+                 f'      clocked_on_also : "{cell.register["slave"]}";\n    }}\n')
     return text + "  }\n"
 
 
@@ -271,9 +282,15 @@ def library_text(name: str, corner, cells: list, generator: str) -> str:
     text += f"  nom_process : 1;\n  nom_temperature : {number(corner.temp)};\n  nom_voltage : {number(corner.vdd)};\n"
     text += (f"  operating_conditions ({name}) {{\n    process : 1;\n    temperature : {number(corner.temp)};\n"
              f"    voltage : {number(corner.vdd)};\n  }}\n  default_operating_conditions : {name};\n")
-    text += templates(first.slews, first.loads, first.constraint_slews)
+    grids = list(dict.fromkeys(cell.constraint_slews for cell in cells))
     for cell in cells:
-        if (cell.slews, cell.loads, cell.constraint_slews) != (first.slews, first.loads, first.constraint_slews):
+        if (cell.slews, cell.loads) != (first.slews, first.loads):
             raise CharError(f"{name}: {cell.name} has other index points than {first.name}")
+    # A template is named by its size, so two constraint grids of one size would clash
+    sizes = [len(grid) for grid in grids]
+    if len(set(sizes)) != len(sizes):
+        raise CharError(f"{name}: two constraint grids of {max(sizes, key=sizes.count)} points")
+    text += templates(first.slews, first.loads, grids)
+    for cell in cells:
         text += cell_text(cell)
     return text + "}\n"

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy
 
-from rulix.char.deck import (SLEW_SHARE, Corner, Run, Wave, charge, internal_nets, node, operating_points,
-                             simulate, transition)
+from rulix.char.deck import (JUDGING_OPTIONS, SLEW_SHARE, Corner, Run, Wave, charge, internal_nets, node,
+                             operating_points, simulate, transition)
 from rulix.char.logic import CharError
 
 # Each run's settling time grows with its load. Preparation edges (a latch's
@@ -19,6 +19,9 @@ GLITCH = 0.5
 CAPACITANCE_SLEW = 0.05
 CAPACITANCE_LOAD = 0.001
 BISECTION_STEPS = 10
+# A register is searched at the middle constraint point only, whose bracket is about a
+# quarter as wide as the latch's, so eight steps give the latch's resolution.
+REGISTER_STEPS = 8
 
 
 @dataclass(frozen=True)
@@ -35,11 +38,15 @@ class Job:
     related_slews: tuple = ()
     fast: float = 0.0
     rising: bool = True
+    stored: int | None = None  # a register's state at the start of each run
+    races: tuple = ()  # a register's constraint races: (pin, setup or hold, rising, side state)
 
     @property
     def name(self) -> str:
         state = "".join(f"_{p.lower()}{v}" for p, v in self.state)
-        edge = "" if self.kind in ("arc", "enable", "capacitance", "leakage", "pulse") else ("_rise" if self.rising else "_fall")
+        if self.stored is not None:
+            state += f"_{self.cell.state.lower()}{self.stored}"
+        edge = "" if self.kind in ("arc", "enable", "clock", "constraints", "capacitance", "leakage", "pulse") else ("_rise" if self.rising else "_fall")
         return f"{self.cell.name}_{self.corner.name}_{self.kind}_{self.pin.lower()}{state}{edge}"
 
 
@@ -69,9 +76,30 @@ def side_waves(state) -> dict:
     return {pin: Wave(level) for pin, level in dict(state).items()}
 
 
-def run_for(cell, waves: dict, load: float, stop: float, slew: float, currents: tuple = ()) -> Run:
-    return Run(waves=driven(cell, waves), load=load, stop=stop, step=full(slew) / 10,
-               largest_step=stop / STEPS_A_WINDOW, current_pins=currents)
+def run_for(cell, waves: dict, load: float, stop: float, slew: float, currents: tuple = (),
+            stored: int | None = None) -> Run:
+    waves = driven(cell, waves)
+    initial = register_start(cell, {pin: wave.points[0][1] for pin, wave in waves.items()}, stored)
+    return Run(waves=waves, load=load, stop=stop, step=full(slew) / 10, largest_step=stop / STEPS_A_WINDOW,
+               current_pins=currents, initial=initial)
+
+
+def register_start(cell, levels: dict, stored: int | None) -> dict:
+    """The nets that set a register's holding latch to the stored level at the start of a run.
+    While the master clock is high the slave holds the state, and while it is low the master
+    holds it and the open slave passes it on."""
+    if not cell.register:
+        return {}
+    if stored not in (0, 1):
+        raise CharError(f"{cell.name}: a register run needs its stored level")
+    master, slave = (levels.get(cell.register[role]) for role in ("master", "slave"))
+    if {master, slave} != {0.0, 1.0}:
+        raise CharError(f"{cell.name}: a register run starts with one clock high and the other low")
+    role = "slave" if master == 1.0 else "master"
+    if role not in cell.storage:
+        raise CharError(f"{cell.name}: no nets of the {role} latch in the netlist")
+    one, zero = cell.storage[role]
+    return {one: stored, zero: 1 - stored}
 
 
 def supply_energy(result, vdd: float, start: float, stop: float) -> float:
@@ -115,13 +143,14 @@ def arc_run(job: Job) -> dict:
         first = LEAD + full(slew) / 2
         second = first + window
         wave = Wave(0).edge(first, slew, 1).edge(second, slew, 0)
-        runs.append(run_for(cell, {job.pin: wave, **side_waves(job.state)}, load, second + window, slew))
+        runs.append(run_for(cell, {job.pin: wave, **side_waves(job.state)}, load, second + window, slew,
+                            stored=job.stored))
         times.append((first, second, second + window))
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
 
-    state = dict(job.state)
-    before = {out: cell.settled(out, {**state, job.pin: 0}) for out in cell.outputs}
-    after = {out: cell.settled(out, {**state, job.pin: 1}) for out in cell.outputs}
+    state, stored = dict(job.state), job.stored or 0
+    before = {out: cell.settled(out, {**state, job.pin: 0}, stored) for out in cell.outputs}
+    after = {out: cell.settled(out, {**state, job.pin: 1}, stored) for out in cell.outputs}
     moving = [out for out in cell.outputs if before[out] != after[out]]
     edges = []
     for (slew, load), (first, second, stop), result in zip(points, times, results):
@@ -164,6 +193,34 @@ def enable_run(job: Job) -> dict:
             rises = {out: cell.output(out, {state: stored}) == 1 for out in cell.outputs}
             edges.append(edge_record(job, result, slew, load, middle, end, True, rises))
     return {"job": job.name, "kind": "arc", "pin": enable, "state": (), "edges": edges, "seconds": seconds}
+
+
+# REGISTER CLOCK TO OUTPUT
+def clock_run(job: Job) -> dict:
+    """The slave clock rises at the point's slew, and the master's falls, from the stored level
+    at the job's side state."""
+    cell, corner = job.cell, job.corner
+    side = dict(job.state)
+    stored = cell.next_state(side, job.stored)
+    before = {out: cell.settled(out, side, job.stored) for out in cell.outputs}
+    after = {out: cell.settled(out, side, stored) for out in cell.outputs}
+    rises = {out: after[out] == 1 for out in cell.outputs if before[out] != after[out]}
+    if not rises:
+        raise CharError(f"{job.name}: the clock moves no output")
+    points = [(s, c) for s in job.slews for c in job.loads]
+    runs, times = [], []
+    for slew, load in points:
+        middle = LEAD + full(slew) / 2
+        stop = middle + full(slew) + settle(load) + QUIET
+        clock = Wave(0).edge(middle, slew, 1)
+        runs.append(run_for(cell, {cell.register["slave"]: clock, **side_waves(job.state)}, load, stop,
+                            min(slew, job.fast), stored=job.stored))
+        times.append((middle, stop))
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
+
+    edges = [edge_record(job, result, slew, load, middle, stop, True, rises)
+             for (slew, load), (middle, stop), result in zip(points, times, results)]
+    return {"job": job.name, "kind": "arc", "pin": job.pin, "state": job.state, "edges": edges, "seconds": seconds}
 
 
 # CONSTRAINTS
@@ -267,6 +324,97 @@ def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict
     return {"works": works, "delays": delays, "seconds": seconds}
 
 
+def register_constraint_run(job: Job) -> dict:
+    """Setup and hold of every race of the job at each point, searched side by side in one
+    deck a step. A race is a next-state pin, setup or hold, its edge and the side state at
+    which the pin decides the next state, all from the job's stored level."""
+    points = [(race, d, e) for race in job.races for d in job.slews for e in job.related_slews]
+    ends = [register_bracket(race[1], d, e) for race, d, e in points]
+    lows, highs = [low for low, _ in ends], [high for _, high in ends]
+
+    # BRACKET
+    trial = register_trial_run(job, points + points, lows + highs, None, "bracket")
+    seconds = trial["seconds"]
+    reference = trial["delays"][len(points):]
+    for index, (race, d, e) in enumerate(points):
+        where = f"{job.name}, {race[1]} of {race[0]} {'rising' if race[2] else 'falling'} at {dict(race[3])}, {(d, e)}"
+        if trial["works"][index]:
+            raise CharError(f"{where}: the cell works at {lows[index]:g} ns, the lower end of the search")
+        if not trial["works"][len(points) + index]:
+            raise CharError(f"{where}: the cell fails at {highs[index]:g} ns, the upper end of the search")
+
+    # BISECTION
+    for step in range(REGISTER_STEPS):
+        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
+        trial = register_trial_run(job, points, middles, reference, f"step{step}")
+        seconds += trial["seconds"]
+        for index, works in enumerate(trial["works"]):
+            if works:
+                highs[index] = middles[index]
+            else:
+                lows[index] = middles[index]
+
+    values = [(race, d, e, value) for (race, d, e), value in zip(points, highs)]
+    return {"job": job.name, "kind": "constraints", "stored": job.stored, "values": values, "seconds": seconds}
+
+
+def register_bracket(kind: str, d_slew: float, e_slew: float) -> tuple[float, float]:
+    slowest = full(max(d_slew, e_slew))
+    if kind == "setup":
+        return -slowest, 2 * slowest + 2.0
+    return -2 * slowest - 2.0, slowest + 1.0
+
+
+def register_trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict:
+    """One run a point: the data pin moves before the master clock falls (setup) or after it
+    (hold), and the register works when the outputs that show its state end at the level
+    that the data should leave and those that stay do so with no glitch. In a setup run an
+    output that moves must also do so with less push-out than PUSH_OUT from the clock edge."""
+    cell, corner = job.cell, job.corner
+    master = cell.register["master"]
+    load = job.loads[0]
+    fast = full(job.fast)
+    runs, moments = [], []
+    for ((data, kind, rising, side), d_slew, e_slew), value in zip(points, values):
+        slowest = full(max(e_slew, d_slew, job.fast))
+        moment = LEAD + 2 * fast + QUIET + slowest + abs(value)
+        stop = moment + abs(value) + slowest + settle(load) + QUIET
+        if kind == "setup":
+            new = 1 if rising else 0
+            data_wave = Wave(1 - new).edge(moment - value, d_slew, new)
+        else:
+            old = 0 if rising else 1
+            data_wave = Wave(old).edge(moment + value, d_slew, 1 - old)
+        waves = {master: Wave(1).edge(moment, e_slew, 0), data: data_wave, **side_waves(side)}
+        runs.append(run_for(cell, waves, load, stop, min(e_slew, d_slew, job.fast), stored=job.stored))
+        moments.append(moment)
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_{tag}", JUDGING_OPTIONS)
+
+    works, delays = [], []
+    for index, ((((data, kind, rising, side), d_slew, e_slew), value), moment, result) in enumerate(
+            zip(zip(points, values), moments, results)):
+        side = dict(side)
+        kept = (1 if rising else 0) if kind == "setup" else (0 if rising else 1)
+        stored = cell.next_state({**side, data: kept}, job.stored)
+        before = {out: cell.settled(out, {**side, data: kept}, job.stored) for out in cell.state_outputs}
+        expected = {out: cell.settled(out, {**side, data: kept}, stored) for out in cell.state_outputs}
+        moving = [out for out in cell.state_outputs if expected[out] != before[out]]
+        staying = [out for out in cell.state_outputs if out not in moving]
+        edge = moment - value if kind == "setup" else moment + value
+        earliest = min(moment - full(e_slew) / 2, edge - full(d_slew) / 2)
+        waves = {out: result[f"v({node(out)})"] for out in cell.state_outputs}
+        ok, found = True, ()
+        if staying:
+            ok = stands(result.time, {out: waves[out] for out in staying}, expected, earliest, corner.vdd)
+        # Push-out judges only setup; a hold run works once the old level is stored
+        if ok and moving:
+            ok, found = captured(result.time, {out: waves[out] for out in moving}, expected, moment, earliest,
+                                 corner.vdd, None if reference is None or kind == "hold" else reference[index])
+        works.append(ok)
+        delays.append(found)
+    return {"works": works, "delays": delays, "seconds": seconds}
+
+
 def stands(times, waves: dict, expected: dict, since: float, vdd: float) -> bool:
     """Every output ends at its level and strays from it by less than GLITCH of the swing."""
     if not waves:
@@ -325,9 +473,22 @@ def capacitance_cases(cell) -> list[tuple[str, int, dict]]:
     return cases
 
 
+def register_capacitance_cases(cell, phase: int) -> list[tuple[str, int, dict]]:
+    """Each leading pin of a register, from low, at every side state that starts with the
+    slave clock at the given level. The slave clock itself starts low."""
+    slave = cell.register["slave"]
+    cases = []
+    for pin in cell.related:
+        if pin == slave and phase == 1:
+            continue
+        others = [p for p in cell.related if p != pin]
+        cases += [(pin, 0, side) for side in cell.states(others) if side.get(slave, 0) == phase]
+    return cases
+
+
 def capacitance_run(job: Job) -> dict:
     """Charge over swing of each pin and its partner, moved to the other level and back at
-    every case."""
+    every case. A register's cases start from one clock phase and stored level a job."""
     cell, corner = job.cell, job.corner
     slew = CAPACITANCE_SLEW
     ramp = full(slew)
@@ -335,7 +496,10 @@ def capacitance_run(job: Job) -> dict:
     first = close + full(job.fast) + QUIET + ramp / 2
     second = first + ramp + settle(CAPACITANCE_LOAD) + QUIET
     stop = second + ramp / 2 + settle(CAPACITANCE_LOAD) + QUIET
-    cases = capacitance_cases(cell)
+    if cell.register:
+        cases = register_capacitance_cases(cell, dict(job.state)[cell.register["slave"]])
+    else:
+        cases = capacitance_cases(cell)
 
     runs = []
     for pin, level, side in cases:
@@ -347,12 +511,12 @@ def capacitance_run(job: Job) -> dict:
             waves[other] = wave
         partner = cell.partner(pin)
         currents = (pin,) + ((partner,) if partner else ())
-        runs.append(run_for(cell, waves, CAPACITANCE_LOAD, stop, min(slew, job.fast), currents))
+        runs.append(run_for(cell, waves, CAPACITANCE_LOAD, stop, min(slew, job.fast), currents, job.stored))
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
 
     capacitance, passive = [], []
     for (pin, level, side), result in zip(cases, results):
-        if not moves_output(cell, pin, level, side):
+        if not moves_output(cell, pin, level, side, job.stored):
             away = supply_energy(result, corner.vdd, first - ramp / 2, second - ramp / 2)
             back = supply_energy(result, corner.vdd, second - ramp / 2, stop)
             rise, fall = (away, back) if level == 0 else (back, away)
@@ -371,15 +535,16 @@ def capacitance_run(job: Job) -> dict:
             "seconds": seconds}
 
 
-def moves_output(cell, pin: str, level: int, side: dict) -> bool:
+def moves_output(cell, pin: str, level: int, side: dict, stored: int | None = None) -> bool:
     """Whether moving the pin away from its first level and back moves any output. A latch
-    opens at the start and stores its data, as capacitance_cases sets it up."""
-    stored = side.get(cell.latch["data"], level) if cell.latch else 0
-    seen = []
+    opens at the start and stores its data, as capacitance_cases sets it up, and a register
+    starts from the stored level."""
+    stored = side.get(cell.latch["data"], level) if cell.latch else stored or 0
+    seen, before = [], None
     for pin_level in (level, 1 - level, level):
         values = {**side, pin: pin_level}
-        if cell.latch and values[cell.latch["enable"]] == 1:
-            stored = values[cell.latch["data"]]
+        stored = cell.stored_after(values if before is None else before, values, stored)
+        before = values
         seen.append(tuple(cell.settled(out, values, stored) for out in cell.outputs))
     return len(set(seen)) > 1
 
@@ -432,9 +597,38 @@ def leakage_run(job: Job) -> dict:
     return {"job": job.name, "kind": "leakage", "leakage": leakage, "seconds": seconds}
 
 
-RUNNERS = {"arc": arc_run, "enable": enable_run, "setup": constraint_run, "hold": constraint_run,
+def register_leakage_run(job: Job) -> dict:
+    """Power at the DC operating point of every legal state of one clock phase and stored
+    level. A short transient from the stored level writes every node, whose final voltages
+    seed that state's operating point, and every output must show the stored level there."""
+    cell, corner = job.cell, job.corner
+    master, slave = cell.register["master"], cell.register["slave"]
+    phase = dict(job.state)[slave]
+    others = [p for p in cell.related if p != slave]
+    states = [{**side, slave: phase} for side in cell.states(others)]
+    stop = settle(CAPACITANCE_LOAD) + QUIET
+    runs = [replace(run_for(cell, side_waves(state.items()), CAPACITANCE_LOAD, stop, job.fast, stored=job.stored),
+                    nodes=True) for state in states]
+    results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_preset")
+
+    driven_nodes = {node(pin) for pin in cell.inputs} | {"vdd"}
+    leakage = []
+    for index, (state, result) in enumerate(zip(states, results)):
+        nodesets = {net: volts for net, volts in result.nodes.items() if net.lower() not in driven_nodes}
+        expected = [{out: cell.settled(out, state, job.stored) for out in cell.outputs}]
+        power, spent = operating_points(cell, corner, job.netlist, [cell.full_state(state)], job.root,
+                                        f"{job.name}_state{index}", nodesets, expected)
+        seconds += spent
+        leakage.append((tuple(sorted({**state, cell.state: job.stored}.items())), power[0]))
+    return {"job": job.name, "kind": "leakage", "leakage": leakage, "seconds": seconds}
+
+
+RUNNERS = {"arc": arc_run, "enable": enable_run, "clock": clock_run, "constraints": register_constraint_run,
+           "setup": constraint_run, "hold": constraint_run,
            "pulse": constraint_run, "capacitance": capacitance_run, "leakage": leakage_run}
 
 
 def run(job: Job) -> dict:
+    if job.kind == "leakage" and job.cell.register:
+        return register_leakage_run(job)
     return RUNNERS[job.kind](job)
