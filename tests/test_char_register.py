@@ -354,14 +354,13 @@ def test_register_constraint_without_a_direction_fails():
         register_tables([outcome])
 
 
-def test_register_liberty_is_a_master_slave_ff_with_both_clocks():
+def test_register_liberty_is_an_ff_on_the_master_clock_with_both_clocks_marked():
     tables = register_tables([constraint_outcome(0, 0.2)])
     assert tables.functions == {"Q": "IQ"}
     text = liberty.library_text("t", CORNER, [tables], "t")
     group = read.parse(text).one("cell", "ru_cnt_bit_1")
     assert group.one("ff").arguments == ["IQ", "IQN"]
-    assert group.one("ff").attributes == {"next_state": "(!CLR & (IQ ^ EN))", "clocked_on": "!PHI1",
-                                          "clocked_on_also": "PHI2"}
+    assert group.one("ff").attributes == {"next_state": "(!CLR & (IQ ^ EN))", "clocked_on": "!PHI1"}
     assert [pin.arguments[0] for pin in group.each("pin") if pin.attributes.get("clock") == "true"] == ["PHI1", "PHI2"]
     setup = [t for t in group.one("pin", "EN").each("timing") if t.attributes["timing_type"] == "setup_falling"]
     assert setup[0].one("rise_constraint").arguments == ["constraint_1x1"]

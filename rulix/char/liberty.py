@@ -265,11 +265,12 @@ def cell_text(cell: CellTables) -> str:
         text += (f'    latch ({cell.latch["state"]}, {cell.latch["state"]}N) {{\n'
                  f'      enable : "{cell.latch["enable"]}";\n      data_in : "{cell.latch["data"]}";\n    }}\n')
     if cell.register:
-        # A master-slave pair: the master samples as its clock falls, the slave shows it as its clock rises
+        # The state is taken as the master clock falls. Its pair, the slave clock, rises at the same
+        # moment and carries the delays. With clocked_on_also the sign-off reads no function and
+        # simulates no constraint, so the slave clock is left out of the group.
         text += (f'    ff ({cell.register["state"]}, {cell.register["state"]}N) {{\n'
                  f'      next_state : "{cell.register["next"]}";\n'
-                 f'      clocked_on : "!{cell.register["master"]}";\n'
-                 f'      clocked_on_also : "{cell.register["slave"]}";\n    }}\n')
+                 f'      clocked_on : "!{cell.register["master"]}";\n    }}\n')
     return text + "  }\n"
 
 

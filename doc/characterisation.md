@@ -38,6 +38,8 @@ For each leading pin we list the side states of the other pins under which some 
 
 The latch has a transparent arc from D to each output with PHI1 high, and a rising_edge arc from PHI1, in which the latch is closed, D moves, and PHI1 opens at the point's slew. Each run covers both output directions.
 
+The register ru_cnt_bit_1 has its own arcs, described under Registers below.
+
 Internal energy is the energy drawn from the supply over the edge, less the load's C V^2 where an output rises and less the cell's mean leakage over the window. It is shared equally among the outputs that move on that edge, so that the internal_power groups of one related pin add up to the edge's energy. An edge that moves no output is measured in the capacitance runs below, and its mean energy goes into the input pin's own internal_power.
 
 The supply charges the output's own capacitance when the output rises, so that energy lands in rise_power. When the output falls on a fast edge, the input's coupling charge can flow back into the supply, and fall_power comes out slightly negative, as it does for sg13g2_inv_1 at the fastest slew. The kit splits the same energy about evenly between the two, and the sums agree (tests/test_char_hand.py compares ours with a hand calculation).
@@ -59,9 +61,40 @@ The table holds the working end of the last step, which is at most one step of t
 
 The Verilog model's specify block takes the middle entry of each table of the typical Liberty file. Setup and hold go into one `$setuphold`, because the hold of the latch is negative. A simulator without negative timing checks takes that hold as zero.
 
+## Registers
+
+ru_cnt_bit_1 is a register built from parts. Its master latch opens while PHI1 is high and takes the next state, and its slave latch opens while PHI2 is high and passes the master's state to the outputs. The toml names the state, the next state and both clocks in a `register` table. PHI1 and PHI2 form a pair under `legal`, so they switch together, and PHI2 leads the pair because the outputs move as it rises. The Liberty cell describes the register as a flip-flop that takes its next state as PHI1 falls, the moment at which PHI2 rises, and both pins are clocks.
+
+```
+ff (IQ, IQN) {
+  next_state : "(!CLR & (IQ ^ EN))";
+  clocked_on : "!PHI1";
+}
+```
+
+The usual form of a master-slave pair adds `clocked_on_also : "PHI2"`. In a probe of the sign-off on the schematic, signoff then read no function from the cell, compared the transistors with the Verilog model alone and simulated none of the setup and hold figures. With the form above it read the function and simulated them.
+
+| related pin | pins | Liberty timing | side states |
+|---|---|---|---|
+| PHI2 | Q, Q_N, CO, CO_N | rising_edge | every level of EN and CLR and stored level at which the clock moves an output |
+| EN | CO, CO_N | combinational | the stored level 1, with CLR and PHI2 low |
+| PHI1 | EN, CLR | setup_falling, hold_falling | every level of the other pin and stored level at which the pin decides the next state |
+
+Each deck starts from one stored level. The latch that holds the state, the slave while PHI1 is high or the master while PHI2 is high, gets the level on its two storage nodes by `.ic`, and the open latch follows its data, so the operating point is unique. The storage nodes are the inputs of the inverters that drive a latch part's Q and Q_N. `rulix.char` finds them among the part's devices, and reaches them through the part's instance in the schematic or by the instance and the net joined by an underscore in the flat netlist of `signoff extract`.
+
+The combinational arcs from EN take only the stored level as a side state. CLR and the clocks, which no output function names, stay low, so that the master is open and follows EN. In a probe at tt on the schematic, at 0.0966 ns and 23.4 fF, the four levels of CLR and PHI2 moved the delays from EN by 0.6 % at most.
+
+A constraint run starts with PHI1 high, moves EN or CLR, and lowers PHI1 as PHI2 rises. It works when Q and Q_N, the outputs that show the state, end at the level that the data should leave and those that stay do so with no glitch beyond half the swing. In a setup run an output that moves must also do so no later than 1 % beyond its reference delay from the clock edge, taken at the upper end of the search. A hold run has no push-out bound, as for the latch. Each table holds the largest figure over the side states and stored levels.
+
+The constraints are searched at one point only, the middle of the constraint grid (0.3294 ns on both pins), and the Liberty holds them as 1 by 1 tables. At tt on the schematic the sixteen searches at that point took 69 core-s, so a 3 by 3 grid would take about ten core-minutes at every corner. Eight steps of bisection give 14 ps for setup and 18 ps for hold there, close to the latch's resolution. The constraint runs take ngspice's own truncation tolerance (trtol 7), which needs under half the steps. In a probe at tt, with ten steps, the four searches of EN at the middle point gave the same figures at trtol 0.15, 1 and 7. tests/test_char_register_hand.py repeats the setup of EN rising in a deck of its own at the fine tolerances, and needs the register to store at the figure and not at 70 % of it.
+
+Leakage is taken at every legal state of each clock phase and stored level. A short transient from the stored level writes every node, whose final voltages seed that state's operating point, and every output must show the stored level there. Capacitance runs start from each clock phase and stored level, one deck each, and PHI2 is moved up and back from low, so that its rise clocks the register.
+
+The Verilog model keeps the master as a latch that follows the next state while PHI1 is high, and the slave as a register on the rising edge of PHI2. A step in which PHI1 falls and PHI2 rises together, as in the sign-off's logic check, therefore stores the next state from before the step. The specify block has the rising_edge paths from PHI2 with the master as their data, the combinational paths from EN, and one `$setuphold` for each of EN and CLR on the falling edge of PHI1.
+
 ## Runs and cost
 
-Each deck is one instance of the cell and one transient a point. Sources and loads change between points with `alter`, so the models load once a deck. Each transient starts from its own DC operating point, and every latch run starts with PHI1 high, where that point is unique. A point's window is its full input edge plus a settling time that grows with its load. Every measured output edge must start within 5 % of one rail and end within 5 % of the other, or the run stops with the point named. The decks run in a pool of one worker a core, each worker in its own folder under build/char/runs, and each ngspice run has one thread.
+Each deck is one instance of the cell and one transient a point. Sources and loads change between points with `alter`, so the models load once a deck. Each transient starts from its own DC operating point, and every latch run starts with PHI1 high, where that point is unique. A register run starts from the stored level set on its holding latch. A point's window is its full input edge plus a settling time that grows with its load. Every measured output edge must start within 5 % of one rail and end within 5 % of the other, or the run stops with the point named. The decks run in a pool of one worker a core, each worker in its own folder under build/char/runs, and each ngspice run has one thread.
 
 The plan put one instance of the cell a point in a single transient. In a probe on the A arc of ru_culg_nand3_1 at tt, that deck of 25 instances took 13.3 s, and the same 25 points run one after another in one deck took 3.2 s with the same figures. Every instance steps at the pace of the fastest edge in any of them, so the cost grows with the square of the points, and we run the points one after another. The probe script was not committed.
 
