@@ -4,6 +4,7 @@ import shutil
 from dataclasses import replace
 from pathlib import Path
 
+import numpy
 import pytest
 
 from rulix import netlist
@@ -288,6 +289,57 @@ def test_register_capacitance_cases_start_from_one_clock_phase():
 ])
 def test_register_edges_that_move_an_output(pin, side, stored, moves):
     assert measure.moves_output(counter(), pin, 0, side, stored) is moves
+
+
+# CONSTRAINT JUDGEMENTS
+VDD = 1.2
+TIMES = numpy.linspace(0.0, 4.0, 4001)
+
+
+def edge(rising, middle=1.5):
+    """One output edge, straight over 1 ns around its middle."""
+    return numpy.interp(TIMES, [middle - 0.5, middle + 0.5], [0.0, VDD] if rising else [VDD, 0.0])
+
+
+def glitch(level, height, at=2.0):
+    sign = 1.0 if level == 0 else -1.0
+    return level * VDD + sign * numpy.interp(TIMES, [at - 0.1, at, at + 0.1], [0.0, height, 0.0])
+
+
+@pytest.mark.parametrize("reference, works", [((0.5 / 1.009,), True), ((0.5 / 1.011,), False), (None, True)])
+def test_register_output_that_moves_against_one_percent_of_push_out(reference, works):
+    # Q rises through 50 % at 1.5 ns, 0.5 ns after the clock edge, while Q_N stays high
+    waves = {"Q": edge(True), "Q_N": glitch(1, 0.1)}
+    ok, delays = measure.register_judged(TIMES, waves, {"Q": 0, "Q_N": 1}, {"Q": 1, "Q_N": 1}, 1.0, 0.5, VDD,
+                                         reference)
+    assert ok is works
+    if works:
+        assert delays == pytest.approx((0.5,))
+
+
+@pytest.mark.parametrize("height, works", [(0.49 * VDD, True), (0.51 * VDD, False)])
+def test_register_output_that_stays_against_half_the_swing(height, works):
+    waves = {"Q": glitch(0, height), "Q_N": glitch(1, 0.0)}
+    ok, delays = measure.register_judged(TIMES, waves, {"Q": 0, "Q_N": 1}, {"Q": 0, "Q_N": 1}, 1.0, 0.5, VDD,
+                                         (0.3,))
+    assert ok is works and delays == ()
+
+
+def test_register_output_that_should_move_and_stays_fails():
+    waves = {"Q": glitch(0, 0.0), "Q_N": glitch(1, 0.0)}
+    ok, _ = measure.register_judged(TIMES, waves, {"Q": 0, "Q_N": 1}, {"Q": 1, "Q_N": 0}, 1.0, 0.5, VDD, None)
+    assert not ok
+
+
+def test_register_output_that_moves_where_it_should_stay_fails():
+    waves = {"Q": edge(True), "Q_N": glitch(1, 0.0)}
+    ok, _ = measure.register_judged(TIMES, waves, {"Q": 0, "Q_N": 1}, {"Q": 0, "Q_N": 1}, 1.0, 0.5, VDD, None)
+    assert not ok
+
+
+def test_register_judgement_without_an_expected_level_fails():
+    with pytest.raises(CharError, match="no level to judge Q by"):
+        measure.register_judged(TIMES, {"Q": edge(True)}, {"Q": 0}, {}, 1.0, 0.5, VDD, None)
 
 
 # PLAN

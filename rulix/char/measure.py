@@ -398,21 +398,33 @@ def register_trial_run(job: Job, points: list, values: list, reference, tag: str
         stored = cell.next_state({**side, data: kept}, job.stored)
         before = {out: cell.settled(out, {**side, data: kept}, job.stored) for out in cell.state_outputs}
         expected = {out: cell.settled(out, {**side, data: kept}, stored) for out in cell.state_outputs}
-        moving = [out for out in cell.state_outputs if expected[out] != before[out]]
-        staying = [out for out in cell.state_outputs if out not in moving]
         edge = moment - value if kind == "setup" else moment + value
         earliest = min(moment - full(e_slew) / 2, edge - full(d_slew) / 2)
         waves = {out: result[f"v({node(out)})"] for out in cell.state_outputs}
-        ok, found = True, ()
-        if staying:
-            ok = stands(result.time, {out: waves[out] for out in staying}, expected, earliest, corner.vdd)
         # Push-out judges only setup; a hold run works once the old level is stored
-        if ok and moving:
-            ok, found = captured(result.time, {out: waves[out] for out in moving}, expected, moment, earliest,
-                                 corner.vdd, None if reference is None or kind == "hold" else reference[index])
+        bound = None if reference is None or kind == "hold" else reference[index]
+        ok, found = register_judged(result.time, waves, before, expected, moment, earliest, corner.vdd, bound)
         works.append(ok)
         delays.append(found)
     return {"works": works, "delays": delays, "seconds": seconds}
+
+
+def register_judged(times, waves: dict, before: dict, expected: dict, moment: float, since: float, vdd: float,
+                    reference: tuple | None) -> tuple[bool, tuple]:
+    """Whether the outputs that move from before reach their expected level, no later than
+    PUSH_OUT beyond the reference delays where these are given, and the others stay with no
+    glitch; and the delays from the clock edge at moment of those that move."""
+    missing = [out for out in waves if out not in expected or out not in before]
+    if missing:
+        raise CharError(f"no level to judge {', '.join(missing)} by")
+    moving = [out for out in waves if expected[out] != before[out]]
+    staying = [out for out in waves if out not in moving]
+    ok, found = True, ()
+    if staying:
+        ok = stands(times, {out: waves[out] for out in staying}, expected, since, vdd)
+    if ok and moving:
+        ok, found = captured(times, {out: waves[out] for out in moving}, expected, moment, since, vdd, reference)
+    return ok, found
 
 
 def stands(times, waves: dict, expected: dict, since: float, vdd: float) -> bool:

@@ -72,7 +72,7 @@ ff (IQ, IQN) {
 }
 ```
 
-The usual form of a master-slave pair adds `clocked_on_also : "PHI2"`. In a probe of the sign-off on the schematic, signoff then read no function from the cell, compared the transistors with the Verilog model alone and simulated none of the setup and hold figures. With the form above it read the function and simulated them.
+The usual form of a master-slave pair adds `clocked_on_also : "PHI2"`. In a probe of the sign-off's models checks on a flat copy of the schematic, signoff then read no function from the cell, compared the transistors with the Verilog model alone and simulated none of the setup and hold figures. With the form above it read the function and simulated them.
 
 | related pin | pins | Liberty timing | side states |
 |---|---|---|---|
