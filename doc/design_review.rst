@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. After the characterisation landed, the plan gained the counter bit built from parts and the pixel counter block, and a review of those by one fresh reviewer, who read the committed latch's LEF and ran ``signoff validate`` on a scratch configuration, added E1 to E5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. After the characterisation landed, the plan gained the counter bit built from parts and the pixel counter block, and a review of those by one fresh reviewer, who read the committed latch's LEF and ran ``signoff validate`` on a scratch configuration, added E1 to E5. The composite step, which builds the counter bit from parts, had a review by one fresh reviewer who was given only the requirements and the plan, which added F1 to F9. F10 to F12 came from building the cell. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - A lowered Metal1 space is undone by the merge with the kit's stricter value, or never reaches the layout, so the m1_space_low fault is never caught.
      - medium
      - The merged table is the only copy that layout reads, the fault lowers it after the merge, and ru_culg_nand3_1 draws one gap at exactly the table's Metal1 space.
-     - Under the m1_space_low fault the rebuilt ru_culg_nand3_1 fails drc item ``ru_culg_nand3_1/M1.b``. signoff counts a new drc item as caught only when the clean drc run has no error item, so the fault stays pending until the other eight cells exist. ``tests/test_layout.py`` shows that a lowered table changes that cell's GDS.
+     - Under the m1_space_low fault the rebuilt ru_culg_nand3_1 fails drc item ``ru_culg_nand3_1/M1.b``. signoff counts a new drc item as caught only when the clean drc run has no error item, so the fault stays pending until the other seven cells exist. ``tests/test_layout.py`` shows that a lowered table changes that cell's GDS.
    * - R6
      - A flow that writes committed views in place overwrites them before the rebuilt check, so a stale view never fails.
      - medium
@@ -247,3 +247,63 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - medium
      - The lock keeps all eleven cells. Routed stays pending until every cell is in the block, and m1_space_low stays a 'tool:' row until every cell is built.
      - ``tests/test_signoff_config.py`` runs ``signoff validate`` on the committed configuration, and on a copy that sets the cell list again, which must be refused. The reasons of ``rulix:routed:run`` and ``rulix:faults:m1_space_low`` in ``signoff/pending``.
+   * - F1
+     - A master-slave register described with ``clocked_on`` and ``clocked_on_also`` leaves signoff without a function for the cell, so its logic check compares the transistors with the Verilog model alone and none of the setup and hold figures is simulated.
+     - high
+     - The Liberty ff of ru_cnt_bit_1 takes its state on ``!PHI1`` alone, with PHI2 as a second clock pin. Setup and hold of EN and CLR are taken before PHI1 falls, and the outputs' arcs start at PHI2.
+     - signoff's logic, liberty and arcs items of ru_cnt_bit_1 at the four corners in CI, and ``tests/test_char_register.py``.
+   * - F2
+     - A join drawn in a rail band meets the via stacks that a block's power straps drop onto the rails, and shorts to VDD or VSS in the routed block.
+     - high
+     - The join router has Metal2 and Metal3 obstructions over both rail bands, so no join enters them. The parts' own Metal2 near the rails is as each part's router left it.
+     - ``tests/test_composite.py`` (``test_the_join_keeps_clear_of_the_rails``). The parts' Metal2 under the straps is judged in the routed block (pending ``rulix:routed:run``).
+   * - F3
+     - A join's Metal2 over a part pin that is also a composite port can cover the landings that the block router needs, so the port has none left.
+     - high
+     - A port's join metal goes into its LEF pin, so the block router lands on the join itself. A port that no join reaches keeps two Via1 landings and a way out as obstructions in the join router.
+     - ``rulix.landing`` on the composite's LEF in ``make signoff``, and ``tests/test_composite.py`` (``test_composite_pins_keep_two_landings``).
+   * - F4
+     - The parts' labels stay in the flattened layout, so LVS sees a part's Y or D as a port of the composite, or one net with two names.
+     - high
+     - The parts' labels and pin shapes are dropped, and each composite port is labelled on every part pin of its net.
+     - signoff's lvs item of ru_cnt_bit_1 in CI, and ``tests/test_composite.py`` (``test_composite_schematic_and_layout_match_under_lvs``).
+   * - F5
+     - Both latches of the counter bit power up with f and f_n low. A ``start`` on one latch leaves the other undetermined, and logic fails from the first vector.
+     - high
+     - ``start`` sets f_n high on both latches, by the flat names of the extracted netlist.
+     - signoff's logic items of ru_cnt_bit_1 at the four corners in CI.
+   * - F6
+     - The ratio cases of a composite time its ports only, so a slow sum or carry tree hides behind the latch that follows it.
+     - medium
+     - The counter bit's cases time the sum part's S and S_N and the carry part's c and c_n, driven from the composite's pins with both latches held in their state through the operating point by ``.ic``.
+     - The ratio_cnt_bit row at every corner at -40 and 125 C, and the 1.03 V guard row, in CI.
+   * - F7
+     - The plan gives the counter bit 10 core-minutes of characterisation. Two latches and two ratioed trees with their setup and hold searches may need two to three times that.
+     - medium
+     - None in the plan. The characteriser prints the core-seconds of each cell and corner, and ``doc/results.md`` sets them against the plan's figure.
+     - The characterisation step in CI (``doc/results.md``).
+   * - F8
+     - Vertical join Metal2 on the 0.48 um site grid does not lie on the block router's 0.42 um Metal2 tracks, so it can take two tracks.
+     - low
+     - None. Every cell's Metal2 has the same offsets, which the README's pin access section describes. The joins' Metal2 is in the LEF as pin or OBS.
+     - The block's routing (pending ``rulix:routed:run``).
+   * - F9
+     - While PHI1 and PHI2 are both low, both latches hold dynamically, and nothing judges how long the state survives that gap.
+     - medium
+     - None in the cell. The gap is set by ru_nolap_clk_1, and the counter bench counts with it.
+     - Not built yet (pending ``rulix:spec:nolap_gap_*`` and ``rulix:spec:counter_*``).
+   * - F10
+     - Joins on Metal2 alone cannot cross the parts' own vertical Metal2, and a join router that laid one trunk a join, on Metal2 and then with Metal3 trunks, left a join without a height in each of the 24 orders of the four parts.
+     - high
+     - The joins are routed by OpenROAD's detailed router on Metal2 and Metal3 with the parts as fixed macros. A run with violations, an unrouted join or a part pin without access stops the cell with the joins' names.
+     - ``make cells`` in CI, and ``tests/test_composite.py`` (``test_a_join_blocked_by_a_part_wire_stops_with_its_name``).
+   * - F11
+     - The sum part, sized on its schematic to 0.7 ns at 0.7 um, took 1.12 ns in the composite after extraction at ss and -40 C (clear case clr_101), and 1.20 ns at the 1.03 V guard. The joins, the part's own wiring and the master latch add about 5.3 fF to each of S and S_N, and S rises through its 0.15 um load only once S_N is low.
+     - high
+     - The tree and the clear device are at 0.95 um, the widest that the NMOS row holds and within 1 ps of the schematic's fastest width. Wider loads were tried on the extracted netlist and made the clear case slower, since the falling node fights them. The row now passes with little margin, 0.994 ns at ss and 125 C.
+     - The ratio_cnt_bit row at every corner at -40 and 125 C and the 1.03 V guard row, on the extracted netlist in CI (``doc/results.md``).
+   * - F12
+     - Once the counter bit's cases put ``.ic`` lines into the shared ratio deck, ngspice left every ``.nodeset`` out of the transient's operating point, and the latch's sample cases started half way between their states, so no measure of them was found.
+     - high
+     - Every case now holds its start levels through the operating point with ``.ic``, the pair and the latches' state alike, and the deck has no ``.nodeset``.
+     - ``tests/test_size.py`` (``test_counter_bit_cases_probe_the_parts_and_force_the_latches``), and every ratio row in CI.

@@ -869,14 +869,16 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
                          f"{recorded(part.get('search_tries'))} | {recorded(part.get('search_seconds'))} |")
         lines += [
             "",
-            "Each join runs on Metal2 along the row at the height below and drops through a Via1 to each part pin "
-            "it joins.",
+            "OpenROAD routed the joins on Metal2 and Metal3 with the parts held fixed. The table gives the "
+            "layers of each join and the heights of its horizontal Metal3 above the cell's bottom edge.",
             "",
-            "| join | track (um) | part pins |",
-            "|---|---|---|",
+            "| join | layers | Metal3 heights (um) | part pins |",
+            "|---|---|---|---|",
         ]
         for net, join in entry["joins"].items():
-            lines.append(f"| {net} | {join['track_um']:.3f} | {', '.join(join['ends'])} |")
+            join = fields(join, ("ends", "layers", "tracks_um"), f"the layout record's join {net} of {cell}")
+            heights = ", ".join(f"{height:.2f}" for height in join["tracks_um"]) or "none"
+            lines.append(f"| {net} | {', '.join(join['layers'])} | {heights} | {', '.join(join['ends'])} |")
 
     lines += [
         "",

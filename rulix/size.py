@@ -369,12 +369,12 @@ def case_lines(rcell: RatioCell, group: Group, case: Case, stop: float, settle: 
         lines.append(f"c{tag}_{node.lower().replace('.', '_')} {path} 0 {LOAD}")
     partner = next(node for node in group.pair if node != case.falls)
     falling, rising = node_path(cell, instance, nets, case.falls), node_path(cell, instance, nets, partner)
-    lines.append(f".nodeset v({falling})={{vdd}} v({rising})=0")
-    # A latch's state is forced through the operating point, because a nodeset on a deck of many bistable
-    # instances let ngspice settle one of them half way between its states
-    if case.state:
-        lines.append(".ic " + " ".join(f"v({node_path(cell, instance, nets, node)})={LEVELS[level]}"
-                                             for node, level in case.state.items()))
+    # Start levels are held through the operating point with .ic, not .nodeset. A nodeset on a deck of many
+    # bistable instances let ngspice settle one of them half way between its states, and with one .ic in
+    # the ratio deck ngspice left every nodeset out of the transient's operating point.
+    start = {falling: "{vdd}", rising: "0"}
+    start |= {node_path(cell, instance, nets, node): LEVELS[level] for node, level in case.state.items()}
+    lines.append(".ic " + " ".join(f"v({path})={level}" for path, level in start.items()))
     # The watched levels follow the falling node and its partner, but cross half supply at the deadline at the
     # latest, so that a node that never switches still gives a time (the whole window) and no measure fails.
     deadline = edge_times[-1] + RAMP / 2 + WINDOW

@@ -14,16 +14,26 @@ CASES = Path(__file__).resolve().parent / "cases" / "results"
 REPORT = {
     "verdict": "OPEN",
     "figures": {"ru_culg_nand3_1.area_um2": 18.14, "ru_culg_xor3_1.area_um2": 25.4,
-                "ru_culg_lat_1.area_um2": 21.77},
+                "ru_culg_lat_1.area_um2": 21.77, "ru_cnt_bit_1.area_um2": 85.28},
     "checks": {"drc": {"status": "pass", "seconds": 12.0,
                        "items": [{"name": "ru_culg_nand3_1", "status": "pass", "text": "no violation"},
                                  {"name": "ru_other_1", "status": "error", "text": "no file"}]}},
 }
-KIT = {"sg13g2_nand3_1": 9.07, "sg13g2_inv_1": 5.44, "sg13g2_xor2_1": 14.52, "sg13g2_dlhq_1": 30.84}
+KIT = {"sg13g2_nand3_1": 9.07, "sg13g2_inv_1": 5.44, "sg13g2_xor2_1": 14.52, "sg13g2_dlhq_1": 30.84,
+       "sg13g2_and2_1": 9.07, "sg13g2_dfrbp_1": 52.62}
 RECORD = {
     "ru_culg_nand3_1": {"path": "PDKMaster", "sites": 11, "pdkmaster_stopped": ""},
     "ru_culg_xor3_1": {"path": "PDKMaster", "sites": 14, "pdkmaster_stopped": ""},
     "ru_culg_lat_1": {"path": "PDKMaster", "sites": 12, "pdkmaster_stopped": ""},
+    "ru_cnt_bit_1": {
+        "path": "composite", "sites": 47, "pdkmaster_stopped": "", "seconds": 32.1,
+        "parts": [{"name": "carry", "cell": "ru_cnt_bit_carry", "sites": 9, "path": "PDKMaster",
+                   "search_tries": 6, "search_seconds": 52.4},
+                  {"name": "master", "cell": "ru_culg_lat_1", "sites": 12, "path": "PDKMaster",
+                   "search_tries": 4, "search_seconds": 37.1}],
+        "joins": {"m": {"ends": ["master.Q", "slave.D"], "layers": ["Metal2", "Metal3"], "tracks_um": [0.82, 1.23]},
+                  "m_n": {"ends": ["master.Q_N", "slave.D_N"], "layers": ["Metal2"], "tracks_um": []}},
+    },
 }
 
 
@@ -41,11 +51,13 @@ OURS = {
     "ru_culg_nand3_1": Figures(350.0, "A to Y_N, fall", 66.0, 153.5),
     "ru_culg_xor3_1": Figures(340.0, "B to Y, rise", 22.5, 141.0),
     "ru_culg_lat_1": Figures(380.0, "PHI1 to Q, fall", 42.0, 143.0),
+    "ru_cnt_bit_1": Figures(610.0, "PHI2 to Q, rise", 120.0, 420.0),
 }
 THEIRS = {
     "sg13g2_nand3_1": Figures(220.0, "C to Y, fall", 7.5, 87.0),
     "sg13g2_xor2_1": Figures(241.8, "A to X, rise, when !B", 15.59, 184.8),
     "sg13g2_dlhq_1": Figures(270.0, "D to Q, rise", 28.5, 368.0),
+    "sg13g2_dfrbp_1": Figures(330.0, "CLK to Q_N, rise", 55.0, 610.0),
 }
 REFERENCE = read_reference(CASES / "reference.json")
 SECONDS = read_seconds(CASES / "seconds.json")
@@ -153,6 +165,21 @@ def test_layout_table_gives_each_cell_its_layout_and_search_figures():
     assert "| ru_culg_nand3_1 | PDKMaster | 11 | not recorded | not recorded | not recorded |" in text
 
 
+def test_composite_layout_gives_its_parts_and_each_join():
+    text = render(REPORT, [("layout", 1.0, 0)], "run", KIT, RECORD, VALUES, *CHARACTERISATION, *PIN_ACCESS)
+    assert "| ru_cnt_bit_1 |" in text and "| 47 | 32.1 | parts | parts |" in text
+    assert "| carry | ru_cnt_bit_carry | PDKMaster | 9 | 6 | 52.4 |" in text
+    assert "| m | Metal2, Metal3 | 0.82, 1.23 | master.Q, slave.D |" in text
+    assert "| m_n | Metal2 | none | master.Q_N, slave.D_N |" in text
+
+
+def test_composite_join_without_its_heights_fails():
+    joins = {"m": {"ends": ["master.Q", "slave.D"], "layers": ["Metal2"]}}
+    record = dict(RECORD, ru_cnt_bit_1=dict(RECORD["ru_cnt_bit_1"], joins=joins))
+    with pytest.raises(ResultsError, match="join m of ru_cnt_bit_1 has no 'tracks_um'"):
+        render(REPORT, [("layout", 1.0, 0)], "run", KIT, record, VALUES, *CHARACTERISATION, *PIN_ACCESS)
+
+
 def values_file(tmp_path, rows):
     return write(tmp_path, "values.csv", ",".join(VALUE_COLUMNS) + "\n" + "".join(row + "\n" for row in rows))
 
@@ -203,7 +230,7 @@ def test_characterisation_sections_follow_the_ratioed_pull_downs():
             "| A-Y fall_transition at 2.5074 ns, 0.18 pF |") in text
     assert "there are no listed misses" in text
     assert "| ru_culg_nand3_1 | 10.0 | 20.0 | 30.0 | 40.0 | 100.0 |" in text
-    assert "| our cells | 60.0 | 90.0 | 90.0 | 120.0 | 360.0 |" in text
+    assert "| our cells | 90.0 | 120.0 | 120.0 | 150.0 | 480.0 |" in text
     assert "| reference cells | 0.5 | 0.7 | not run | not run | 1.2 |" in text
     assert "22.0 core-minutes, 22 % of the budget" in text
 
@@ -351,9 +378,9 @@ def test_model_check_items_are_counted_by_cell_and_corner():
 
 # BUDGET
 def test_budget_scales_our_cells_to_eleven():
-    # 360 core-s over three cells is 120 a cell, 1320 for eleven cells, 22 core-minutes
+    # 480 core-s over four cells is 120 a cell, 1320 for eleven cells, 22 core-minutes
     plan = budget(SECONDS)
-    assert plan.means == {"tt": 20.0, "ss": 30.0, "ss_cold": 30.0, "sf_cold": 40.0}
+    assert plan.means == {"tt": 22.5, "ss": 30.0, "ss_cold": 30.0, "sf_cold": 37.5}
     assert plan.planned_minutes == pytest.approx(22.0)
     assert plan.share == pytest.approx(0.22)
 
@@ -501,8 +528,8 @@ def test_least_freedom_in_either_order(order):
     pins = {"A": (6, 0.3), "A_N": (2, 0.14), "Y": (2, 0.135)}
     cells = dict(LANDINGS["cells"], ru_culg_nand3_1={pin: pins[pin] for pin in order})
     rows = landing_rows(dict(LANDINGS, cells=cells), RECORD)
-    assert rows[1][0] == "ru_culg_nand3_1"
-    assert rows[1][2] == 0.135
+    row = next(row for row in rows if row[0] == "ru_culg_nand3_1")
+    assert row[2] == 0.135
 
 
 def test_cell_of_the_layout_record_missing_from_the_landings_fails():

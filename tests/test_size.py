@@ -320,13 +320,14 @@ def test_counter_bit_cases_probe_the_parts_and_force_the_latches():
     group = rcell.group("sum")
     lines, _ = size.case_lines(rcell, group, group.cases[0], 30e-9, 29e-9)
     text = "\n".join(lines)
-    assert "cnt_bit_sum_en_000_s 0 5f" in text
-    assert ".nodeset v(xcnt_bit_sum_en_000.xsum.t)={vdd} v(xcnt_bit_sum_en_000.xsum.t_n)=0" in text
-    assert ".ic v(xcnt_bit_sum_en_000.xslave.f_n)={vdd} v(xcnt_bit_sum_en_000.xslave.f)=0" in text
+    assert "ccnt_bit_sum_en_000_sum_s xcnt_bit_sum_en_000.s 0 5f" in text
+    assert (".ic v(xcnt_bit_sum_en_000.s_n)={vdd} v(xcnt_bit_sum_en_000.s)=0 "
+            "v(xcnt_bit_sum_en_000.xslave.f_n)={vdd} v(xcnt_bit_sum_en_000.xslave.f)=0") in text
+    assert ".nodeset" not in text
 
 
 def test_a_composite_case_on_no_node_of_the_part_fails(tmp_path):
-    path = composite_copy(tmp_path, 'pair = ["sum.t", "sum.t_n"]', 'pair = ["sum.t", "sum.c_n"]')
+    path = composite_copy(tmp_path, 'pair = ["sum.S", "sum.S_N"]', 'pair = ["sum.S", "sum.c_n"]')
     with pytest.raises(size.SizeError, match="sum.c_n is no node of a part"):
         size.load(path)
 

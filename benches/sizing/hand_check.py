@@ -96,7 +96,7 @@ def sweep_deck(rcell: size.RatioCell, group: size.Group, case: size.Case, point:
     end = case.end()
     partner = partner_of(group, case)
     forced, other = (partner, case.falls) if rising else (case.falls, partner)
-    output = size.output_of(cell, forced)
+    output, _ = size.output_of(cell, forced)
     start, stop, steps, sign, output_level = (("0", "vdd/2", STEPS, 1, "{vdd}") if rising
                                               else ("vdd", f"vdd*{RISE_START:g}", FALL_STEPS, -1, "0"))
     lines = [

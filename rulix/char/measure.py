@@ -224,6 +224,21 @@ def clock_run(job: Job) -> dict:
 
 
 # CONSTRAINTS
+def bisect(trial, lows: list, highs: list, steps: int) -> float:
+    """Halves each point's bracket steps times, keeping the working end in highs, and returns the core-seconds."""
+    seconds = 0.0
+    for step in range(steps):
+        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
+        result = trial(middles, f"step{step}")
+        seconds += result["seconds"]
+        for index, works in enumerate(result["works"]):
+            if works:
+                highs[index] = middles[index]
+            else:
+                lows[index] = middles[index]
+    return seconds
+
+
 def constraint_run(job: Job) -> dict:
     """Setup, hold or pulse width at each point, by a bisection of a fixed number of steps
     between ends that must fail and work."""
@@ -245,15 +260,8 @@ def constraint_run(job: Job) -> dict:
             raise CharError(f"{job.name} at {point}: the cell fails at {high:g} ns, the upper end of the search")
 
     # BISECTION
-    for step in range(BISECTION_STEPS):
-        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
-        trial = trial_run(job, points, middles, reference, f"step{step}")
-        seconds += trial["seconds"]
-        for index, works in enumerate(trial["works"]):
-            if works:
-                highs[index] = middles[index]
-            else:
-                lows[index] = middles[index]
+    seconds += bisect(lambda middles, label: trial_run(job, points, middles, reference, label),
+                      lows, highs, BISECTION_STEPS)
 
     values = {}
     for (d, e, level), value in zip(points, highs):
@@ -344,15 +352,8 @@ def register_constraint_run(job: Job) -> dict:
             raise CharError(f"{where}: the cell fails at {highs[index]:g} ns, the upper end of the search")
 
     # BISECTION
-    for step in range(REGISTER_STEPS):
-        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
-        trial = register_trial_run(job, points, middles, reference, f"step{step}")
-        seconds += trial["seconds"]
-        for index, works in enumerate(trial["works"]):
-            if works:
-                highs[index] = middles[index]
-            else:
-                lows[index] = middles[index]
+    seconds += bisect(lambda middles, label: register_trial_run(job, points, middles, reference, label),
+                      lows, highs, REGISTER_STEPS)
 
     values = [(race, d, e, value) for (race, d, e), value in zip(points, highs)]
     return {"job": job.name, "kind": "constraints", "stored": job.stored, "values": values, "seconds": seconds}

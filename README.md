@@ -38,7 +38,7 @@ The table below is written by `make readme` from build/layout_paths.json, which 
 | ru_culg_nand3_1 | Y = !(A & B & C), Y_N = A & B & C | built, 11 sites | PDKMaster |  |
 | ru_culg_xor3_1 | Y = A ^ B ^ C, Y_N = !(A ^ B ^ C) | built, 16 sites | PDKMaster |  |
 | ru_culg_lat_1 | IQ = D while PHI1 is high, else held; Q = IQ, Q_N = !IQ | built, 12 sites | PDKMaster |  |
-| ru_cnt_bit_1 | | not built | | |
+| ru_cnt_bit_1 | IQ takes !CLR & (IQ ^ EN) when PHI1 falls and shows it when PHI2 rises; Q = IQ, Q_N = !IQ, CO = IQ & EN, CO_N = !(IQ & EN) | built, 47 sites | composite of ru_cnt_bit_carry, ru_cnt_bit_sum, ru_culg_lat_1, each on the PDKMaster path |  |
 | ru_tg_lut3_1 | | not built | | |
 | ru_dcvspg_lut3_1 | | not built | | |
 | ru_culg_mux2_1 | | not built | | |
@@ -55,7 +55,7 @@ Rules come from c4m-pdk-ihpsg13g2 and the kit's DRC rule values, merged into one
 - The PDKMaster path draws every transistor, diffusion contact and gate contact with PDKMaster primitives of the c4m-pdk-ihpsg13g2 technology at the placer's positions, and exports them with pdkmaster.io.klayout. The rails, taps, NWell and pSD come from the template, and the router's GatPoly, Metal1, Via1 and Metal2 are added to the exported devices.
 - The klayout.db path draws the same placement and wires with klayout.db shapes from the rule table alone. It builds a cell when the PDKMaster path stops.
 
-PDKMaster takes three values from its technology with no parameter to set them: the GatPoly end cap (Gat.c), the contact size (Cnt.a) and the NWell enclosure of a PMOS (NW.c). Where the rule table asks more than the technology draws, the PDKMaster path stops with the rule's name. Where the technology draws more, the placement and the router plan with the technology's value. Every other value, such as the implant enclosures, the contact enclosures and pitch and the diffusion beyond a gate, is passed in from the table. After export the path compares what PDKMaster drew with what the placement and the router planned, and stops where Activ, GatPoly, Cont or Metal1 differ, or where PDKMaster's pSD or NWell leaves the template's bands.
+PDKMaster takes three values from its technology with no parameter to set them: the GatPoly end cap (Gat.c), the contact size (Cnt.a) and the NWell enclosure of a PMOS (NW.c). Where the rule table asks more than the technology draws, the PDKMaster path stops with the rule's name. Where the technology draws more, the placement and the router plan with the technology's value. Every other value, such as the implant enclosures, the contact enclosures and pitch and the diffusion beyond a gate, is passed in from the table. After export the path compares what PDKMaster drew with what the placement and the router planned, and stops where Activ, GatPoly, Cont or Metal1 differ, or where PDKMaster's pSD or NWell leaves the template's bands. A contact pad that PDKMaster draws longer than the router's model of it can leave a Metal1 space narrower than M1.b inside one net, corner to corner with the net's wiring. Such a space is filled, and the cell stops where the fill would come within M1.b of another net.
 
 The router is a negotiated-congestion router on GatPoly and Metal1, offering Metal2 (declared as OBS in the LEF) only when Metal1 cannot close. The placement search ranks placements by width and then by the most nets that cross one gap between gate columns, and tries a placement and its mirror image once. It offers Metal2 from the first Metal1-only try that ends with more than three nets in conflict, ranks each placement at its own width and at up to four sites more, gives each width at most 12 tries before it moves one site wider, and stops after 60 tries. All three built cells use Metal2. tests/test_layout.py shows that a lowered Metal1 space in the rule table changes the drawn ru_culg_nand3_1.
 
@@ -71,7 +71,7 @@ studies/pin_access routes four instances of each cell among kit cells with ORFS 
 
 ## Composite cells
 
-ru_cnt_bit_1 is not placed flat. It is built from parts, each of which is placed, routed and checked for Via1 landings like a cell, and the composite lays the parts' routed layouts side by side on the row and joins them on Metal2.
+ru_cnt_bit_1 is not placed flat. It is built from parts, each of which is placed, routed and checked for Via1 landings like a cell, and the composite lays the parts' routed layouts side by side on the row and joins them on Metal2 and Metal3.
 
 | part | cell | what it does |
 |---|---|---|
@@ -82,11 +82,12 @@ ru_cnt_bit_1 is not placed flat. It is built from parts, each of which is placed
 
 - A part is a toml under cells/parts/ with its own devices, [[ratio]] cases, widths from `rulix.size` and committed placement from `make place CELL=PART`. A library cell can also serve as a part. Parts are laid out into build/parts/ and are not in the library.
 - The composite's toml names its parts from left to right and the composite net on each part port. Its schematic holds the parts' subcircuits and one subcircuit that instances them, so LVS compares the flattened layout with the devices the parts were sized with.
-- `python -m rulix.composite` places the parts at their boundaries. Each part keeps half a diffusion space inside its own sides, so every junction has a diffusion break, also where the facing devices share a net. The parts' labels and pin shapes are dropped, and only the composite's ports are labelled.
-- Each join is a Metal2 trunk along the row at one height, with a Via1 on each part pin that it joins and a vertical Metal2 stub where a pin bar does not reach the trunk. A join keeps M2.b from all Metal2 of the parts and of the other joins and V1.b from every Via1, and a height is taken only where each pin of the composite still keeps two Via1 landings. The joins are laid longest first, each at the height with the least Metal2. A join that finds no height is moved to the front and the joins are laid again, at most eight times, and then the cell stops with the join's name.
-- The composite's record in build/layout/ names the track of each join, and doc/results.md shows them. A port's pin is the part pin named in the toml's [pins] table, else the first part pin on its net, and the LEF covers every other part pin and all Metal2 as OBS.
+- `python -m rulix.composite` places the parts at their boundaries. Each part keeps half a diffusion space inside its own sides, so every junction has a diffusion break, also where the facing devices share a net. The parts' labels and pin shapes are dropped, and each composite port is labelled on every part pin of its net.
+- The joins are routed by OpenROAD's detailed router on Metal2 and Metal3, with each part as a fixed macro read from its own LEF, so no wire of a part moves. Obstructions keep the joins off both rail bands, where a block's power straps drop their via stacks, and keep two Via1 landings and a way out free on each composite pin that no join reaches. A run that ends with violations, or with a join unrouted or without a way up from a part pin, stops the cell with the joins' names.
+- The routed DEF is read back with KLayout's LEF/DEF reader and its Metal1, Via1, Metal2, Via2 and Metal3 are added to the parts. A port's join metal goes into its LEF pin, and every other Metal2 and Metal3 is OBS.
+- The composite's record in build/layout/ names the layers of each join and the heights of its horizontal Metal3, and doc/results.md shows them.
 
-The joins run as horizontal Metal2 across the parts, so they take the block router's vertical Metal2 tracks above them, and a block must cross the composite on Metal4.
+The plan joins the parts on Metal2 alone. Every part already has vertical Metal2 of its own inside the row, and a Metal2 join along the row cannot cross it. Our first join router laid each join as one trunk along the row with stubs down to the part pins, first on Metal2 and then with the trunks on Metal3, and it left a join without a height in each of the 24 orders of the four parts. The joins are therefore routed by OpenROAD on Metal2 and Metal3. A block router crosses the composite on the Metal3 tracks that the joins leave free and on Metal4 above them.
 
 ## Why c4m-flexcell's cells are not used
 

@@ -54,6 +54,21 @@ Lengths are in um and areas in um².
 | M2.f | Metal2 | minimum space next to a wide line over a long parallel run | 0.6 | 0.6 | 0.6 | both |
 | M2.f.w | Metal2 | line width above which M2.f applies | 10 | 10 | 10 | both |
 | M2.f.cr | Metal2 | parallel run above which M2.f applies | 10 | 10 | 10 | both |
+| V2.a | Via2 | via size | 0.19 | 0.19 | 0.19 | both |
+| V2.b | Via2 | minimum space | 0.22 | 0.22 | 0.22 | both |
+| V2.c | Via2 | minimum Metal2 enclosure | 0.005 | 0.005 | 0.005 | both |
+| V2.c1 | Via2 | minimum Metal2 endcap enclosure | 0.05 | 0.05 | 0.05 | both |
+| M3.a | Metal3 | minimum width | 0.2 | 0.2 | 0.2 | both |
+| M3.b | Metal3 | minimum space or notch | 0.21 | 0.21 | 0.21 | both |
+| M3.c | Metal3 | minimum enclosure of Via2 | 0.005 | 0.005 | 0.005 | both |
+| M3.c1 | Metal3 | minimum endcap enclosure of Via2 | 0.05 | 0.05 | 0.05 | both |
+| M3.d | Metal3 | minimum area (um²) | 0.144 | 0.144 | 0.144 | both |
+| M3.e | Metal3 | minimum space next to a wide line over a long parallel run | 0.24 | 0.24 | 0.24 | both |
+| M3.e.w | Metal3 | line width above which M3.e applies | 0.39 | 0.39 | 0.39 | both |
+| M3.e.cr | Metal3 | parallel run above which M3.e applies | 1 | 1 | 1 | both |
+| M3.f | Metal3 | minimum space next to a wide line over a long parallel run | 0.6 | 0.6 | 0.6 | both |
+| M3.f.w | Metal3 | line width above which M3.f applies | 10 | 10 | 10 | both |
+| M3.f.cr | Metal3 | parallel run above which M3.f applies | 10 | 10 | 10 | both |
 | NW.a | NWell | minimum width | 0.62 | 0.62 | 0.62 | both |
 | NW.b | NWell | minimum space or notch | 0.62 | 0.62 | 0.62 | both |
 | NW.c | NWell | minimum enclosure of P+ Activ | 0.31 | 0.31 | 0.31 | both |
@@ -91,3 +106,4 @@ Layout uses c4m's value for these rules.
 - c4m's comment names its NWell enclosure of an N+ tie pSD.d1. The kit checks it as NW.e.
 - c4m's comment names its substrate enclosure of P+ Activ pSD.sc1. The kit checks it as NW.f.
 - The kit's JSON table has no value for M2.c1. We take it from the kit's extra rule deck, which checks it with a fixed value.
+- The kit's JSON table has no value for M3.c1. We take it from the kit's extra rule deck, which checks it with a fixed value.

@@ -13,7 +13,7 @@ The requirement is that every case switches within 1 ns into 5 fF from a 100 ps 
 `rulix/size.py` sizes every ratioed pull-down and writes the ratio bench's deck. Each cell's toml describes its ratioed groups in `[[ratio]]` tables, so the sizing and the bench share one definition of the cases.
 
 - `group`, `devices`: the NMOS that share one width. A device is in one group at most, and the group's devices must already share a width.
-- `pair`: the cross-coupled nodes. At the start of a case the node that falls is at VDD and its partner at 0 V (a `.nodeset`), which sets the state that a latch holds.
+- `pair`: the cross-coupled nodes. At the start of a case the node that falls is at VDD and its partner at 0 V, held through the operating point by `.ic`, which sets the state that a latch holds.
 - `drivers`: inputs that come from a kit cell in every bench (`C = "sg13g2_buf_1"` in the xor3, whose C and C_N drive the level-b sources).
 - `cases`: each has a `start` level for each true input, `edges` (the inputs that toggle at each edge in turn, 0.5 ns apart) and `falls`, the node that falls after the last edge while its partner rises. A complement X_N follows X wherever the cell's `legal` expression pairs X with X_N, so dual-rail pairs switch together. Other legal pairs (PHI1 and PHI2) are given apart, so PHI2 can fall before PHI1 rises. The reader refuses a start or end state that is not legal, and a case whose `falls` node does not end low by the cell's function (or, for the latch, by its data while PHI1 is high).
 - `set_by`: written by rulix.size, the point and case that set the width.
@@ -137,6 +137,17 @@ The sample path of ru_culg_lat_1.
 | 0.45 | 0.862 (data_f) | 0.654 (data_f) | 0.595 (data_f) | 0.575 (data_f) | 0.715 (data_f) | 0.676 (data_f) | 0.677 (data_f) |
 | 0.5 | 0.685 (data_f) | 0.547 (data_f) | 0.513 (data_f) | 0.508 (data_f) | 0.626 (data_f) | 0.605 (data_f) | 0.615 (data_f) |
 | 0.55 | 0.583 (data_f) | 0.480 (data_f) | 0.459 (data_f) | 0.462 (data_f) | 0.567 (data_f) | 0.556 (data_f) | 0.569 (data_f) |
+
+### The counter bit's parts
+
+The carry part of ru_cnt_bit_1 has output inverters like the flat cells. The sum part has none, and its S and S_N drive the master latch through the composite's joins. The parts' widths come from `python -m rulix.size size` on each part's toml, with the 5 fF bench load on each node of the pair.
+
+| part | group | w (um) | command | set by |
+|---|---|---|---|---|
+| ru_cnt_bit_carry | tree | 0.55 | `size --target 0.6 --write` | mos_ss, 125 C, 1.08 V, case q_rise: 0.548 ns at 0.55 um |
+| ru_cnt_bit_sum | tree and clear device | 0.95 | `size --target 0.5`, which found no width | 0.586 ns at 0.95 um (clr_101, mos_ss, 125 C, 1.08 V), the least 0.585 ns at 1.0 um |
+
+The sum part was first sized to 0.7 ns, which gave 0.7 um. After extraction the composite's joins and the master latch add about 5.3 fF to S and to S_N, and the composite's clear case then took 1.12 ns at ss and -40 C, beyond the 1 ns row. On the schematic the clear case levels off near 0.59 ns from 0.9 um up, because S rises through its 0.15 um load only after S_N is low, and the clear case also carries the CLR inverter. We took 0.95 um, the widest device that the NMOS row holds. On the extracted netlist the composite then gives 0.994 ns at ss and 125 C, its slowest point, from the `signoff sim signoff/rulix.toml ratio` run of the working tree after the change. Widening the two 0.15 um loads on the extracted netlist (0.22 and 0.3 um, with the tree at 0.7 um) made the clear case slower, 1.17 and 1.37 ns at ss and -40 C, since S_N falls against the load on it.
 
 ## The ratio bench
 
