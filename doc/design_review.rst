@@ -300,7 +300,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
    * - F11
      - The sum part, sized on its schematic to 0.7 ns at 0.7 um, took 1.12 ns in the composite after extraction at ss and -40 C (clear case clr_101), and 1.20 ns at the 1.03 V guard. The joins, the part's own wiring and the master latch add about 5.3 fF to each of S and S_N, and S rises through its 0.15 um load only once S_N is low.
      - high
-     - The tree and the clear device are at 0.95 um, the widest that the NMOS row holds and within 1 ps of the schematic's fastest width. Wider loads were tried on the extracted netlist and made the clear case slower, since the falling node fights them. The row now passes with little margin, 0.994 ns at ss and 125 C.
+     - The tree and the clear device are at 0.95 um, the widest that the NMOS row holds and within 1 ps of the schematic's fastest width. The sum part's placement is mirrored, so that S and S_N lie next to the master latch and the joins s and s_n are shorter. Wider loads were tried on the extracted netlist and made the clear case slower, since the falling node fights them. The row passes with little margin, 0.966 ns at ss and 125 C.
      - The ratio_cnt_bit row at every corner at -40 and 125 C and the 1.03 V guard row, on the extracted netlist in CI (``doc/results.md``).
    * - F12
      - Once the counter bit's cases put ``.ic`` lines into the shared ratio deck, ngspice left every ``.nodeset`` out of the transient's operating point, and the latch's sample cases started half way between their states, so no measure of them was found.

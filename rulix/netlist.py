@@ -125,14 +125,7 @@ def load_composite(path: Path, data: dict) -> Cell:
     # A port's pin is every part pin on its net, since the joins connect them
     pins = {port: tuple(ends[port]) for port in ports if port not in ("VDD", "VSS")}
 
-    register = data.get("register")
-    if register is not None:
-        for key in ("state", "next", "master", "slave"):
-            if key not in register:
-                raise NetlistError(f"{path}: register has no '{key}'")
-        for key in ("master", "slave"):
-            if register[key] not in data.get("inputs", ()):
-                raise NetlistError(f"{path}: register {key} '{register[key]}' is not an input")
+    register = sequential_table(data, "register", ("state", "next", "master", "slave"), ("master", "slave"), path)
 
     return Cell(
         name=data["name"],
@@ -146,6 +139,20 @@ def load_composite(path: Path, data: dict) -> Cell:
         parts=tuple(parts),
         pins=pins,
     )
+
+
+def sequential_table(data: dict, name: str, keys: tuple, pins: tuple, path) -> dict | None:
+    """A latch or register table, with every key present and its clock and data keys naming inputs."""
+    table = data.get(name)
+    if table is None:
+        return None
+    for key in keys:
+        if key not in table:
+            raise NetlistError(f"{path}: {name} has no '{key}'")
+    for key in pins:
+        if table[key] not in data.get("inputs", ()):
+            raise NetlistError(f"{path}: {name} {key} '{table[key]}' is not an input")
+    return table
 
 
 def load(path: Path) -> Cell:
@@ -201,14 +208,7 @@ def load(path: Path) -> Cell:
         if port not in used and port not in ("VDD", "VSS"):
             raise NetlistError(f"{path}: port {port} connects to no device")
 
-    latch = data.get("latch")
-    if latch is not None:
-        for key in ("state", "enable", "data"):
-            if key not in latch:
-                raise NetlistError(f"{path}: latch has no '{key}'")
-        for key in ("enable", "data"):
-            if latch[key] not in data.get("inputs", ()):
-                raise NetlistError(f"{path}: latch {key} '{latch[key]}' is not an input")
+    latch = sequential_table(data, "latch", ("state", "enable", "data"), ("enable", "data"), path)
 
     return Cell(
         name=data["name"],

@@ -215,6 +215,18 @@ def outputs(cell: read.Group) -> list[read.Group]:
     return found
 
 
+def at_point(group: read.Group, templates: dict) -> float:
+    """A table's value at the shared point. A scalar table, such as the kit flip-flop's reset power, holds one
+    value for every point."""
+    if group.arguments[:1] == ["scalar"]:
+        rows = group.complex.get("values", [[]])[0]
+        found = [value for row in rows for value in read.numbers(row, f"{group.kind} (scalar)")]
+        if len(found) != 1:
+            raise ResultsError(f"{group.kind} (scalar) holds {len(found)} values, not one")
+        return found[0]
+    return read.table(group, templates).at(POINT_SLEW, POINT_LOAD)
+
+
 def arc_delays(cell: read.Group, templates: dict) -> list[tuple[float, str]]:
     delays = []
     for pin in outputs(cell):
@@ -223,8 +235,14 @@ def arc_delays(cell: read.Group, templates: dict) -> list[tuple[float, str]]:
                 raise ResultsError(f"{cell.arguments[0]}: a timing group of {pin.arguments[0]} has no related_pin")
             name = f"{timing.attributes['related_pin']} to {pin.arguments[0]}"
             condition = f", when {timing.attributes['when']}" if "when" in timing.attributes else ""
-            for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-                value = read.table(timing.one(kind), templates).at(POINT_SLEW, POINT_LOAD)
+            # A clear or preset arc, such as the kit flip-flop's RESET_B to Q, has one edge only
+            tables = [(kind, edge) for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall"))
+                      if timing.each(kind)]
+            if not tables:
+                raise ResultsError(f"{cell.arguments[0]}: the {name} timing group has neither cell_rise nor "
+                                   f"cell_fall")
+            for kind, edge in tables:
+                value = at_point(timing.one(kind), templates)
                 delays.append((value * PS_PER_NS, f"{name}, {edge}{condition}"))
     return delays
 
@@ -247,7 +265,7 @@ def edge_energy(cell: read.Group, templates: dict) -> float:
             if len(plain) != 1:
                 raise ResultsError(f"{cell.arguments[0]}: {len(plain)} internal_power groups from {related} to "
                                 f"{pin.arguments[0]} without a condition")
-            energy = sum(read.table(plain[0].one(kind), templates).at(POINT_SLEW, POINT_LOAD)
+            energy = sum(at_point(plain[0].one(kind), templates)
                          for kind in ("rise_power", "fall_power"))
             by_pin[related] = by_pin.get(related, 0.0) + energy
     if not by_pin:
@@ -692,7 +710,7 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         "",
         "### The ORFS study",
         "",
-        "We route a small block of our three cells beside kit cells with ORFS at two core utilisations, and "
+        "We route a small block of our three flat cells beside kit cells with ORFS at two core utilisations, and "
         "read from the routed odb how the router reached our pins. The study is run by "
         f"{STUDY_COMMAND} and is not part of CI, so its figures do not come from the run named above. "
         f"{study_origin(study)} The table is read from the study's summary.json, and {STUDY_REPORT} gives the "
@@ -833,7 +851,7 @@ def render(report: dict, steps: list, run: str, kit: dict[str, float], record: d
         "",
         f"Scaled to {PLANNED_CELLS} cells, the characterisation would take {plan.planned_minutes:.1f} "
         f"core-minutes, {100 * plan.share:.0f} % of the budget. The LUT cells will have many more side states "
-        "a pin than these three, so the figure is a lower bound until they are characterised.",
+        "a pin than the cells built so far, so the figure is a lower bound until they are characterised.",
     ]
 
     lines += [

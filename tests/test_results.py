@@ -255,6 +255,30 @@ def test_kit_energy_takes_the_unconditional_group():
     assert figures.delay_ps == pytest.approx(241.8)
 
 
+def test_kit_reset_arc_with_one_edge_and_scalar_power():
+    # CLK gives 30 + 25 fJ, RESET_B 0 + 15, and the reset's fall is the slowest arc
+    figures = liberty_figures(CASES / "kit.lib", ["sg13g2_dfrbp_1"])["sg13g2_dfrbp_1"]
+    assert (figures.delay_ps, figures.arc) == (pytest.approx(336.5), "RESET_B to Q, fall")
+    assert figures.energy_fj == pytest.approx((55 + 15) / 2)
+
+
+def test_timing_group_without_either_edge_fails(tmp_path):
+    text = (CASES / "kit.lib").read_text()
+    start = text.index("        cell_fall (TIMING_DELAY_3x3) {\n          values (\"0.01, 0.02, 0.03\", \"0.04, 0.3365")
+    end = text.index("        }\n", start) + len("        }\n")
+    path = write(tmp_path, "kit.lib", text[:start] + text[end:])
+    with pytest.raises(ResultsError, match="RESET_B to Q timing group has neither"):
+        liberty_figures(path, ["sg13g2_dfrbp_1"])
+
+
+def test_scalar_table_with_two_values_fails(tmp_path):
+    text = (CASES / "kit.lib").read_text()
+    assert text.count('values ("0.0");') == 1
+    path = write(tmp_path, "kit.lib", text.replace('values ("0.0");', 'values ("0.0, 0.1");'))
+    with pytest.raises(ResultsError, match="holds 2 values, not one"):
+        liberty_figures(path, ["sg13g2_dfrbp_1"])
+
+
 def test_slowest_delay_in_either_order():
     first, second = (350.0, "A to Y_N, fall"), (340.0, "B to Y_N, fall")
     assert slowest([first, second]) == first

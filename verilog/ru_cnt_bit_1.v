@@ -25,14 +25,14 @@ module ru_cnt_bit_1 (EN, EN_N, CLR, PHI1, PHI2, Q, Q_N, CO, CO_N);
   assign CO_N = ~(IQ & EN);
 
   specify
-    (posedge PHI2 => (Q +: master)) = (0.477, 0.644);
-    (posedge PHI2 => (Q_N -: master)) = (0.491, 0.646);
-    (EN => CO) = (0.445, 0.515);
-    (posedge PHI2 => (CO +: master)) = (0.903, 1.027);
-    (EN => CO_N) = (0.377, 0.580);
-    (posedge PHI2 => (CO_N -: master)) = (0.876, 1.036);
-    $setuphold(negedge PHI1, EN, 0.733, -0.702);
-    $setuphold(negedge PHI1, CLR, 0.876, -0.793);
+    (posedge PHI2 => (Q +: master)) = (0.481, 0.648);
+    (posedge PHI2 => (Q_N -: master)) = (0.481, 0.645);
+    (EN => CO) = (0.444, 0.515);
+    (posedge PHI2 => (CO +: master)) = (0.908, 1.017);
+    (EN => CO_N) = (0.377, 0.579);
+    (posedge PHI2 => (CO_N -: master)) = (0.866, 1.041);
+    $setuphold(negedge PHI1, EN, 0.705, -0.647);
+    $setuphold(negedge PHI1, CLR, 0.847, -0.756);
   endspecify
 endmodule
 `endcelldefine

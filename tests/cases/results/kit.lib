@@ -72,4 +72,52 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
       capacitance : 0.003;
     }
   }
+  cell (sg13g2_dfrbp_1) {
+    area : 52.6176;
+    cell_leakage_power : 610.0;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.01, 0.02, 0.03", "0.04, 0.3100, 0.06", "0.07, 0.08, 0.09");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.01, 0.02, 0.03", "0.04, 0.2900, 0.06", "0.07, 0.08, 0.09");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.01, 0.02, 0.03", "0.04, 0.3365, 0.06", "0.07, 0.08, 0.09");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_3x3) {
+          values ("0.001, 0.002, 0.003", "0.004, 0.0300, 0.006", "0.007, 0.008, 0.009");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.001, 0.002, 0.003", "0.004, 0.0250, 0.006", "0.007, 0.008, 0.009");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (scalar) {
+          values ("0.0");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.001, 0.002, 0.003", "0.004, 0.0150, 0.006", "0.007, 0.008, 0.009");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+  }
 }

@@ -147,7 +147,7 @@ The carry part of ru_cnt_bit_1 has output inverters like the flat cells. The sum
 | ru_cnt_bit_carry | tree | 0.55 | `size --target 0.6 --write` | mos_ss, 125 C, 1.08 V, case q_rise: 0.548 ns at 0.55 um |
 | ru_cnt_bit_sum | tree and clear device | 0.95 | `size --target 0.5`, which found no width | 0.586 ns at 0.95 um (clr_101, mos_ss, 125 C, 1.08 V), the least 0.585 ns at 1.0 um |
 
-The sum part was first sized to 0.7 ns, which gave 0.7 um. After extraction the composite's joins and the master latch add about 5.3 fF to S and to S_N, and the composite's clear case then took 1.12 ns at ss and -40 C, beyond the 1 ns row. On the schematic the clear case levels off near 0.59 ns from 0.9 um up, because S rises through its 0.15 um load only after S_N is low, and the clear case also carries the CLR inverter. We took 0.95 um, the widest device that the NMOS row holds. On the extracted netlist the composite then gives 0.994 ns at ss and 125 C, its slowest point, from the `signoff sim signoff/rulix.toml ratio` run of the working tree after the change. Widening the two 0.15 um loads on the extracted netlist (0.22 and 0.3 um, with the tree at 0.7 um) made the clear case slower, 1.17 and 1.37 ns at ss and -40 C, since S_N falls against the load on it.
+The sum part was first sized to 0.7 ns, which gave 0.7 um. After extraction the composite's joins and the master latch add about 5.3 fF to S and to S_N, and the composite's clear case then took 1.12 ns at ss and -40 C, beyond the 1 ns row. On the schematic the clear case levels off near 0.59 ns from 0.9 um up, because S rises through its 0.15 um load only after S_N is low, and the clear case also carries the CLR inverter. We took 0.95 um, the widest device that the NMOS row holds. On the extracted netlist the composite then gave 0.994 ns at ss and 125 C, its slowest point, in a `signoff sim signoff/rulix.toml ratio` run of the working tree. The sum part's placement was then mirrored, so that S and S_N lie next to the master latch. The same command then gave 0.966 ns there, with about 5.5 fF of extracted wiring on s and 4.0 fF on s_n. Before the mirroring, taking 40 % off the wiring capacitance of s and s_n in the extracted netlist had given 0.844 ns against 0.994 ns, so the wiring is what sets the margin. Widening the two 0.15 um loads on the extracted netlist (0.22 and 0.3 um, with the tree at 0.7 um) made the clear case slower, 1.17 and 1.37 ns at ss and -40 C, since S_N falls against the load on it.
 
 ## The ratio bench
 
