@@ -67,7 +67,8 @@ build/parts/gds/%.gds build/parts/lef/%.lef build/parts/layout/%.json: cells/par
 	$(PYTHON) -m rulix.layout --template build/template.json --rules build/rules.json \
 	  --gds build/parts/gds --lef build/parts/lef --records build/parts/layout $<
 
-# A composite lays its parts' layouts side by side and joins them on Metal2.
+# A composite lays its parts' layouts side by side and OpenROAD joins them on
+# Metal2 and Metal3.
 # Its prerequisites are the layout records of the parts that its toml names.
 part_record = $(if $(filter $(1),$(PARTS)),build/parts/layout/$(1).json,build/layout/$(1).json)
 define composite_rule

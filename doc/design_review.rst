@@ -16,7 +16,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - A CVSL loop powers up with both rails of every stage high. Both trees conduct, a static current flows and the loop never leaves that state. The latch powers up with Q and Q_N both low.
      - high
      - Every loop has a way out: a start pair on one ring stage, CLR on the counter bit, and a ``start`` value on the latch, flip-flop and counter bit.
-     - Partly built. Logic on ru_culg_lat_1 starts from f_n high (``start`` in signoff/rulix.toml) and passes at all four corners in CI. The ring bench, with a ring started without the pulse kept as a case that must not oscillate, is not built yet (pending ``rulix:spec:ring_*``).
+     - Partly built. Logic on ru_culg_lat_1, and on ru_cnt_bit_1 with both its latches, starts from f_n high (``start`` in signoff/rulix.toml) and passes at all four corners in CI. The ring bench, with a ring started without the pulse kept as a case that must not oscillate, is not built yet (pending ``rulix:spec:ring_*``).
    * - R2
      - With ratioed set and reset legs, HIT and RST high together leave Q and Q_N both high in ru_hit_lat_1 with a static current.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - A three-high CULG stack sized at the hot slow corner does not switch at the cold one, and is slower still on mos_sf.
      - high
      - Ratioed pull-downs are sized at 1.08 V from -40 to 125 C on mos_ss and mos_sf, to switch within 1 ns into 5 fF.
-     - rulix/size.py sizes ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 at seven points (``doc/sizing.md``), and the ratio rows of the three cells pass after extraction at all four corners at -40 and 125 C in CI (``doc/results.md``). The other ratioed cells are not built yet (pending ``rulix:spec:ratio_*``).
+     - rulix/size.py sizes ru_culg_nand3_1, ru_culg_xor3_1 and ru_culg_lat_1 at seven points (``doc/sizing.md``), and the ratio rows of the three cells pass after extraction at all four corners at -40 and 125 C in CI (``doc/results.md``). ru_cnt_bit_1's parts are sized the same way, and its row passes too, with the sum part widened for its extracted load (F11). The other ratioed cells are not built yet (pending ``rulix:spec:ratio_*``).
    * - R4
      - With one figure for all Table 1 and Table 2 rows, the DCVSPG XOR row fails every build and the swapped TG NAND fault has nothing to break.
      - high
@@ -211,7 +211,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Only the latch's sequential shape is described. The flip-flop, the hit latch and the counter bit need other capture and output edges, and the block's kit cells need constraints at the cold corners.
      - medium
      - These come with those cells and with the block. The characteriser reads the latch's shape from the cell's ``latch`` table, and a new shape gets its own table.
-     - Not built yet (pending rows of ru_culg_dff_1, ru_hit_lat_1, ru_cnt_bit_1 and ``rulix:routed:run``).
+     - Partly built. The counter bit's shape is read from its ``register`` table, and signoff's liberty and arcs items of ru_cnt_bit_1 pass at the four corners in CI. The flip-flop, the hit latch and the block are not built yet (pending rows of ru_culg_dff_1, ru_hit_lat_1 and ``rulix:routed:run``).
    * - D11
      - The reference judges only the median, so a wrong column could pass, and the kit cells might not share the index points of sg13g2_inv_1.
      - medium

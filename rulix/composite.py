@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -14,7 +14,7 @@ import klayout.db as db
 from rulix import landing, lef, place
 from rulix.layout import rectangles, write_gds
 from rulix.netlist import Cell, NetlistError, Part, load
-from rulix.tech import DBU, LayoutError, Rules, Template, manufacturing_grid, read_json, snap_down, snap_up
+from rulix.tech import DBU, LayoutError, Rules, Template, manufacturing_grid, read_json, snap_up
 
 GENERATOR = "rulix.composite"
 # Layers that name the part rather than draw it; the composite draws its own
@@ -448,6 +448,12 @@ def read_part(name: str, folders: list[Path]) -> db.Layout:
     raise LayoutError(f"no layout of {name} in {', '.join(str(f) for f in folders)}")
 
 
+def part_entry(part: Part, sites: int, path: str) -> dict:
+    chosen = place.committed(part.cell)
+    return {"name": part.name, "cell": part.cell.name, "sites": sites, "path": path,
+            "search_tries": chosen.tries, "search_seconds": chosen.search_seconds}
+
+
 def record_entry(cell: Cell, placed_widths: dict, joins: dict, sites: int, seconds: float,
                  paths: dict) -> dict:
     return {
@@ -455,9 +461,7 @@ def record_entry(cell: Cell, placed_widths: dict, joins: dict, sites: int, secon
         "sites": sites,
         "pdkmaster_stopped": "",
         "seconds": round(seconds, 1),
-        "parts": [{"name": part.name, "cell": part.cell.name, "sites": placed_widths[part.name],
-                   "path": paths[part.cell.name], "search_tries": place.committed(part.cell).tries,
-                   "search_seconds": place.committed(part.cell).search_seconds} for part in cell.parts],
+        "parts": [part_entry(part, placed_widths[part.name], paths[part.cell.name]) for part in cell.parts],
         "joins": joins,
     }
 

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from rulix.netlist import Cell
 from rulix.place import Placement
-from rulix.route import Fixed, Router, RoutingFailed
-from rulix.tech import DBU, Rules, Template, manufacturing_grid, snap_down, snap_up
+from rulix.route import Fixed, Router
+from rulix.tech import DBU, Rules, Template, snap_down, snap_up
 
 RAILS = ("VDD", "VSS")
 RAIL_OF_ROW = {"nmos": "VSS", "pmos": "VDD"}
@@ -149,39 +149,6 @@ def frame_shapes(routed: Routed) -> dict[str, db.Region]:
     }
 
 
-def close_device_notches(routed: Routed, metal: db.Region, rounds: int = 4) -> db.Region:
-    """Fills the spaces narrower than M1.b between a net's wiring and the device pads it reaches.
-
-    A device's contact pad may reach further than the router's own model of
-    it, so a notch that tidying closed on the wiring can open again beside it,
-    corner to corner, where closing does not reach. Each round patches every
-    such space at least M1.a wide, which may leave a smaller notch for the next.
-    """
-    grid = manufacturing_grid()
-    space, least = routed.rules["M1.b"], routed.rules["M1.a"]
-    metal = metal.merged()
-    for _ in range(rounds):
-        patches = db.Region()
-        for net, layers in routed.regions.items():
-            if "m1" not in layers:
-                continue
-            own = metal.interacting(layers["m1"])
-            for pair in own.space_check(space).each():
-                box = pair.bbox()
-                box = db.Box(snap_down(box.left, grid), snap_down(box.bottom, grid),
-                             snap_up(box.right, grid), snap_up(box.top, grid))
-                patch = box.enlarged(snap_up(max(0, least - box.width()) / 2, grid),
-                                     snap_up(max(0, least - box.height()) / 2, grid))
-                if not (metal - own).interacting(db.Region(patch.enlarged(space - 1, space - 1))).is_empty():
-                    raise RoutingFailed(f"net {net}: no room to fill a Metal1 notch beside a device pad at {patch}",
-                                        (net,))
-                patches.insert(patch)
-        if patches.is_empty():
-            return metal
-        metal = (metal + patches).merged()
-    raise RoutingFailed(f"Metal1 notches beside device pads remain after {rounds} rounds of filling")
-
-
 def assemble(routed: Routed, devices: dict[str, db.Region]) -> db.Layout:
     """One cell from the drawn devices, the template's frame and the router's wires and vias."""
     layers = frame_shapes(routed)
@@ -190,7 +157,6 @@ def assemble(routed: Routed, devices: dict[str, db.Region]) -> db.Layout:
     for name in DRAWN.values():
         layers[name] = layers.get(name, db.Region()) + wiring(routed, name)
     layers["Via1"] = boxes(routed_cuts(routed, "via1"))
-    layers["Metal1"] = close_device_notches(routed, layers["Metal1"])
 
     layout = db.Layout()
     layout.dbu = DBU

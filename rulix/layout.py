@@ -298,13 +298,28 @@ def net_regions(router: Router, drawing: Drawing, paths: dict[str, set[int]]) ->
     return regions
 
 
+# Each layer that tidying mends, with its width and space rules
+TIDIED = (("poly", "Gat.a", "Gat.b"), ("m1", "M1.a", "M1.b"), ("m2", "M2.a", "M2.b"))
+
+
 def close_gaps(regions, rules: Rules, grid: int) -> None:
-    """Fills notches and gaps inside one net that are narrower than the layer's space."""
-    for layers in regions.values():
-        for layer, name in (("poly", "Gat.b"), ("m1", "M1.b"), ("m2", "M2.b")):
-            if layer in layers:
-                size = snap_up(rules[name] / 2, grid)
-                layers[layer] = (layers[layer].sized(size).sized(-size) | layers[layer]).merged()
+    """Fills notches and gaps inside one net that are narrower than the layer's space.
+
+    Closing fills those that face each other. Two pieces that meet corner to
+    corner, closer than the space, are left by it, so each such space gets a
+    patch at least the layer's width.
+    """
+    for layer, width_rule, space_rule in TIDIED:
+        least, space = rules[width_rule], rules[space_rule]
+        size = snap_up(space / 2, grid)
+        for net, layers in regions.items():
+            if layer not in layers:
+                continue
+            layers[layer] = (layers[layer].sized(size).sized(-size) | layers[layer]).merged()
+            corners = layers[layer].space_check(space)
+            if not corners.is_empty():
+                patches = patches_over(regions, net, layer, corners, least, space, grid, "fill a corner notch")
+                layers[layer] = (layers[layer] + patches).merged()
 
 
 def tidy(regions, rules: Rules, grid: int) -> None:
@@ -317,30 +332,37 @@ def tidy(regions, rules: Rules, grid: int) -> None:
 
 def mend_widths(regions, rules: Rules, grid: int) -> None:
     """Widens the thin bridges that closing leaves where two pieces of a net barely face each other."""
-    for layer, width_rule, space_rule in (("poly", "Gat.a", "Gat.b"), ("m1", "M1.a", "M1.b"), ("m2", "M2.a", "M2.b")):
+    for layer, width_rule, space_rule in TIDIED:
         least, space = rules[width_rule], rules[space_rule]
         for net, layers in regions.items():
             if layer not in layers:
                 continue
             thin = layers[layer].width_check(least)
-            if thin.is_empty():
-                continue
-            foreign = db.Region()
-            for other, other_layers in regions.items():
-                if other != net:
-                    foreign += other_layers.get(layer, db.Region())
-            patches = db.Region()
-            for pair in thin.each():
-                box = pair.bbox()
-                box = db.Box(snap_down(box.left, grid), snap_down(box.bottom, grid),
-                             snap_up(box.right, grid), snap_up(box.top, grid))
-                grow_x = snap_up(max(0, least - box.width()) / 2, grid)
-                grow_y = snap_up(max(0, least - box.height()) / 2, grid)
-                patch = box.enlarged(grow_x, grow_y)
-                if not foreign.interacting(db.Region(patch.enlarged(space - 1, space - 1))).is_empty():
-                    raise RoutingFailed(f"net {net}: no room to widen a thin {layer} bridge at {patch}", (net,))
-                patches.insert(patch)
-            layers[layer] = (layers[layer] + patches).merged()
+            if not thin.is_empty():
+                patches = patches_over(regions, net, layer, thin, least, space, grid, "widen a thin bridge")
+                layers[layer] = (layers[layer] + patches).merged()
+
+
+def patches_over(regions, net: str, layer: str, pairs: db.EdgePairs, least: int, space: int, grid: int,
+                 what: str) -> db.Region:
+    """A patch at least the layer's width over each edge pair of the net, kept the layer's space from every
+    other net."""
+    foreign = db.Region()
+    for other, other_layers in regions.items():
+        if other != net:
+            foreign += other_layers.get(layer, db.Region())
+    patches = db.Region()
+    for pair in pairs.each():
+        box = pair.bbox()
+        box = db.Box(snap_down(box.left, grid), snap_down(box.bottom, grid),
+                     snap_up(box.right, grid), snap_up(box.top, grid))
+        grow_x = snap_up(max(0, least - box.width()) / 2, grid)
+        grow_y = snap_up(max(0, least - box.height()) / 2, grid)
+        patch = box.enlarged(grow_x, grow_y)
+        if not foreign.interacting(db.Region(patch.enlarged(space - 1, space - 1))).is_empty():
+            raise RoutingFailed(f"net {net}: no room to {what} of {layer} at {patch}", (net,))
+        patches.insert(patch)
+    return patches
 
 
 def rectangles(region: db.Region) -> list[tuple[int, int, int, int]]:

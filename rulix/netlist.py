@@ -66,6 +66,30 @@ class Cell:
         return seen
 
 
+def rail_ports(path: Path, data: dict) -> tuple:
+    ports = tuple(data["ports"])
+    for rail in ("VDD", "VSS"):
+        if rail not in ports:
+            raise NetlistError(f"{path}: no {rail} port")
+    return ports
+
+
+def check_case(path: Path, nets: set) -> None:
+    # SPICE folds case, so an inner q would be joined to a port Q.
+    folded = {}
+    for net in sorted(nets):
+        other = folded.setdefault(net.lower(), net)
+        if other != net:
+            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
+
+
+def described(data: dict, ports: tuple) -> dict:
+    """The fields that every cell's toml gives the same way."""
+    return {"name": data["name"], "ports": ports, "inputs": tuple(data.get("inputs", ())),
+            "outputs": tuple(data.get("outputs", ())), "function": dict(data.get("function", {})),
+            "legal": data.get("legal", "")}
+
+
 def part_path(composite: Path, name: str) -> Path:
     """A part's toml, from the composite's parts folder or, for a library cell, beside the composite."""
     for folder in (composite.parent / "parts", composite.parent):
@@ -81,10 +105,7 @@ def load_composite(path: Path, data: dict) -> Cell:
             raise NetlistError(f"{path}: no '{key}'")
     if "device" in data or "placement" in data:
         raise NetlistError(f"{path}: a composite has parts, and no devices or placement of its own")
-    ports = tuple(data["ports"])
-    for rail in ("VDD", "VSS"):
-        if rail not in ports:
-            raise NetlistError(f"{path}: no {rail} port")
+    ports = rail_ports(path, data)
 
     parts, names, ends = [], set(), {}
     for entry in data["part"]:
@@ -116,11 +137,7 @@ def load_composite(path: Path, data: dict) -> Cell:
     for net, found in ends.items():
         if net not in ports and len(found) < 2:
             raise NetlistError(f"{path}: net {net} reaches only {found[0]}")
-    folded = {}
-    for net in sorted(ends):
-        other = folded.setdefault(net.lower(), net)
-        if other != net:
-            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
+    check_case(path, set(ends))
 
     # A port's pin is every part pin on its net, since the joins connect them
     pins = {port: tuple(ends[port]) for port in ports if port not in ("VDD", "VSS")}
@@ -128,12 +145,7 @@ def load_composite(path: Path, data: dict) -> Cell:
     register = sequential_table(data, "register", ("state", "next", "master", "slave"), ("master", "slave"), path)
 
     return Cell(
-        name=data["name"],
-        ports=ports,
-        inputs=tuple(data.get("inputs", ())),
-        outputs=tuple(data.get("outputs", ())),
-        function=dict(data.get("function", {})),
-        legal=data.get("legal", ""),
+        **described(data, ports),
         devices=(),
         register=dict(register) if register is not None else None,
         parts=tuple(parts),
@@ -192,18 +204,9 @@ def load(path: Path) -> Cell:
         names.add(device.name)
         devices.append(device)
 
-    ports = tuple(data["ports"])
-    for rail in ("VDD", "VSS"):
-        if rail not in ports:
-            raise NetlistError(f"{path}: no {rail} port")
+    ports = rail_ports(path, data)
     used = {net for d in devices for net in (d.drain, d.gate, d.source)}
-
-    # SPICE folds case, so an inner q would be joined to a port Q.
-    folded = {}
-    for net in sorted(used | set(ports)):
-        other = folded.setdefault(net.lower(), net)
-        if other != net:
-            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
+    check_case(path, used | set(ports))
     for port in ports:
         if port not in used and port not in ("VDD", "VSS"):
             raise NetlistError(f"{path}: port {port} connects to no device")
@@ -211,12 +214,7 @@ def load(path: Path) -> Cell:
     latch = sequential_table(data, "latch", ("state", "enable", "data"), ("enable", "data"), path)
 
     return Cell(
-        name=data["name"],
-        ports=ports,
-        inputs=tuple(data.get("inputs", ())),
-        outputs=tuple(data.get("outputs", ())),
-        function=dict(data.get("function", {})),
-        legal=data.get("legal", ""),
+        **described(data, ports),
         devices=tuple(devices),
         latch=dict(latch) if latch is not None else None,
         placement=data.get("placement"),

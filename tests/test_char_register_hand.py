@@ -60,7 +60,7 @@ def ramp(start: float, middle: float, slew: float, rising: bool, vdd: float) -> 
 
 def second_simulation(folder: Path, path: Path, setups: list) -> list:
     """Q's and Q_N's waveforms with EN rising each given time before PHI1 falls, from a deck
-    written here with the cleared state set on the slave's nodes by hand."""
+    written here apart from rulix.char, with the cleared state set on the slave's nodes by its own .ic."""
     corner = tt()
     models = spice_run.kit_folder() / "models"
     vdd = corner.vdd

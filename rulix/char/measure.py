@@ -224,12 +224,22 @@ def clock_run(job: Job) -> dict:
 
 
 # CONSTRAINTS
-def bisect(trial, lows: list, highs: list, steps: int) -> float:
-    """Halves each point's bracket steps times, keeping the working end in highs, and returns the core-seconds."""
-    seconds = 0.0
+def search(run, points: list, lows: list, highs: list, steps: int, where) -> float:
+    """Checks that each point fails at its low end and works at its high end, then halves its bracket steps
+    times, keeping the working end in highs. run(points, values, reference, tag) runs one deck, and the
+    high ends' delays are the reference for the steps. Returns the core-seconds."""
+    trial = run(points + points, lows + highs, None, "bracket")
+    seconds = trial["seconds"]
+    reference = trial["delays"][len(points):]
+    for index, point in enumerate(points):
+        if trial["works"][index]:
+            raise CharError(f"{where(point)}: the cell works at {lows[index]:g} ns, the lower end of the search")
+        if not trial["works"][len(points) + index]:
+            raise CharError(f"{where(point)}: the cell fails at {highs[index]:g} ns, the upper end of the search")
+
     for step in range(steps):
         middles = [(a + b) / 2 for a, b in zip(lows, highs)]
-        result = trial(middles, f"step{step}")
+        result = run(points, middles, reference, f"step{step}")
         seconds += result["seconds"]
         for index, works in enumerate(result["works"]):
             if works:
@@ -249,19 +259,8 @@ def constraint_run(job: Job) -> dict:
     low, high = bracket(job)
     lows, highs = [low] * len(points), [high] * len(points)
 
-    # BRACKET
-    trial = trial_run(job, points + points, lows + highs, None, "bracket")
-    seconds = trial["seconds"]
-    reference = trial["delays"][len(points):]
-    for index, point in enumerate(points):
-        if trial["works"][index]:
-            raise CharError(f"{job.name} at {point}: the cell works at {low:g} ns, the lower end of the search")
-        if not trial["works"][len(points) + index]:
-            raise CharError(f"{job.name} at {point}: the cell fails at {high:g} ns, the upper end of the search")
-
-    # BISECTION
-    seconds += bisect(lambda middles, label: trial_run(job, points, middles, reference, label),
-                      lows, highs, BISECTION_STEPS)
+    seconds = search(lambda *run: trial_run(job, *run), points, lows, highs, BISECTION_STEPS,
+                     lambda point: f"{job.name} at {point}")
 
     values = {}
     for (d, e, level), value in zip(points, highs):
@@ -273,11 +272,16 @@ def constraint_run(job: Job) -> dict:
 
 def bracket(job: Job) -> tuple[float, float]:
     slowest = full(max(job.slews + job.related_slews))
-    if job.kind == "setup":
-        return -slowest, 2 * slowest + 2.0
-    if job.kind == "hold":
-        return -2 * slowest - 2.0, slowest + 1.0
+    if job.kind in ("setup", "hold"):
+        return setup_hold_bracket(job.kind, slowest)
     return full(min(job.related_slews)) / 10, 2 * slowest + 3.0
+
+
+def setup_hold_bracket(kind: str, slowest: float) -> tuple[float, float]:
+    """Ends of the search that must fail and work, from the full ramp of the slowest edge."""
+    if kind == "setup":
+        return -slowest, 2 * slowest + 2.0
+    return -2 * slowest - 2.0, slowest + 1.0
 
 
 def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict:
@@ -337,33 +341,17 @@ def register_constraint_run(job: Job) -> dict:
     deck a step. A race is a next-state pin, setup or hold, its edge and the side state at
     which the pin decides the next state, all from the job's stored level."""
     points = [(race, d, e) for race in job.races for d in job.slews for e in job.related_slews]
-    ends = [register_bracket(race[1], d, e) for race, d, e in points]
+    ends = [setup_hold_bracket(race[1], full(max(d, e))) for race, d, e in points]
     lows, highs = [low for low, _ in ends], [high for _, high in ends]
 
-    # BRACKET
-    trial = register_trial_run(job, points + points, lows + highs, None, "bracket")
-    seconds = trial["seconds"]
-    reference = trial["delays"][len(points):]
-    for index, (race, d, e) in enumerate(points):
-        where = f"{job.name}, {race[1]} of {race[0]} {'rising' if race[2] else 'falling'} at {dict(race[3])}, {(d, e)}"
-        if trial["works"][index]:
-            raise CharError(f"{where}: the cell works at {lows[index]:g} ns, the lower end of the search")
-        if not trial["works"][len(points) + index]:
-            raise CharError(f"{where}: the cell fails at {highs[index]:g} ns, the upper end of the search")
+    def where(point):
+        (pin, kind, rising, side), d, e = point
+        return f"{job.name}, {kind} of {pin} {'rising' if rising else 'falling'} at {dict(side)}, {(d, e)}"
 
-    # BISECTION
-    seconds += bisect(lambda middles, label: register_trial_run(job, points, middles, reference, label),
-                      lows, highs, REGISTER_STEPS)
+    seconds = search(lambda *run: register_trial_run(job, *run), points, lows, highs, REGISTER_STEPS, where)
 
     values = [(race, d, e, value) for (race, d, e), value in zip(points, highs)]
     return {"job": job.name, "kind": "constraints", "stored": job.stored, "values": values, "seconds": seconds}
-
-
-def register_bracket(kind: str, d_slew: float, e_slew: float) -> tuple[float, float]:
-    slowest = full(max(d_slew, e_slew))
-    if kind == "setup":
-        return -slowest, 2 * slowest + 2.0
-    return -2 * slowest - 2.0, slowest + 1.0
 
 
 def register_trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict:

@@ -55,9 +55,9 @@ Rules come from c4m-pdk-ihpsg13g2 and the kit's DRC rule values, merged into one
 - The PDKMaster path draws every transistor, diffusion contact and gate contact with PDKMaster primitives of the c4m-pdk-ihpsg13g2 technology at the placer's positions, and exports them with pdkmaster.io.klayout. The rails, taps, NWell and pSD come from the template, and the router's GatPoly, Metal1, Via1 and Metal2 are added to the exported devices.
 - The klayout.db path draws the same placement and wires with klayout.db shapes from the rule table alone. It builds a cell when the PDKMaster path stops.
 
-PDKMaster takes three values from its technology with no parameter to set them: the GatPoly end cap (Gat.c), the contact size (Cnt.a) and the NWell enclosure of a PMOS (NW.c). Where the rule table asks more than the technology draws, the PDKMaster path stops with the rule's name. Where the technology draws more, the placement and the router plan with the technology's value. Every other value, such as the implant enclosures, the contact enclosures and pitch and the diffusion beyond a gate, is passed in from the table. After export the path compares what PDKMaster drew with what the placement and the router planned, and stops where Activ, GatPoly, Cont or Metal1 differ, or where PDKMaster's pSD or NWell leaves the template's bands. A contact pad that PDKMaster draws longer than the router's model of it can leave a Metal1 space narrower than M1.b inside one net, corner to corner with the net's wiring. Such a space is filled, and the cell stops where the fill would come within M1.b of another net.
+PDKMaster takes three values from its technology with no parameter to set them: the GatPoly end cap (Gat.c), the contact size (Cnt.a) and the NWell enclosure of a PMOS (NW.c). Where the rule table asks more than the technology draws, the PDKMaster path stops with the rule's name. Where the technology draws more, the placement and the router plan with the technology's value. Every other value, such as the implant enclosures, the contact enclosures and pitch and the diffusion beyond a gate, is passed in from the table. After export the path compares what PDKMaster drew with what the placement and the router planned, and stops where Activ, GatPoly, Cont or Metal1 differ, or where PDKMaster's pSD or NWell leaves the template's bands.
 
-The router is a negotiated-congestion router on GatPoly and Metal1, offering Metal2 (declared as OBS in the LEF) only when Metal1 cannot close. The placement search ranks placements by width and then by the most nets that cross one gap between gate columns, and tries a placement and its mirror image once. It offers Metal2 from the first Metal1-only try that ends with more than three nets in conflict, ranks each placement at its own width and at up to four sites more, gives each width at most 12 tries before it moves one site wider, and stops after 60 tries. All three built cells use Metal2. tests/test_layout.py shows that a lowered Metal1 space in the rule table changes the drawn ru_culg_nand3_1.
+The router is a negotiated-congestion router on GatPoly and Metal1, offering Metal2 (declared as OBS in the LEF) only when Metal1 cannot close. The placement search ranks placements by width and then by the most nets that cross one gap between gate columns, and tries a placement and its mirror image once. It offers Metal2 from the first Metal1-only try that ends with more than three nets in conflict, ranks each placement at its own width and at up to four sites more, gives each width at most 12 tries before it moves one site wider, and stops after 60 tries. All three built cells use Metal2. tests/test_layout.py shows that a lowered Metal1 space in the rule table changes the drawn ru_culg_nand3_1. After routing, each net's GatPoly, Metal1 and Metal2 are tidied. Closing fills the gaps and notches narrower than the layer's space where two pieces of a net face each other. Where two pieces meet corner to corner closer than the space, a patch at least the layer's width fills the space, and a try stops where the patch would come within the space of another net.
 
 ## Pin access
 
