@@ -1,0 +1,23 @@
+current_design pixel_counter
+
+# CLOCK
+set period 20.0
+create_clock -name clock -period $period [get_ports CLK]
+
+# Each phase is timed from CLK through its own NOR gate. The cross-coupling
+# input of each gate only holds the phase low until the other has fallen, so
+# it is cut, and the loop is broken in the same place every run.
+set_disable_timing -from B -to Y [get_cells {phi1_gate phi2_gate}]
+
+# The hit latch and the acknowledge hold are NOR pairs whose feedback arcs
+# are cut for the same reason.
+set_disable_timing -from B -to Y [get_cells {hit_set hold_set}]
+
+# INPUTS AND OUTPUTS
+# HIT is asynchronous to CLK. The hit latch takes it and the synchroniser
+# samples the latch.
+set_false_path -from [get_ports HIT]
+
+set io_delay [expr {0.2 * $period}]
+set_input_delay $io_delay -clock clock [get_ports {RST SHUTTER SEL}]
+set_output_delay $io_delay -clock clock [get_ports {Q[*] OVF PAR OUT}]
