@@ -18,7 +18,7 @@ TYPICAL_LIBERTY := build/lib/rulix_tt_1p20V_25C.lib
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells place landings lib verilog readme views extract signoff bench-decks benches pytest test clean
+.PHONY: all setup template rules netlists cells place landings lib verilog readme views block extract signoff bench-decks benches pytest test clean
 
 # A recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -129,11 +129,26 @@ views: cells verilog readme bench-decks
 	cp build/doc/rules.md doc/rules.md
 	cp build/README.md README.md
 
+# BLOCK
+# OpenROAD-flow-scripts places and routes blocks/pixel_counter with the cells
+# and Liberty just built, in a run folder of its own that starts empty.
+export FLOW_HOME ?= /opt/orfs/flow
+BLOCK_RUN := build/block/work
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/pixel_counter/base
+
+block: cells lib | setup
+	rm -rf build/block
+	mkdir -p build/block
+	$(STEP) block sh -c '$(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/blocks/pixel_counter/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
+	  > build/block/flow.log 2>&1' || { tail -40 build/block/flow.log; exit 1; }
+	cp $(foreach view,odb gds v spef def sdc,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
+
 # SIGN-OFF
 extract: cells
 	$(STEP) extract signoff extract $(SIGNOFF_CONFIG) $(CELLS) $(REFERENCE_CELLS)
 
-signoff: cells netlists verilog readme bench-decks landings
+signoff: cells netlists verilog readme bench-decks landings block
 	$(STEP) signoff signoff run $(SIGNOFF_CONFIG)
 
 benches: cells bench-decks

@@ -20,7 +20,7 @@ def rectangles(region: db.Region) -> list[db.Box]:
     for polygon in region.each_merged():
         for part in polygon.decompose_trapezoids():
             if not part.is_box():
-                raise LayoutError(f"a Metal1 or Metal2 shape is not Manhattan at {part.bbox()}")
+                raise LayoutError(f"a shape is not Manhattan at {part.bbox()}")
             boxes.append(part.bbox())
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
@@ -100,8 +100,11 @@ def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: 
                 lines += [f"        {rect(box, dbu)}" for box in rectangles(region)]
         lines += ["    END", f"  END {net}"]
 
+    # A cell's own cuts are obstructions too. The router does not see them
+    # otherwise, and one of its vias beside or over them breaks the cut width
+    # and space rules.
     obstruction = {"Metal1": metal1 - claimed}
-    for name in ("Metal2", "Metal3"):
+    for name in ("Via1", "Metal2", "Via2", "Metal3"):
         taken = db.Region()
         for layers in upper.values():
             taken += layers.get(name, db.Region())

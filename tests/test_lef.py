@@ -14,7 +14,7 @@ CELL = Cell(name="ru_lef_case", ports=("A", "Y", "VDD", "VSS"), inputs=("A",), o
             function={}, legal="", devices=())
 
 
-def case(label_a=True, boundary=True):
+def case(label_a=True, boundary=True, cut=False):
     """A 4-site cell with two pin bars, an inner wire, a Metal2 strap and both rails."""
     built = db.Layout()
     built.dbu = 0.001
@@ -33,6 +33,9 @@ def case(label_a=True, boundary=True):
         (860, 1200, 1020, 2400))
     put("Metal1.pin", *rails, (375, 1000, 585, 2000), (1335, 800, 1545, 1400))
     put("Metal2", (700, 2800, 1700, 3000))
+    if cut:
+        put("Metal1", (1400, 2800, 1700, 3000))
+        put("Via1", (1455, 2805, 1645, 2995))
     if boundary:
         put("prBoundary", (0, 0, 1920, 3780))
     if label_a:
@@ -87,6 +90,17 @@ def test_inner_metal1_and_all_metal2_are_obstructions():
         "    LAYER Metal2 ;",
         "      RECT 0.7 2.8 1.7 3 ;",
         "  END",
+    ]
+
+
+def test_cuts_are_obstructions_between_their_metals():
+    text = lef.text(case(cut=True), CELL, TEMPLATE, "case")
+    obs = section(text, "  OBS", "  END")
+    assert obs[4:8] == [
+        "    LAYER Via1 ;",
+        "      RECT 1.455 2.805 1.645 2.995 ;",
+        "    LAYER Metal2 ;",
+        "      RECT 0.7 2.8 1.7 3 ;",
     ]
 
 

@@ -1,0 +1,89 @@
+import re
+
+import pytest
+
+from conftest import CASES, ROOT
+from rulix import uses
+
+LIMITS = ROOT / "signoff" / "rulix.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+BLOCK_DEF = ROOT / "build" / "block" / "6_final.def"
+
+
+def stand_ins() -> dict[str, str]:
+    """Locked cells that a kit stand-in replaces in the block, from signoff/pending."""
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        match = re.match(r"plan:block:(\S+)\s+(.*)", line)
+        if match:
+            rows[match.group(1)] = match.group(2)
+    return rows
+
+
+# READER
+def test_components_are_counted_by_master():
+    found = uses.masters(CASES / "uses_block.def")
+    assert found == {"ru_cnt_bit_1": 2, "ru_culg_nand3_1": 1, "sg13g2_dlhq_1": 1, "sg13g2_fill_2": 1}
+
+
+def test_locked_cells_without_an_instance_are_named_in_lock_order():
+    found = uses.masters(CASES / "uses_block.def")
+    cells = ["ru_culg_lat_1", "ru_cnt_bit_1", "ru_culg_nand3_1", "ru_culg_xor3_1"]
+    assert uses.unused(cells, found) == ["ru_culg_lat_1", "ru_culg_xor3_1"]
+    assert uses.unused(list(reversed(cells)), found) == ["ru_culg_xor3_1", "ru_culg_lat_1"]
+
+
+def test_a_def_without_components_fails(tmp_path):
+    path = tmp_path / "empty.def"
+    path.write_text("VERSION 5.8 ;\nDESIGN empty ;\nEND DESIGN\n")
+    with pytest.raises(uses.UsesError, match="no COMPONENTS"):
+        uses.masters(path)
+
+
+def test_a_count_that_disagrees_with_the_list_fails(tmp_path):
+    path = tmp_path / "short.def"
+    path.write_text((CASES / "uses_block.def").read_text().replace("COMPONENTS 5 ;", "COMPONENTS 6 ;"))
+    with pytest.raises(uses.UsesError, match="declares 6 and lists 5"):
+        uses.masters(path)
+
+
+def test_a_garbled_component_line_fails(tmp_path):
+    path = tmp_path / "garbled.def"
+    path.write_text((CASES / "uses_block.def").read_text().replace("    - enable_gate", "    enable_gate"))
+    with pytest.raises(uses.UsesError, match="unparsed line"):
+        uses.masters(path)
+
+
+def test_an_unterminated_section_fails(tmp_path):
+    path = tmp_path / "open.def"
+    path.write_text((CASES / "uses_block.def").read_text().replace("END COMPONENTS\n", ""))
+    with pytest.raises(uses.UsesError, match="END"):
+        uses.masters(path)
+
+
+def test_a_missing_def_fails(tmp_path):
+    with pytest.raises(uses.UsesError):
+        uses.masters(tmp_path / "absent.def")
+
+
+def test_the_command_fails_and_names_the_unused_cells(capsys, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[library]\ncells = ["ru_cnt_bit_1", "ru_culg_lat_1"]\n')
+    assert uses.main([str(CASES / "uses_block.def"), "--limits", str(limits)]) == 1
+    assert "no instance of ru_culg_lat_1" in capsys.readouterr().out
+
+
+# THE ROUTED BLOCK
+# Each locked cell must have an instance of its own in the routed block. A
+# cell that a kit stand-in still replaces is a listed miss, with its pending
+# row as the reason, and it fails once the cell is placed so that the row is
+# removed with it.
+@pytest.mark.parametrize("cell", uses.locked_cells(LIMITS))
+def test_every_locked_cell_has_an_instance_in_the_block(cell):
+    assert BLOCK_DEF.exists(), f"{BLOCK_DEF} is missing; make block writes it"
+    placed = uses.masters(BLOCK_DEF).get(cell, 0) > 0
+    pending = stand_ins()
+    if cell in pending:
+        assert not placed, f"{cell} is placed in the block, so its plan:block row must go"
+        pytest.xfail(pending[cell])
+    assert placed, f"{cell} has no instance in the block"
