@@ -17,8 +17,9 @@ TYPICAL_LIBERTY := build/lib/rulix_tt_1p20V_25C.lib
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all setup template rules netlists cells place landings lib verilog readme views extract signoff bench-decks benches pytest test clean
+.PHONY: all setup template rules netlists cells place landings lib verilog readme views extract signoff bench-decks benches block-sim pytest test clean
 
 # A recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -139,11 +140,18 @@ signoff: cells netlists verilog readme bench-decks landings
 benches: cells bench-decks
 	signoff sim $(SIGNOFF_CONFIG) ratio
 
+# BLOCK SIMULATION
+# The pixel counter's netlist with the committed models of our cells and the kit's
+block-sim:
+	$(STEP) block-sim scripts/block-sim build/block-sim tb_pixel_counter \
+	  blocks/pixel_counter/tb_pixel_counter.v blocks/pixel_counter/pixel_counter.v \
+	  $(wildcard verilog/*.v) $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+
 # TESTS
 pytest: | setup
 	$(STEP) pytest $(PYTHON) -m pytest -q
 
-test: pytest signoff
+test: pytest block-sim signoff
 
 clean:
 	rm -rf build
