@@ -87,3 +87,20 @@ def test_every_locked_cell_has_an_instance_in_the_block(cell):
         assert not placed, f"{cell} is placed in the block, so its plan:block row must go"
         pytest.xfail(pending[cell])
     assert placed, f"{cell} has no instance in the block"
+
+
+# Clock tree synthesis clones the clock generator's inverters to their loads
+# and removes the originals, so a clone named NAME_N of the same master
+# stands for NAME.
+def test_every_instance_of_the_netlist_survives_the_flow():
+    netlist = (ROOT / "blocks" / "pixel_counter" / "pixel_counter.v").read_text()
+    written = dict((name, master) for master, name in
+                   re.findall(r"^\s+((?:ru|sg13g2)_\w+)\s+(\w+)\s*\(", netlist, re.M))
+    assert len(written) > 40
+    placed = dict(re.findall(r"^\s*-\s+(\S+)\s+(\S+)", BLOCK_DEF.read_text(), re.M))
+    lost = []
+    for name, master in written.items():
+        clones = [other for other in placed if re.fullmatch(rf"{name}(_\d+)?", other)]
+        if not clones or any(placed[clone] != master for clone in clones):
+            lost.append(name)
+    assert lost == []
