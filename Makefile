@@ -9,6 +9,8 @@ TOMLS := $(CELLS:%=cells/%.toml)
 SIGNOFF_CONFIG := signoff/rulix.toml
 # Cells laid out at once when make runs without -j
 LAYOUT_JOBS ?= $(shell nproc 2>/dev/null || echo 1)
+# ngspice runs at once in characterisation
+CHAR_JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 LAYOUT_CODE := $(addprefix rulix/,layout.py place.py route.py pdkmaster_path.py lef.py tech.py netlist.py drawing.py landing.py)
 LAYOUT_RECORDS := $(CELLS:%=build/layout/%.json)
 # Kit cells characterised beside the kit's own tables
@@ -18,7 +20,7 @@ TYPICAL_LIBERTY := build/lib/rulix_tt_1p20V_25C.lib
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup template rules netlists cells place landings lib verilog readme views extract signoff bench-decks benches pytest test clean
+.PHONY: all setup template rules netlists cells place landings lib verilog readme views extract signoff bench-decks benches block-sta block-carry pytest test clean
 
 # A recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -105,7 +107,7 @@ landings: cells
 # The extracted netlists of our cells and of the reference kit cells are
 # characterised at every corner, one ngspice run a worker.
 lib: extract | setup
-	$(STEP) characterisation $(PYTHON) -m rulix.char $(TOMLS) --kit-cells $(REFERENCE_CELLS)
+	$(STEP) characterisation $(PYTHON) -m rulix.char $(TOMLS) --kit-cells $(REFERENCE_CELLS) --jobs $(CHAR_JOBS)
 	$(STEP) reference $(PYTHON) -m rulix.char.reference $(REFERENCE_CELLS) --ours $(CELLS)
 
 verilog: lib | setup
@@ -138,6 +140,39 @@ signoff: cells netlists verilog readme bench-decks landings
 
 benches: cells bench-decks
 	signoff sim $(SIGNOFF_CONFIG) ratio
+
+# BLOCK TIMING
+# make block writes the routed block, build/block/6_final.*
+BLOCK := build/block
+BLOCK_ROUTED := $(BLOCK)/6_final.v $(BLOCK)/6_final.spef
+BLOCK_SDC := blocks/pixel_counter/constraint.sdc
+CHAR_CODE := $(wildcard rulix/char/*.py)
+# The kit ships no Liberty at the cold corners, so the kit cells of the routed
+# block are characterised there, into files of their own
+BLOCK_KIT_CORNERS := ss_cold sf_cold
+BLOCK_KIT_LIBERTY := $(BLOCK)/lib/sg13g2_rulix_ss_1p08V_m40C.lib $(BLOCK)/lib/sg13g2_rulix_sf_1p08V_m40C.lib
+# The carry ripple that sets the clock period: from PHI2 rising at the first
+# counter bit and at the synchroniser, into the overflow register's master
+CARRY_STARTS := counter_bit_0/PHI2 sync_slave/GATE
+CARRY_END := overflow_master/D
+
+# Rewritten only when the set of kit cells changes
+$(BLOCK)/kit_cells.txt: $(BLOCK)/6_final.v rulix/sta.py | setup
+	$(PYTHON) -m rulix.sta cells $< --out $@
+
+$(BLOCK_KIT_LIBERTY) &: $(BLOCK)/kit_cells.txt $(CHAR_CODE) signoff/rulix.limits.toml | setup
+	$(STEP) block-extract signoff extract $(SIGNOFF_CONFIG) $$(cat $<)
+	$(STEP) block-characterisation $(PYTHON) -m rulix.char --kit-cells $$(cat $<) --only $(BLOCK_KIT_CORNERS) \
+	  --kit-liberty $(BLOCK)/lib --work $(BLOCK)/char --jobs $(CHAR_JOBS)
+
+block-sta: $(BLOCK_ROUTED) $(BLOCK_KIT_LIBERTY) | setup
+	$(STEP) block-sta $(PYTHON) -m rulix.sta check --netlist $(BLOCK)/6_final.v --spef $(BLOCK)/6_final.spef \
+	  --sdc $(BLOCK_SDC) --kit-lib $(BLOCK)/lib --json $(BLOCK)/slack.json --reports $(BLOCK)/sta
+
+# Measures the ripple that constraint.sdc's period is set from
+block-carry: $(BLOCK_ROUTED) $(BLOCK_KIT_LIBERTY) | setup
+	$(PYTHON) -m rulix.sta carry --corner ss_cold --netlist $(BLOCK)/6_final.v --spef $(BLOCK)/6_final.spef \
+	  --sdc $(BLOCK_SDC) --kit-lib $(BLOCK)/lib --start $(CARRY_STARTS) --to $(CARRY_END)
 
 # TESTS
 pytest: | setup

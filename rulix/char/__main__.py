@@ -21,6 +21,7 @@ COARSE = (0, 2, 4)
 FULL_GRID = ("tt", "ss")
 REFERENCE_CORNERS = ("tt", "ss")
 GENERATOR = "rulix.char"
+KIT_LIBERTY_PREFIX = "sg13g2_"
 
 
 # INPUTS
@@ -62,16 +63,31 @@ def kit_index(kit: read.Group) -> tuple[tuple, tuple]:
     return tuple(table.index_1[i] for i in PICK), tuple(table.index_2[i] for i in PICK)
 
 
+def kit_role(corner: Corner, kit_liberty: Path | None) -> str | None:
+    """How the kit cells are run at a corner: as references beside the kit's own tables, in
+    full for a Liberty file of their own where the kit ships none and one is asked for, or
+    not at all."""
+    if corner.name in REFERENCE_CORNERS:
+        return "reference"
+    if kit_liberty is not None and corner.name not in KIT_FILES:
+        return "liberty"
+    return None
+
+
+def kit_liberty_path(folder: Path, corner: Corner) -> Path:
+    return Path(folder) / f"{KIT_LIBERTY_PREFIX}{corner.liberty_name}.lib"
+
+
 def grid(corner: Corner, slews: tuple, loads: tuple) -> tuple[tuple, tuple]:
     if corner.name in FULL_GRID:
         return slews, loads
     return tuple(slews[i] for i in COARSE), tuple(loads[i] for i in COARSE)
 
 
-def liberty_function(text: str, state: str | None) -> str:
+def liberty_function(text: str, state: str | None, liberty: bool = False) -> str:
     if state and text.replace(" ", "") in (f"!{state}", f"!({state})"):
         return f"{state}N"
-    return logic.Expression(text).bracketed()
+    return logic.Expression(text, liberty).bracketed()
 
 
 def kit_cell(kit: read.Group, name: str, netlist: Path) -> logic.Cell:
@@ -194,7 +210,7 @@ def cell_tables(cell: logic.Cell, outcomes: list, slews: tuple, loads: tuple, co
         clocks = (cell.register["master"], cell.register["slave"])
     tables = liberty.CellTables(
         name=cell.name, area=cell.area, inputs=cell.inputs, outputs=cell.outputs,
-        functions={out: liberty_function(cell.function[out], cell.state) for out in cell.outputs},
+        functions={out: liberty_function(cell.function[out], cell.state, cell.liberty) for out in cell.outputs},
         slews=slews, loads=loads, latch=cell.latch, clocks=clocks,
         constraint_slews=(register_constraint_slews(coarse),) if cell.register else coarse,
         register={**cell.register, "next": liberty_function(cell.register["next"], None)} if cell.register else None)
@@ -302,6 +318,8 @@ def main(argv=None) -> int:
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--lef", type=Path, default=Path("build/lef"))
     parser.add_argument("--lib", type=Path, default=Path("build/lib"))
+    parser.add_argument("--kit-liberty", type=Path, default=None,
+                        help="folder for the kit cells' own Liberty at the corners where the kit ships none")
     parser.add_argument("--work", type=Path, default=Path("build/char"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
@@ -343,9 +361,10 @@ def main(argv=None) -> int:
             found = plan(cell, corner, netlist, root, corner_slews, corner_loads, slews[0], False)
             groups[(cell.name, corner.name)] = len(found)
             jobs += found
-        if corner.name in REFERENCE_CORNERS:
+        role = kit_role(corner, args.kit_liberty)
+        if role:
             for cell, netlist in theirs:
-                found = plan(cell, corner, netlist, root, corner_slews, corner_loads, slews[0], True)
+                found = plan(cell, corner, netlist, root, corner_slews, corner_loads, slews[0], role == "reference")
                 groups[(cell.name, corner.name)] = len(found)
                 jobs += found
     jobs.sort(key=cost, reverse=True)
@@ -383,10 +402,11 @@ def main(argv=None) -> int:
         for corner in chosen:
             corner_slews, corner_loads = grid(corner, slews, loads)
             coarse = tuple(slews[i] for i in COARSE)
-            written = []
+            written, kit_written = [], []
+            role = kit_role(corner, args.kit_liberty)
             folder = args.work / "tables" / corner.name
             folder.mkdir(parents=True, exist_ok=True)
-            for cell, _ in ours + (theirs if corner.name in REFERENCE_CORNERS else []):
+            for cell, _ in ours + (theirs if role else []):
                 key = (cell.name, corner.name)
                 # Decks finish in any order, so they are put in order of name first
                 ordered = sorted(outcomes[key], key=lambda outcome: outcome["job"])
@@ -395,10 +415,17 @@ def main(argv=None) -> int:
                 (folder / f"{cell.name}.json").write_text(json.dumps(table_record(tables, seconds[key]), indent=1))
                 if cell.name in {c.name for c, _ in ours}:
                     written.append(tables)
+                elif role == "liberty":
+                    kit_written.append(tables)
             if written:
                 args.lib.mkdir(parents=True, exist_ok=True)
                 path = args.lib / f"{corner.liberty_name}.lib"
                 path.write_text(liberty.library_text(corner.liberty_name, corner, written, GENERATOR))
+                print(f"rulix.char: wrote {path}")
+            if kit_written:
+                path = kit_liberty_path(args.kit_liberty, corner)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(liberty.library_text(path.stem, corner, kit_written, GENERATOR))
                 print(f"rulix.char: wrote {path}")
         budget = {f"{cell} {corner}": round(value, 1) for (cell, corner), value in sorted(seconds.items())}
         (args.work / "seconds.json").write_text(json.dumps(budget, indent=1) + "\n")
