@@ -24,6 +24,10 @@ set_disable_timing -from B -to Y [get_cells {hit_set hold_set}]
 # samples the latch.
 set_false_path -from [get_ports HIT]
 
+# The block's own registers move as PHI2 rises and close as PHI1 falls, both
+# at CLK falling, and a two-phase neighbour drives and takes the ports the
+# same way. So the ports are timed from CLK falling, with a fifth of the
+# period outside the block.
 set io_delay [expr {0.2 * $period}]
-set_input_delay $io_delay -clock clock [get_ports {RST SHUTTER SEL}]
-set_output_delay $io_delay -clock clock [get_ports {Q[*] OVF PAR OUT}]
+set_input_delay $io_delay -clock clock -clock_fall [get_ports {RST SHUTTER SEL}]
+set_output_delay $io_delay -clock clock -clock_fall [get_ports {Q[*] OVF PAR OUT}]

@@ -25,6 +25,8 @@ The step fails on a line of OpenSTA's output that it cannot read, a missing sect
 
 The period is set by the eight-bit carry ripple at ss_cold. The ripple leaves as PHI2 rises, at the synchroniser's slave latch or at the first counter bit, and must reach the overflow register's master latch before that latch closes as PHI1 falls, a whole period later. `make block-carry` times both paths on the routed netlist. The slack against the closing edge grows one for one with the period, so the least period is the period less that slack. constraint.sdc gives the figures and the period it takes.
 
-## Open items
+## Ports
 
-The input and output delays are 0.2 of a period from CLK rising. SHUTTER therefore reaches the count enable 0.2 of a period after CLK rises and must ripple to the last counter bit before PHI1 falls, in 0.3 of a period, while the ripple from PHI2 has a whole period. At the period that the ripple sets, SHUTTER to counter_bit_7 is the worst setup path at every corner, and the parity path to PAR misses its output delay at ss, ss_cold and sf_cold. The four setup rows stand in signoff/pending. Hold is met at every corner.
+The block's own registers move as PHI2 rises and close as PHI1 falls, both at CLK falling, and we take a two-phase neighbour to drive and take the ports the same way. The input and output delays are therefore a fifth of the period from CLK falling. SHUTTER then reaches the count enable with four fifths of a period left to ripple to the last counter bit, and the parity has the same to reach PAR.
+
+In a run of `make block-sta` on the block routed at the first SDC's 20 ns period, with the period at 5.0 ns and the ports timed from CLK rising, SHUTTER had 0.3 of a period to ripple to the last counter bit, and it missed setup at every corner by 0.76 to 2.33 ns.
