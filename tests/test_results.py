@@ -471,7 +471,7 @@ def pin_access_text(landings=LANDINGS, study=STUDY):
 def test_pin_access_follows_the_area():
     text = render(REPORT, [("layout", 1.0, 0)], "run", KIT, RECORD, VALUES, *CHARACTERISATION, *PIN_ACCESS)
     assert text.index("## Area") < text.index("## Pin access") < text.index("## Ratioed pull-downs")
-    assert "build/landings.json, studies/pin_access/summary.json" in text.splitlines()[0]
+    assert "build/landings.json, build/block/figures.json, build/block/slack.json, studies/pin_access/summary.json" in text.splitlines()[0]
 
 
 def test_landings_are_tabulated_a_cell_a_row():
@@ -733,3 +733,59 @@ def test_command_without_a_pin_access_input_fails(tmp_path, build_inputs, capsys
 def test_seconds_key_without_a_corner_fails(tmp_path):
     with pytest.raises(ResultsError, match="not a cell and a corner"):
         read_seconds(write(tmp_path, "seconds.json", '{"ru_culg_lat_1": 3.0}'))
+
+
+# BLOCK
+BLOCK_CASES = Path(__file__).resolve().parent / "cases" / "results_block"
+
+
+def block_copy(tmp_path, name, change):
+    data = json.loads((BLOCK_CASES / name).read_text())
+    change(data)
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_block_section_gives_figures_masters_and_slack_of_each_corner():
+    block = results.read_block(BLOCK_CASES / "figures.json", BLOCK_CASES / "slack.json")
+    text = render(REPORT, [("block", 400.0, 0)], "run", KIT, RECORD, VALUES, *CHARACTERISATION, *PIN_ACCESS,
+                  block=block)
+    assert "## The pixel_counter block" in text
+    assert "| utilisation | 55.9 % |" in text
+    assert "| Rulix instances | 12 |" in text and "| kit instances | 26 |" in text and "| fill cells | 293 |" in text
+    assert "| detailed routing violations by iteration | 83, 37, 0 |" in text
+    assert "| ru_cnt_bit_1 | 8 |" in text and "| sg13g2_dlhq_1 | 4 |" in text
+    assert "The clock period is clock 5 ns." in text
+    # A slack just below zero keeps its sign
+    assert "| ss_cold | -0.0001 | SHUTTER to counter_bit_7/EN | 0.5305 | overflow_master to overflow_slave/D |" in text
+    assert text.index("## The pixel_counter block") < text.index("## Step times")
+
+
+def test_block_figures_without_the_utilisation_fail(tmp_path):
+    path = block_copy(tmp_path, "figures.json", lambda data: data.pop("utilisation"))
+    with pytest.raises(ResultsError, match="utilisation"):
+        results.read_block(path, BLOCK_CASES / "slack.json")
+
+
+def test_block_figure_that_is_not_a_number_fails(tmp_path):
+    path = block_copy(tmp_path, "figures.json", lambda data: data.update(route_wall_s="slow"))
+    with pytest.raises(ResultsError, match="no number"):
+        results.read_block(path, BLOCK_CASES / "slack.json")
+
+
+def test_slack_of_a_corner_without_its_hold_path_fails(tmp_path):
+    path = block_copy(tmp_path, "slack.json", lambda data: data["corners"]["tt"].pop("hold"))
+    with pytest.raises(ResultsError, match="tt has no hold path"):
+        results.read_block(BLOCK_CASES / "figures.json", path)
+
+
+def test_slack_without_corners_fails(tmp_path):
+    path = block_copy(tmp_path, "slack.json", lambda data: data.update(corners={}))
+    with pytest.raises(ResultsError, match="no corners"):
+        results.read_block(BLOCK_CASES / "figures.json", path)
+
+
+def test_missing_slack_file_fails(tmp_path):
+    with pytest.raises(ResultsError):
+        results.read_block(BLOCK_CASES / "figures.json", tmp_path / "slack.json")
