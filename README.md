@@ -9,7 +9,7 @@ Both commands do all set-up on a fresh machine, including a virtual environment 
 | command | what it does |
 |---|---|
 | `make signoff` | builds the library (template, rules, netlists, layout, LEF, extraction, Liberty, Verilog) under build/ and runs the whole sign-off |
-| `make test` | runs pytest, then the same build and sign-off |
+| `make test` | runs the block's simulation, the same build and sign-off with the block placed and routed, the block's timing, then pytest |
 
 `make views` copies the built netlists, LEF, Liberty, Verilog, the ratio bench's deck, doc/rules.md and the README with its cell table to cells/, lef/, lib/, verilog/, benches/, doc/ and the top folder for a commit. The sign-off compares those committed copies with the ones just built, so a stale view fails.
 
@@ -22,9 +22,11 @@ Two design steps write into a cell's toml and are not run by CI. Their results a
 
 `make lib` extracts the cells with `signoff extract` and characterises them with `rulix.char` at tt, ss, ss_cold and sf_cold, one Liberty file a corner in build/lib. It also characterises sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dlhq_1 at tt and ss and prints how far their tables lie from the kit's own. `make verilog` writes each cell's Verilog model with a specify block from the typical Liberty file. doc/characterisation.md describes the method.
 
+`make block` places and routes blocks/pixel_counter with OpenROAD-flow-scripts, from the cells, LEF and Liberty just built, and writes build/block/6_final.odb, .gds, .def, .v and .spef for signoff's routed check. `make block-sim` runs the block's Icarus Verilog test on the committed Verilog models. `make block-sta` characterises the kit cells that the routed block uses at ss_cold and sf_cold and times the block at the four corners in OpenSTA. blocks/pixel_counter/README.md describes the block and doc/timing.md its timing.
+
 ## Tools
 
-The project needs the machine's `signoff` command, with Magic, Netgen, KLayout and ngspice on PATH and the IHP kit in `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/rulix.toml` judges DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs, the specification rows, rebuilt views, goals and faults. Rulix writes no check that signoff makes. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every item that is not met yet stands in `signoff/pending` with its reason. CI prints that list after every run.
+The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice, OpenROAD, OpenSTA and Icarus Verilog on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` (by default /opt/orfs/flow) and the IHP kit in `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/rulix.toml` judges DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs, the specification rows, rebuilt views, goals and faults. Rulix writes no check that signoff makes. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every item that is not met yet stands in `signoff/pending` with its reason. CI prints that list after every run.
 
 signoff/rulix.limits.toml is the specification's part and is a locked copy. signoff/rulix.toml holds what follows the implementation.
 
@@ -104,12 +106,13 @@ These figures come from the run of `studies/flexcell/run.sh` started on 2026-12-
 
 | folder | holds |
 |---|---|
-| rulix/ | template reader, rule table, netlist writer, sizing script, placer, placement search, router, the two layout paths, the composite layout, LEF writer, landing check, Verilog and README table writers, the results writer, and the characteriser in rulix/char |
+| rulix/ | template reader, rule table, netlist writer, sizing script, placer, placement search, router, the two layout paths, the composite layout, LEF writer, landing check, Verilog and README table writers, the results writer, the block's figures, use check and timing reader, and the characteriser in rulix/char |
 | cells/ | one .toml and one generated .spice per cell, and the parts' tomls in cells/parts/ |
 | lef/, lib/, verilog/ | committed views |
 | benches/ | the ratio bench's deck (written by rulix.size) and the hand check of the sizing |
+| blocks/pixel_counter/ | the block's structural netlist, its test, SDC and ORFS configuration |
 | signoff/ | rulix.toml, rulix.limits.toml (locked copy), pending |
 | tests/ | pytest, with cases/ for our own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
-| doc/ | design_review.rst, characterisation.md, rules.md (generated), results.md (generated), sizing.md |
+| doc/ | design_review.rst, characterisation.md, rules.md (generated), results.md (generated), sizing.md, timing.md |
 | studies/flexcell/ | the drc run on c4m-flexcell's stock cells and its report |
 | studies/pin_access/ | an ORFS block of our cells among kit cells, routed to show pin access, and its report |
