@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. After the characterisation landed, the plan gained the counter bit built from parts and the pixel counter block, and a review of those by one fresh reviewer, who read the committed latch's LEF and ran ``signoff validate`` on a scratch configuration, added E1 to E5. The composite step, which builds the counter bit from parts, had a review by one fresh reviewer who was given only the requirements and the plan, which added F1 to F9. F10 to F12 came from building the cell. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. After the characterisation landed, the plan gained the counter bit built from parts and the pixel counter block, and a review of those by one fresh reviewer, who read the committed latch's LEF and ran ``signoff validate`` on a scratch configuration, added E1 to E5. The composite step, which builds the counter bit from parts, had a review by one fresh reviewer who was given only the requirements and the plan, which added F1 to F9. F10 to F12 came from building the cell. Building the first version of the pixel_counter block added G1 to G9. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +226,12 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The OVF register had no reset and took OVF or CO7, so the 256th hit wrapped Q to 00, OVF then stayed high through any RST, and in simulation OVF started at X and never cleared.
      - high
      - The OVF register's next state is !RST & (OVF | CO7), from the TG LUT. The 256th hit wraps Q to 00 and sets OVF, which stops the count, so Q = 00 with OVF high reads 256.
-     - Not built yet. The block's Icarus test, with power-up, RST and one hit giving 01, and 300 hits, RST and three hits giving 03 with OVF low (pending ``rulix:routed:run``).
+     - ``make block-sim`` in CI, with RST and one hit giving 01, and 300 hits, RST and three hits giving 03 with OVF low. The OVF logic is kit gates until ru_tg_lut3_1 is built (pending ``plan:block:ru_tg_lut3_1``).
    * - E2
      - The hit latch was set by the level of HIT and cleared for one clock by the acknowledge, so a HIT held for five clock periods counted three times.
      - high
      - The latch is held clear after its acknowledge until HIT has fallen, so a pulse counts once however long it lasts.
-     - Not built yet. The block's Icarus cases with HIT held for 0.3, 1, 3 and 10 periods, each giving one count (pending ``rulix:routed:run``).
+     - ``make block-sim`` in CI, with HIT held for 0.3, 1, 3 and 10 periods, each giving one count. The hold is two kit NOR gates and an OR3 beside the hit latch's stand-in (row G6).
    * - E3
      - In the committed ru_culg_lat_1 a Metal2 strip of another net covered the whole D_N pin, so D_N had no Via1 landing for ORFS, which routes from Metal2 down, nor for a composite's join. ORFS stopped with DRT-0073 on that pin, on ru_culg_xor3_1's A_N and on ru_culg_nand3_1's Y_N. Our own count later found 12 of the 22 signal pins short of two landings.
      - high
@@ -241,12 +241,12 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - The latch appeared in the block only inside the counter bit and the flip-flop, and signoff's routed check counts a cell as used only where the DEF has it as a component, so the latch's use item could never pass.
      - high
      - Every library cell has an instance of its own in the block. A read-out latch holds OUT.
-     - Not built yet. The routed check's use items, and a test that compares the block's cell masters with the locked cell list (pending ``rulix:routed:run``).
+     - The routed check's use items, which pass for the four cells built, and ``tests/test_block_uses.py``, which lists each locked cell without an instance of its own as a miss with its ``plan:block`` row.
    * - E5
      - A configuration listing only the cells built so far was refused by ``signoff validate``, because the locked limits set the cell list.
      - medium
      - The lock keeps all eleven cells. Routed stays pending until every cell is in the block, and m1_space_low stays a 'tool:' row until every cell is built.
-     - ``tests/test_signoff_config.py`` runs ``signoff validate`` on the committed configuration, and on a copy that sets the cell list again, which must be refused. The reasons of ``rulix:routed:run`` and ``rulix:faults:m1_space_low`` in ``signoff/pending``.
+     - ``tests/test_signoff_config.py`` runs ``signoff validate`` on the committed configuration, and on a copy that sets the cell list again, which must be refused. The reasons of the ``rulix:routed`` rows and of ``rulix:faults:m1_space_low`` in ``signoff/pending``.
    * - F1
      - A master-slave register described with ``clocked_on`` and ``clocked_on_also`` leaves signoff without a function for the cell, so its logic check compares the transistors with the Verilog model alone and none of the setup and hold figures is simulated.
      - high
@@ -286,7 +286,7 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Vertical join Metal2 on the 0.48 um site grid does not lie on the block router's 0.42 um Metal2 tracks, so it can take two tracks.
      - low
      - None. Every cell's Metal2 has the same offsets, which the README's pin access section describes. The joins' Metal2 is in the LEF as pin or OBS.
-     - The block's routing (pending ``rulix:routed:run``).
+     - The routed block's drc and lvs in CI. The counter bit's joins routed beside ORFS's wiring with no violation left (``doc/results.md``).
    * - F9
      - While PHI1 and PHI2 are both low, both latches hold dynamically, and nothing judges how long the state survives that gap.
      - medium
@@ -307,3 +307,43 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - high
      - Every case now holds its start levels through the operating point with ``.ic``, the pair and the latches' state alike, and the deck has no ``.nodeset``.
      - ``tests/test_size.py`` (``test_counter_bit_cases_probe_the_parts_and_force_the_latches``), and every ratio row in CI.
+   * - G1
+     - The first routed block failed the kit's DRC in four counter bits (V1.a, V1.b, V2.a and M3.c1). ORFS had dropped vias beside and over the cell's own Via1 and Via2, which our LEF did not show.
+     - high
+     - Every cell's Via1 and Via2 are OBS in its LEF, so the router keeps its cuts clear of them. The committed LEFs of all four cells changed.
+     - The routed block's drc in CI, and ``tests/test_lef.py`` (``test_cuts_are_obstructions_between_their_metals``).
+   * - G2
+     - The flow removes buffers after synthesis and again before timing-driven placement, which would take out the phase drivers and the parity gates' C drivers that stand in for ru_cvsl_buf_2. Marking every instance do-not-touch instead left those instances off the supply in global connection, and clock tree synthesis stopped with ODB-0370 on the clock generator.
+     - high
+     - Buffer removal is off (REMOVE_ABC_BUFFERS = 0) and placement is not timing driven (GPL_TIMING_DRIVEN = 0). Nothing is marked do-not-touch.
+     - ``tests/test_block_uses.py`` (``test_every_instance_of_the_netlist_survives_the_flow``) on the routed DEF, and the routed lvs.
+   * - G3
+     - OpenROAD 26Q2 stopped with signal 11 in clock tree synthesis after building the trees, with the trees started from CLK and also with them started from PHI1 and PHI2.
+     - medium
+     - Trees are built on PHI1 and PHI2 only, with -no_insertion_delay. The two phases' latencies are not balanced by the tree, and OpenSTA times the skew that remains with propagated clocks.
+     - ``make block`` and ``make block-sta`` in CI.
+   * - G4
+     - Clock tree synthesis clones the clock generator's inverters to their loads and removes the originals, so clock_inverter and the four delay inverters appear in the DEF under new names.
+     - low
+     - None. The clones have the original name with a number added and the same master, and the use check accepts such a clone for its original.
+     - ``tests/test_block_uses.py`` (``test_every_instance_of_the_netlist_survives_the_flow``).
+   * - G5
+     - The hit latch of the plan, set by HIT and cleared by RST or the acknowledge, sets again as soon as a one-period acknowledge ends if HIT is still high, so row E2's fix needs a state that the plan's cells do not hold.
+     - medium
+     - A kit NOR pair holds the acknowledge from the synchroniser's output until HIT falls, and a kit OR3 clears the hit latch on RST, the acknowledge or that hold.
+     - ``make block-sim``, with HIT held for 0.3, 1, 3 and 10 periods each giving one count.
+   * - G6
+     - The plan gates PAR with a read-out strobe that is no port of the block.
+     - low
+     - The strobe is !SHUTTER. With SEL high, OUT shows PAR once the counting window has closed and is low while it is open. blocks/pixel_counter/README.md gives this in its port table.
+     - ``make block-sim`` (``read-out with SEL high and low``).
+   * - G7
+     - With the ports timed from CLK rising, SHUTTER had 0.3 of a period to ripple through the count enable to the last counter bit, and it missed setup at all four corners at the 5.0 ns period that the carry ripple sets.
+     - medium
+     - The block's registers launch and close at CLK falling, so the ports are timed from CLK falling, with a fifth of the period outside the block (doc/timing.md).
+     - ``make block-sta`` in CI, and the slack table in ``doc/results.md``.
+   * - G8
+     - The flow extracts one SPEF, at the platform's typical RC, and the block is timed with it at every corner.
+     - low
+     - None. doc/timing.md says so.
+     - None.

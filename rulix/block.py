@@ -93,7 +93,7 @@ def summary(found: dict) -> list[str]:
     return [
         f"block: die {found['die_area_um2']:.0f} um2, core {found['core_area_um2']:.0f} um2, "
         f"utilisation {100 * found['utilisation']:.1f} %",
-        f"block: {counted['ours']} Rulix and {counted['kit']} kit instances, {counted['fill']} fill cells",
+        f"block: {counted['ours']} Rulix and {counted['kit']} kit instances, {counted['fill']} fill and decap cells",
         f"block: routed in {found['route_wall_s']:.0f} s of wall time and {found['route_cpu_s']:.0f} s of CPU, "
         f"{found['drt_violations']} violations left after "
         f"{len(found['drt_violations_by_iteration'])} iterations",

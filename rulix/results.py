@@ -708,7 +708,7 @@ def block_lines(block: dict) -> list[str]:
         f"| utilisation | {100 * figures['utilisation']:.1f} % |",
         f"| Rulix instances | {counted['ours']} |",
         f"| kit instances | {counted['kit']} |",
-        f"| fill cells | {counted['fill']} |",
+        f"| fill and decap cells | {counted['fill']} |",
         f"| global and detailed routing, wall (s) | {figures['route_wall_s']:.0f} |",
         f"| global and detailed routing, CPU (s) | {figures['route_cpu_s']:.0f} |",
         "| detailed routing violations by iteration | "

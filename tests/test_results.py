@@ -753,7 +753,7 @@ def test_block_section_gives_figures_masters_and_slack_of_each_corner():
                   block=block)
     assert "## The pixel_counter block" in text
     assert "| utilisation | 55.9 % |" in text
-    assert "| Rulix instances | 12 |" in text and "| kit instances | 26 |" in text and "| fill cells | 293 |" in text
+    assert "| Rulix instances | 12 |" in text and "| kit instances | 26 |" in text and "| fill and decap cells | 293 |" in text
     assert "| detailed routing violations by iteration | 83, 37, 0 |" in text
     assert "| ru_cnt_bit_1 | 8 |" in text and "| sg13g2_dlhq_1 | 4 |" in text
     assert "The clock period is clock 5 ns." in text

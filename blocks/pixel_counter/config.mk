@@ -28,10 +28,6 @@ export PLACE_DENSITY = 0.60
 
 export PDN_TCL = $(BLOCK_DIR)pdn.tcl
 
-# The kit's decap cells break M1.b in its DRC deck when they abut, so the
-# rows are filled with fill cells alone.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
 # The stand-in buffers, the phase drivers among them, must survive. The flow
 # removes buffers after synthesis and before timing-driven placement, so both
 # are turned off. Marking the cells do-not-touch instead stops global

@@ -52,7 +52,6 @@ The flow differs from the platform's defaults in a few places.
 - Buffer removal is off after synthesis and before placement, and placement is not timing driven, because both would take out the stand-in buffers. Marking the cells do-not-touch instead stopped global connection and clock tree synthesis on them.
 - The power grid has Metal1 rails and TopMetal1 straps with no core ring, which needs a core of about 100 um.
 - Clock trees are built on PHI1 and PHI2 alone, with -no_insertion_delay, because OpenROAD 26Q2 stopped with signal 11 without it.
-- The rows are filled with fill cells alone, as the kit's decap cells break M1.b when they abut.
 - NUM_CORES and OR_SEED are fixed.
 
 `make block-sim` runs tb_pixel_counter.v in Icarus Verilog on the structural netlist, with our cells' Verilog models and their specify delays and the kit's sg13g2_stdcell.v.
