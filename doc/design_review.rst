@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. After the characterisation landed, the plan gained the counter bit built from parts and the pixel counter block, and a review of those by one fresh reviewer, who read the committed latch's LEF and ran ``signoff validate`` on a scratch configuration, added E1 to E5. The composite step, which builds the counter bit from parts, had a review by one fresh reviewer who was given only the requirements and the plan, which added F1 to F9. F10 to F12 came from building the cell. Building the first version of the pixel_counter block added G1 to G9. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S3, and a review of those three amendments, with short ngspice probes on stand-in netlists, added S4 to S9. A review of the layout and corner changes of the plan added B1 to B4. The change in which PDKMaster draws every device, and the specification's four corners, had a review of its own by one fresh reviewer who was given only the requirements and the plan, which added C1 to C10. The characterisation method, with its one departure from the plan, had a review by one fresh reviewer who was given only the requirements, the plan and doc/characterisation.md, which added D1 to D12. After the characterisation landed, the plan gained the counter bit built from parts and the pixel counter block, and a review of those by one fresh reviewer, who read the committed latch's LEF and ran ``signoff validate`` on a scratch configuration, added E1 to E5. The composite step, which builds the counter bit from parts, had a review by one fresh reviewer who was given only the requirements and the plan, which added F1 to F9. F10 to F12 came from building the cell. Building the first version of the pixel_counter block added G1 to G10. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the step that will cover it, and that step stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,8 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - low
      - None. doc/timing.md says so.
      - None.
+   * - G9
+     - Once every cut was an obstruction in the LEF, ``rulix.landing`` found no Via1 landing on ru_cnt_bit_1's EN. Each of its two bars carries a join's Via1, and every other position on the bar lies within V1.b of it. The count before had not seen the cells' cuts at all, so it counted landings that a router via would have placed against V1.b.
+     - high
+     - The join's cuts on a pin's bar go into that pin in the LEF, with the join's Metal2 and Metal3. The landing count takes a cut of the pin's own as a landing, since the router reaches the bar through it, and keeps every other position at V1.b from all cuts. EN has two landings, the two join cuts.
+     - ``make landings`` in CI, ``tests/test_landing.py`` (``test_a_cut_of_the_pin_is_a_landing_and_keeps_others_at_its_space``, ``test_an_obstruction_cut_on_the_bar_leaves_no_landing``) and ``tests/test_lef.py`` (``test_a_joins_own_cut_on_a_pin_belongs_to_the_pin``).

@@ -19,10 +19,10 @@ LEAST_LANDINGS = 2
 ESCAPE_WIDTHS = 3
 
 USES = ("SIGNAL", "POWER", "GROUND")
-OBSTRUCTION_LAYERS = ("Metal1", "Metal2", "Via1", "Metal3")
+OBSTRUCTION_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 # A composite's pin also holds the Metal2 and Metal3 of its joins, where the
 # block router may connect directly; landings are counted on Metal1
-PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+PIN_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)")
 
 
@@ -34,6 +34,7 @@ class Pin:
     use: str = ""
     rects: list = field(default_factory=list)
     upper: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
 
 
 @dataclass
@@ -169,7 +170,9 @@ def read_lef(path) -> list[Macro]:
                 box = rectangle()
                 if layer == "Metal1":
                     pin.rects.append(box)
-                else:
+                elif layer == "Via1":
+                    pin.cuts.append(box)
+                elif layer != "Via2":
                     pin.upper.append(box)
             elif words == ["END"]:
                 context = "pin"
@@ -311,7 +314,8 @@ def pin_landings(macro: Macro, pin: Pin, via: ViaRules, grid: int) -> PinLanding
     pad = max(via.metal2_side, via.metal2_end) + low
     reach = grown((left, bottom, right, top), pad, max(pad, ESCAPE_WIDTHS * via.metal2_width + via.metal2_width))
     metal2_near = [r for r in macro.obstructions["Metal2"] if distance_squared(r, reach) < space]
-    via1_near = [r for r in macro.obstructions["Via1"] if distance_squared(r, (left, bottom, right, top)) < cut_space]
+    via1_near = [r for r in macro.obstructions["Via1"] + pin.cuts
+                 if distance_squared(r, (left, bottom, right, top)) < cut_space]
 
     def clear(box: tuple) -> bool:
         return all(distance_squared(box, r) >= space for r in metal2_near)
@@ -333,7 +337,9 @@ def pin_landings(macro: Macro, pin: Pin, via: ViaRules, grid: int) -> PinLanding
                 continue
             if not any(clear(wire) for wire in escapes(x, y, via)):
                 continue
-            if any(distance_squared(cut, r) < cut_space for r in via1_near):
+            # A cut of the pin's own, where a composite's join reaches the bar,
+            # is itself a landing, and every other cut must keep its space
+            if any(distance_squared(cut, r) < cut_space for r in via1_near if r != cut or cut not in pin.cuts):
                 continue
             landings.append((x, y))
 

@@ -84,6 +84,23 @@ def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: 
         "  SYMMETRY X Y ;",
         f"  SITE {template.site_name} ;",
     ]
+    # A composite's join reaches a pin's bar through Via1 and Metal2 of the
+    # pin's own net, and those cuts belong to the pin. Every other cut is an
+    # obstruction, since the router does not see a cell's cuts otherwise, and
+    # one of its vias beside or over them breaks the cut width and space rules.
+    cuts = {name: layer(name).merged() for name in ("Via1", "Via2")}
+    shapes = {}
+    for net in cell.ports:
+        own = upper.get(net, {})
+        metal2, metal3 = own.get("Metal2", db.Region()), own.get("Metal3", db.Region())
+        shapes[net] = {
+            "Metal1": ports[net],
+            "Via1": cuts["Via1"].interacting(metal2).interacting(ports[net]),
+            "Metal2": metal2,
+            "Via2": cuts["Via2"].interacting(metal2).interacting(metal3),
+            "Metal3": metal3,
+        }
+
     for net in cell.ports:
         lines.append(f"  PIN {net}")
         if net in RAILS:
@@ -91,24 +108,19 @@ def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: 
         else:
             direction = "OUTPUT" if net in cell.outputs else "INPUT" if net in cell.inputs else "INOUT"
             lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        for box in rectangles(ports[net]):
-            lines.append(f"        {rect(box, dbu)}")
-        for name, region in upper.get(net, {}).items():
+        lines.append("    PORT")
+        for name, region in shapes[net].items():
             if not region.is_empty():
                 lines.append(f"      LAYER {name} ;")
                 lines += [f"        {rect(box, dbu)}" for box in rectangles(region)]
         lines += ["    END", f"  END {net}"]
 
-    # A cell's own cuts are obstructions too. The router does not see them
-    # otherwise, and one of its vias beside or over them breaks the cut width
-    # and space rules.
     obstruction = {"Metal1": metal1 - claimed}
     for name in ("Via1", "Metal2", "Via2", "Metal3"):
         taken = db.Region()
-        for layers in upper.values():
-            taken += layers.get(name, db.Region())
-        obstruction[name] = layer(name).merged() - taken
+        for layers in shapes.values():
+            taken += layers[name]
+        obstruction[name] = (cuts[name] if name in cuts else layer(name).merged()) - taken
     if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for name, region in obstruction.items():

@@ -141,3 +141,12 @@ def test_a_landing_without_a_way_out_is_lost():
 
 def test_a_way_out_at_the_space_keeps_both_landings():
     assert counts("escape_at_space.lef") == {("ru_landing_escape_at_space", "A"): 2}
+
+
+# CUTS OF THE CELL
+def test_a_cut_of_the_pin_is_a_landing_and_keeps_others_at_its_space():
+    assert counts("own_cut.lef") == {("ru_landing_own_cut", "A"): 1}
+
+
+def test_an_obstruction_cut_on_the_bar_leaves_no_landing():
+    assert counts("obstruction_cut.lef") == {("ru_landing_other_cut", "A"): 0}

@@ -104,6 +104,23 @@ def test_cuts_are_obstructions_between_their_metals():
     ]
 
 
+def test_a_joins_own_cut_on_a_pin_belongs_to_the_pin():
+    built = case(cut=True)
+    top = built.cell(CELL.name)
+    join = db.Box(1335, 2300, 1545, 2700)
+    top.shapes(built.layer(*TEMPLATE.layers["Metal2"])).insert(join)
+    top.shapes(built.layer(*TEMPLATE.layers["Via1"])).insert(db.Box(1345, 2405, 1535, 2595))
+    upper = {"Y": {"Metal2": db.Region(join)}}
+    text = lef.text(built, CELL, TEMPLATE, "case", upper)
+    y = section(text, "  PIN Y", "  END Y")
+    assert y[y.index("      LAYER Via1 ;") + 1] == "        RECT 1.345 2.405 1.535 2.595 ;"
+    assert y[y.index("      LAYER Metal2 ;") + 1] == "        RECT 1.335 2.3 1.545 2.7 ;"
+    obs = section(text, "  OBS", "  END")
+    # The cut under another net's Metal2 stays an obstruction
+    assert "      RECT 1.455 2.805 1.645 2.995 ;" in obs
+    assert "      RECT 1.345 2.405 1.535 2.595 ;" not in obs
+
+
 def test_port_without_label_fails():
     with pytest.raises(LayoutError, match="port A has no Metal1 label"):
         lef.text(case(label_a=False), CELL, TEMPLATE, "case")

@@ -63,7 +63,7 @@ The router is a negotiated-congestion router on GatPoly and Metal1, offering Met
 
 ## Pin access
 
-ORFS on the ihp-sg13g2 platform routes on Metal2 and above, so it reaches a Metal1 pin of ours only through a Via1. Every signal pin is a vertical Metal1 bar on a site track, at least long enough for two Via1 one above the other. OpenROAD's pin access takes a via only where a Metal2 wire of three widths can leave it in some direction, so a landing counts only where such a wire stays clear above or below it. The router reserves the Metal2 pads of both landings and a way out of each, upward from the lower one and downward from the upper one so that both run over the bar, against every Metal2 of the cell, the pin's own net included. A try whose finished wiring leaves a signal pin fewer than two landings does not close. `make signoff` runs `python -m rulix.landing` on the built LEFs, which counts the landings of every signal pin and fails below two. doc/results.md gives each pin's count.
+ORFS on the ihp-sg13g2 platform routes on Metal2 and above, so it reaches a Metal1 pin of ours only through a Via1. Every signal pin is a vertical Metal1 bar on a site track, at least long enough for two Via1 one above the other. OpenROAD's pin access takes a via only where a Metal2 wire of three widths can leave it in some direction, so a landing counts only where such a wire stays clear above or below it. The router reserves the Metal2 pads of both landings and a way out of each, upward from the lower one and downward from the upper one so that both run over the bar, against every Metal2 of the cell, the pin's own net included. A try whose finished wiring leaves a signal pin fewer than two landings does not close. A cell's own Via1 and Via2 are in its LEF, as OBS or, where a composite's join reaches a pin's bar, as part of that pin, so a landing keeps V1.b from every cut of the cell and a join's cut on a bar counts as a landing of its pin. `make signoff` runs `python -m rulix.landing` on the built LEFs, which counts the landings of every signal pin and fails below two. doc/results.md gives each pin's count.
 
 Metal2 is the block's vertical routing layer. A horizontal Metal2 piece inside a cell blocks every block track that it crosses, so the router charges three times as much for horizontal Metal2 as for vertical. The tech LEF gives Metal2 a pitch of 0.48 um, but the platform's make_tracks.tcl lays the Metal2 tracks at 0.42 um from the die origin. A cell on the 0.48 um site grid therefore meets the tracks at one of seven offsets, and no Metal2 inside a cell stays on a track in every placement.
 
