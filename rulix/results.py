@@ -661,6 +661,8 @@ def study_origin(study: dict[str, dict]) -> str:
 BLOCK_FIGURES = ("die_area_um2", "core_area_um2", "utilisation", "route_wall_s", "route_cpu_s", "drt_violations",
                  "drt_violations_by_iteration", "instances")
 SLACK_KINDS = ("setup", "hold")
+# The plan's figure for the block's place and route
+BLOCK_CORE_MINUTES = 8.0
 
 
 def read_block(figures_path: Path, slack_path: Path) -> dict:
@@ -714,6 +716,9 @@ def block_lines(block: dict) -> list[str]:
         "| detailed routing violations by iteration | "
         f"{', '.join(str(n) for n in figures['drt_violations_by_iteration'])} |",
         f"| violations left | {figures['drt_violations']} |",
+        "",
+        f"The plan gives the block's place and route {BLOCK_CORE_MINUTES:g} core-minutes. Global and detailed "
+        f"routing alone took {figures['route_cpu_s'] / 60:.1f} CPU-minutes in this run.",
         "",
         "| master | instances |",
         "|---|---|",

@@ -710,9 +710,14 @@ def build_inputs(monkeypatch):
     monkeypatch.setattr(results, "read_seconds", lambda path: SECONDS)
 
 
+BLOCK_FIGURES = Path(__file__).resolve().parent / "cases" / "results_block" / "figures.json"
+BLOCK_SLACK = BLOCK_FIGURES.with_name("slack.json")
+
+
 def command(tmp_path, landings, study):
     return ["--run", "the test run", "--out", str(tmp_path / "results.md"), "--liberty", "ours.lib",
-            "--kit-lef", "kit.lef", "--kit-liberty", "kit.lib", "--landings", str(landings), "--study", str(study)]
+            "--kit-lef", "kit.lef", "--kit-liberty", "kit.lib", "--landings", str(landings), "--study", str(study),
+            "--block-figures", str(BLOCK_FIGURES), "--slack", str(BLOCK_SLACK)]
 
 
 def test_command_reads_the_landings_and_the_study(tmp_path, build_inputs):
@@ -755,6 +760,7 @@ def test_block_section_gives_figures_masters_and_slack_of_each_corner():
     assert "| utilisation | 55.9 % |" in text
     assert "| Rulix instances | 12 |" in text and "| kit instances | 26 |" in text and "| fill and decap cells | 293 |" in text
     assert "| detailed routing violations by iteration | 83, 37, 0 |" in text
+    assert "Global and detailed routing alone took 17.2 CPU-minutes in this run." in text
     assert "| ru_cnt_bit_1 | 8 |" in text and "| sg13g2_dlhq_1 | 4 |" in text
     assert "The clock period is clock 5 ns." in text
     # A slack just below zero keeps its sign
