@@ -177,7 +177,15 @@ def read_lef(path) -> list[Macro]:
                 fail(f"statement not understood in a PORT of PIN {pin.name}")
 
         elif context == "obs":
-            if keyword == "LAYER":
+            # rulix.lef gives each obstruction layer a design rule width. A landing's pads and ways out run
+            # shorter than a wide-metal space's parallel run, so the width changes no landing.
+            if keyword == "LAYER" and len(words) > 2 and words[2] == "DESIGNRULEWIDTH":
+                layer, _, width = statement("LAYER", 3)
+                if length(width) <= 0:
+                    fail("DESIGNRULEWIDTH is not positive")
+                if layer not in OBSTRUCTION_LAYERS:
+                    fail(f"OBS is read on {', '.join(OBSTRUCTION_LAYERS)} only")
+            elif keyword == "LAYER":
                 (layer,) = statement("LAYER", 1)
                 if layer not in OBSTRUCTION_LAYERS:
                     fail(f"OBS is read on {', '.join(OBSTRUCTION_LAYERS)} only")

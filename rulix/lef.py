@@ -25,6 +25,22 @@ def rectangles(region: db.Region) -> list[db.Box]:
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+def widest(region: db.Region) -> int:
+    """Side of the largest square that fits in the region."""
+    if region.is_empty():
+        raise LayoutError("no shape to take a width from")
+    # At twice the scale, shrinking by d empties the region exactly when no shape is wider than d
+    doubled = region.merged().transformed(db.ICplxTrans(2))
+    low, high = 0, max(region.bbox().width(), region.bbox().height())
+    while high - low > 1:
+        middle = (low + high) // 2
+        if doubled.sized(-middle).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: dict | None = None) -> str:
     """LEF macro of a built cell: each pin is all Metal1 joined to its pin shape, the rest is OBS. upper
     gives a pin's own Metal2 and Metal3 by layer, as a composite's joins draw them, which go into the pin."""
@@ -111,7 +127,12 @@ def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: 
         for name, region in obstruction.items():
             boxes = rectangles(region)
             if boxes:
-                lines.append(f"    LAYER {name} ;")
+                # OpenROAD puts all of a cell's obstructions in one net, and its pin access rebuilds that
+                # net's polygons for each of their corners, which took minutes for the composite. With a
+                # design rule width it checks each rectangle alone. The widest shape's width never asks for
+                # less space than the drawn metal, but a wide-metal space's parallel run is then measured
+                # on each rectangle.
+                lines.append(f"    LAYER {name} DESIGNRULEWIDTH {um(widest(region), dbu)} ;")
                 for box in boxes:
                     lines.append(f"      {rect(box, dbu)}")
         lines.append("  END")

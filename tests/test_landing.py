@@ -53,6 +53,10 @@ def test_metal2_at_the_space_leaves_both_landings():
     assert counts("metal2_at_space.lef") == {("ru_landing_metal2_at_space", "A"): 2}
 
 
+def test_obstruction_with_a_design_rule_width_still_takes_the_upper_landing():
+    assert counts("rule_width.lef") == {("ru_landing_rule_width", "A"): 1}
+
+
 def test_l_shaped_pins_give_the_same_count_and_freedom_in_either_rect_order():
     results = landing.check([CASES / "l_shapes.lef"], Rules(RULES), GRID)
     assert [(result.pin, result.count, result.freedom) for result in results] == [("A", 3, 655), ("B", 3, 655)]
@@ -102,6 +106,8 @@ def test_the_short_cell_is_named_in_either_file_order(capsys, tmp_path, lefs):
     ("no_metal1.lef", "no_metal1.lef:12: signal pin A has no Metal1 RECT"),
     ("no_size.lef", "no_size.lef:5: MACRO ru_landing_no_size has no SIZE"),
     ("no_macro.lef", "no MACRO"),
+    ("no_rule_width.lef", "no_rule_width.lef:21: LAYER takes 3 values"),
+    ("zero_rule_width.lef", "zero_rule_width.lef:21: DESIGNRULEWIDTH is not positive"),
 ])
 def test_missing_or_garbled_lef_fails(capsys, lef, words):
     with pytest.raises(LayoutError, match=words):

@@ -82,12 +82,55 @@ def test_inner_metal1_and_all_metal2_are_obstructions():
     obs = section(text, "  OBS", "  END")
     assert obs == [
         "  OBS",
-        "    LAYER Metal1 ;",
+        "    LAYER Metal1 DESIGNRULEWIDTH 0.16 ;",
         "      RECT 0.86 1.2 1.02 2.4 ;",
-        "    LAYER Metal2 ;",
+        "    LAYER Metal2 DESIGNRULEWIDTH 0.2 ;",
         "      RECT 0.7 2.8 1.7 3 ;",
         "  END",
     ]
+
+
+def test_obstruction_design_rule_width_is_that_of_the_layers_widest_shape():
+    built = case()
+    metal1 = built.layer(*TEMPLATE.layers["Metal1"])
+    built.top_cell().shapes(metal1).insert(db.Box(860, 2800, 1700, 3100))
+    obs = section(lef.text(built, CELL, TEMPLATE, "case"), "  OBS", "  END")
+    assert "    LAYER Metal1 DESIGNRULEWIDTH 0.3 ;" in obs
+    assert "    LAYER Metal2 DESIGNRULEWIDTH 0.2 ;" in obs
+
+
+def region(*boxes):
+    shapes = db.Region()
+    for box in boxes:
+        shapes.insert(db.Box(*box))
+    return shapes
+
+
+@pytest.mark.parametrize("boxes", [
+    ((0, 0, 160, 2000), (500, 0, 800, 2000)),
+    ((0, 0, 300, 2000), (500, 0, 660, 2000)),
+])
+def test_widest_takes_the_wider_shape_on_either_side(boxes):
+    assert lef.widest(region(*boxes)) == 300
+    assert lef.widest(region(*reversed(boxes))) == 300
+
+
+def test_widest_tells_apart_shapes_one_grid_step_wider():
+    assert lef.widest(region((0, 0, 200, 2000), (500, 0, 705, 2000))) == 205
+    assert lef.widest(region((0, 0, 205, 2000), (500, 0, 700, 2000))) == 205
+
+
+def test_widest_measures_touching_shapes_as_one():
+    assert lef.widest(region((0, 0, 200, 2000), (200, 0, 400, 2000))) == 400
+
+
+def test_widest_of_a_bent_wire_is_its_width():
+    assert lef.widest(region((0, 0, 200, 2000), (0, 1800, 2000, 2000))) == 200
+
+
+def test_widest_of_nothing_fails():
+    with pytest.raises(LayoutError, match="no shape"):
+        lef.widest(db.Region())
 
 
 def test_port_without_label_fails():
