@@ -352,3 +352,8 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - high
      - The join's cuts on a pin's bar go into that pin in the LEF, with the join's Metal2 and Metal3. The landing count takes a cut of the pin's own as a landing, since the router reaches the bar through it, and keeps every other position at V1.b from all cuts. EN has two landings, the two join cuts.
      - ``make landings`` in CI, ``tests/test_landing.py`` (``test_a_cut_of_the_pin_is_a_landing_and_keeps_others_at_its_space``, ``test_an_obstruction_cut_on_the_bar_leaves_no_landing``) and ``tests/test_lef.py`` (``test_a_joins_own_cut_on_a_pin_belongs_to_the_pin``).
+   * - G10
+     - ORFS spent 17 of the block's 20 core-minutes in TritonRoute's pin access, run once in global and once in detailed routing. OpenROAD gathers all of a cell's obstructions into one net and rebuilds that net's polygons for each of their corners, and ru_cnt_bit_1's Metal1 obstruction merges into 430 vertices.
+     - medium
+     - Each metal layer of a cell's OBS carries a DESIGNRULEWIDTH, the width of its widest shape, so that OpenROAD checks each rectangle alone. No shape moves. The width never asks for less space than the drawn metal. Only the parallel run of a wide-metal space is then measured on each rectangle, and the block routes from Metal2 up with Via1 pads shorter than that run.
+     - ``make block`` in CI, with its routing time in ``doc/results.md``, and ``tests/test_lef.py`` (the ``widest`` cases).
