@@ -146,7 +146,7 @@ block: cells lib | setup
 	  DESIGN_CONFIG=$(CURDIR)/blocks/pixel_counter/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
 	  > build/block/flow.log 2>&1' || { tail -40 build/block/flow.log; exit 1; }
 	cp $(foreach view,odb gds v spef def sdc,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
-	$(PYTHON) -m rulix.block
+	$(PYTHON) -m rulix.block --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(wildcard build/lef/*.lef)
 
 # SIGN-OFF
 extract: cells

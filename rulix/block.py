@@ -14,6 +14,11 @@ FINISH_KEYS = {
 }
 ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+)")
 ROUTE_STEPS = ("5_1_grt", "5_2_route")
+DIE = re.compile(r"^DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;", re.M)
+UNITS = re.compile(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", re.M)
+# ORFS's figures and ours from the DEF and the LEF sizes agree within these
+DIE_TOLERANCE = 0.001
+UTILISATION_TOLERANCE = 0.01
 
 
 class BlockError(Exception):
@@ -66,7 +71,57 @@ def violations(route: dict, where: Path) -> tuple[list[int], int]:
     return counts, int(number(route, "detailedroute__route__drc_errors", where))
 
 
-def figures(logs: Path, def_file: Path) -> dict:
+def die_area(path: Path) -> float:
+    """The die's area in um2 from a DEF's DIEAREA rectangle."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"{path}: {error.strerror}") from error
+    units, die = UNITS.search(text), DIE.search(text)
+    if not units or not die:
+        raise BlockError(f"{path}: no {'UNITS' if not units else 'rectangular DIEAREA'}")
+    left, bottom, right, top = (int(value) for value in die.groups())
+    return (right - left) * (top - bottom) / int(units.group(1)) ** 2
+
+
+def macro_areas(paths: list[Path]) -> dict[str, float]:
+    """Each macro's area in um2 from the SIZE of the LEF files."""
+    areas, macro = {}, None
+    for path in paths:
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise BlockError(f"{path}: {error.strerror}") from error
+        for line in lines:
+            words = line.split()
+            if words[:1] == ["MACRO"] and len(words) == 2:
+                macro = words[1]
+            elif macro and words[:1] == ["SIZE"]:
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                    raise BlockError(f"{path}: unread SIZE of {macro}: {line.strip()}")
+                areas[macro] = float(words[1]) * float(words[3])
+                macro = None
+    return areas
+
+
+def cross_check(found: dict, def_file: Path, lefs: list[Path]):
+    """The die area from the DEF and the utilisation from the LEF sizes of the placed cells, set beside
+    the flow's own figures."""
+    die = die_area(def_file)
+    if abs(die - found["die_area_um2"]) > DIE_TOLERANCE * die:
+        raise BlockError(f"the flow's die area {found['die_area_um2']} um2 is not the DEF's {die:.2f} um2")
+    sizes = macro_areas(lefs)
+    placed = {**found["instances"]["ours"], **found["instances"]["kit"]}
+    unsized = sorted(set(placed) - set(sizes))
+    if unsized:
+        raise BlockError(f"no LEF size for {', '.join(unsized)}")
+    utilisation = sum(sizes[name] * count for name, count in placed.items()) / found["core_area_um2"]
+    if abs(utilisation - found["utilisation"]) > UTILISATION_TOLERANCE * utilisation:
+        raise BlockError(f"the flow's utilisation {found['utilisation']:.4f} is not the cells' "
+                         f"{utilisation:.4f} of the core")
+
+
+def figures(logs: Path, def_file: Path, lefs: list[Path]) -> dict:
     finish = read_json(logs / "6_report.json")
     found = {name: number(finish, key, logs / "6_report.json") for name, key in FINISH_KEYS.items()}
     route = read_json(logs / "5_2_route.json")
@@ -85,6 +140,7 @@ def figures(logs: Path, def_file: Path) -> dict:
     if other:
         raise BlockError(f"{def_file}: masters of neither library: {', '.join(other)}")
     found["instances"] = {"ours": ours, "kit": kit, "fill": fill}
+    cross_check(found, def_file, lefs)
     return found
 
 
@@ -105,9 +161,10 @@ def main(argv=None) -> int:
     parser.add_argument("--logs", type=Path, default=Path("build/block/work/logs/ihp-sg13g2/pixel_counter/base"))
     parser.add_argument("--def", dest="def_file", type=Path, default=Path("build/block/6_final.def"))
     parser.add_argument("--out", type=Path, default=Path("build/block/figures.json"))
+    parser.add_argument("--lef", type=Path, nargs="+", help="LEF files of every placed cell")
     args = parser.parse_args(argv)
     try:
-        found = figures(args.logs, args.def_file)
+        found = figures(args.logs, args.def_file, args.lef or [])
     except (BlockError, uses.UsesError) as error:
         print(f"rulix.block: {error}", file=sys.stderr)
         return 1

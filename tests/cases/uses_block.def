@@ -2,7 +2,7 @@ VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN uses_block ;
-UNITS DISTANCES MICRONS 1000 ;
+UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 40000 40000 ) ;
 COMPONENTS 5 ;
     - counter_bit_0 ru_cnt_bit_1 + PLACED ( 1000 3780 ) N ;
