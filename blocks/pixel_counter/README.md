@@ -45,7 +45,7 @@ Each stand-in is a plan:block row of signoff/pending, and tests/test_block_uses.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with config.mk, constraint.sdc and pdn.tcl from this folder, in the run folder build/block/work, which it empties first. Our LEF, Liberty and GDS are the ones just built in build/, so the routed check sees the cells as they are drawn now. The results are copied to build/block/6_final.odb, .gds, .def, .v, .spef and .sdc.
 
-After the flow, `python -m rulix.block` reads the block's areas, utilisation, routing time and violations from the flow's logs and metrics into build/block/figures.json. It works out the die area from the DEF and the utilisation from the LEF sizes of the placed cells, and fails if either lies more than 0.1 % or 1 % from the flow's figure.
+After the flow, `python -m rulix.block` reads the block's areas, utilisation, routing time and violations from the flow's logs and metrics into build/block/figures.json. It works out the die area from the DEF and the utilisation from the LEF sizes of the placed cells, and fails if either disagrees with the flow's figure.
 
 The flow differs from the platform's defaults in a few places.
 
