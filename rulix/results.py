@@ -694,7 +694,9 @@ def read_block(figures_path: Path, slack_path: Path) -> dict:
 def block_lines(block: dict) -> list[str]:
     figures, slack = block["figures"], block["slack"]
     counted = {group: sum(cells.values()) for group, cells in figures["instances"].items()}
-    period = ", ".join(f"{name} {value:g} ns" for name, value in slack["clocks"].items())
+    clocks = slack["clocks"]
+    period = (f"{next(iter(clocks.values())):g} ns" if len(clocks) == 1
+              else ", ".join(f"{value:g} ns on {name}" for name, value in clocks.items()))
     lines = [
         "",
         "## The pixel_counter block",

@@ -762,7 +762,7 @@ def test_block_section_gives_figures_masters_and_slack_of_each_corner():
     assert "| detailed routing violations by iteration | 83, 37, 0 |" in text
     assert "Global and detailed routing alone took 17.2 CPU-minutes in this run." in text
     assert "| ru_cnt_bit_1 | 8 |" in text and "| sg13g2_dlhq_1 | 4 |" in text
-    assert "The clock period is clock 5 ns." in text
+    assert "The clock period is 5 ns." in text
     # A slack just below zero keeps its sign
     assert "| ss_cold | -0.0001 | SHUTTER to counter_bit_7/EN | 0.5305 | overflow_master to overflow_slave/D |" in text
     assert text.index("## The pixel_counter block") < text.index("## Step times")
