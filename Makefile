@@ -136,16 +136,17 @@ views: cells verilog readme bench-decks
 # OpenROAD-flow-scripts places and routes blocks/pixel_counter with the cells
 # and Liberty just built, in a run folder of its own that starts empty.
 export FLOW_HOME ?= /opt/orfs/flow
-BLOCK_RUN := build/block/work
+BLOCK := build/block
+BLOCK_RUN := $(BLOCK)/work
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/pixel_counter/base
 
 block: cells lib | setup
-	rm -rf build/block
-	mkdir -p build/block
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
 	$(STEP) block sh -c '$(MAKE) --no-print-directory -C $(FLOW_HOME) \
 	  DESIGN_CONFIG=$(CURDIR)/blocks/pixel_counter/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
-	  > build/block/flow.log 2>&1' || { tail -40 build/block/flow.log; exit 1; }
-	cp $(foreach view,odb gds v spef def sdc,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
+	  > $(BLOCK)/flow.log 2>&1' || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	cp $(foreach view,odb gds v spef def sdc,$(BLOCK_RESULTS)/6_final.$(view)) $(BLOCK)/
 	$(PYTHON) -m rulix.block --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(wildcard build/lef/*.lef)
 
 # SIGN-OFF
@@ -167,7 +168,6 @@ block-sim:
 
 # BLOCK TIMING
 # make block writes the routed block, build/block/6_final.*
-BLOCK := build/block
 BLOCK_ROUTED := $(BLOCK)/6_final.v $(BLOCK)/6_final.spef
 BLOCK_SDC := blocks/pixel_counter/constraint.sdc
 CHAR_CODE := $(wildcard rulix/char/*.py)
@@ -181,7 +181,7 @@ CARRY_STARTS := counter_bit_0/PHI2 sync_slave/GATE
 CARRY_END := overflow_master/D
 
 # Rewritten only when the set of kit cells changes
-$(BLOCK)/kit_cells.txt: $(BLOCK)/6_final.v rulix/sta.py | setup
+$(BLOCK)/kit_cells.txt: $(BLOCK)/6_final.def rulix/sta.py rulix/uses.py | setup
 	$(PYTHON) -m rulix.sta cells $< --out $@
 
 $(BLOCK_KIT_LIBERTY) &: $(BLOCK)/kit_cells.txt $(CHAR_CODE) signoff/rulix.limits.toml | setup

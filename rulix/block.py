@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from rulix import uses
+from rulix import results, uses
 
 # ORFS's metrics of the finished block, from its report step
 FINISH_KEYS = {
@@ -84,33 +84,18 @@ def die_area(path: Path) -> float:
     return (right - left) * (top - bottom) / int(units.group(1)) ** 2
 
 
-def macro_areas(paths: list[Path]) -> dict[str, float]:
-    """Each macro's area in um2 from the SIZE of the LEF files."""
-    areas, macro = {}, None
-    for path in paths:
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise BlockError(f"{path}: {error.strerror}") from error
-        for line in lines:
-            words = line.split()
-            if words[:1] == ["MACRO"] and len(words) == 2:
-                macro = words[1]
-            elif macro and words[:1] == ["SIZE"]:
-                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                    raise BlockError(f"{path}: unread SIZE of {macro}: {line.strip()}")
-                areas[macro] = float(words[1]) * float(words[3])
-                macro = None
-    return areas
-
-
 def cross_check(found: dict, def_file: Path, lefs: list[Path]):
     """The die area from the DEF and the utilisation from the LEF sizes of the placed cells, set beside
     the flow's own figures."""
     die = die_area(def_file)
     if abs(die - found["die_area_um2"]) > DIE_TOLERANCE * die:
         raise BlockError(f"the flow's die area {found['die_area_um2']} um2 is not the DEF's {die:.2f} um2")
-    sizes = macro_areas(lefs)
+    sizes = {}
+    for path in lefs:
+        try:
+            sizes.update(results.kit_areas(path))
+        except results.ResultsError as error:
+            raise BlockError(str(error)) from error
     placed = {**found["instances"]["ours"], **found["instances"]["kit"]}
     unsized = sorted(set(placed) - set(sizes))
     if unsized:

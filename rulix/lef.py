@@ -136,7 +136,7 @@ def text(layout: db.Layout, cell: Cell, template: Template, source: str, upper: 
         taken = db.Region()
         for layers in shapes.values():
             taken += layers[name]
-        obstruction[name] = (cuts[name] if name in cuts else layer(name).merged()) - taken
+        obstruction[name] = layer(name).merged() - taken
     if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for name, region in obstruction.items():

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rulix import uses
 from rulix.char.__main__ import KIT_FILES, corners, kit_liberty_path, kit_library
 from rulix.char.logic import CharError
 
@@ -32,36 +33,13 @@ class StaError(Exception):
     pass
 
 
-# ROUTED NETLIST
-VERILOG_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "supply0", "supply1", "tri"}
-INSTANCE = re.compile(r"^([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$\[\]]*)\s*\(")
-
-
-def instances(path: Path) -> list[tuple[str, str]]:
-    """Master and name of every instance of a flat structural netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StaError(f"{path}: {error}") from error
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    found = []
-    for statement in text.split(";"):
-        words = statement.split()
-        if not words or words[0] in VERILOG_KEYWORDS:
-            continue
-        match = INSTANCE.match(statement.strip())
-        if not match:
-            raise StaError(f"{path}: cannot read '{' '.join(words)[:80]}'")
-        found.append((match.group(1), match.group(2)))
-    if not found:
-        raise StaError(f"{path}: no instances")
-    return found
-
-
+# ROUTED BLOCK
 def kit_cells(path: Path) -> tuple[list[str], dict[str, str]]:
-    """The kit masters of a routed netlist to characterise, and those left out with the reason."""
-    masters = sorted({master for master, _ in instances(path) if master.startswith(KIT_PREFIX)})
+    """The kit masters of a routed block's DEF to characterise, and those left out with the reason."""
+    try:
+        masters = sorted(master for master in uses.masters(path) if master.startswith(KIT_PREFIX))
+    except uses.UsesError as error:
+        raise StaError(str(error)) from error
     kept, left_out = [], {}
     for master in masters:
         reason = next((why for prefix, why in WITHOUT_LOGIC if master.startswith(prefix)), None)
@@ -492,7 +470,7 @@ def carry(args) -> int:
 
 
 def cells(args) -> int:
-    kept, left_out = kit_cells(args.netlist)
+    kept, left_out = kit_cells(args.def_file)
     for master, reason in left_out.items():
         print(f"rulix.sta: {master} is left out of characterisation: {reason}", file=sys.stderr)
     text = "".join(f"{master}\n" for master in kept)
@@ -500,15 +478,15 @@ def cells(args) -> int:
     if not args.out.is_file() or args.out.read_text() != text:
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(text)
-    print(f"rulix.sta: {len(kept)} kit cells in {args.netlist}: {' '.join(kept)}")
+    print(f"rulix.sta: {len(kept)} kit cells in {args.def_file}: {' '.join(kept)}")
     return 0
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="rulix.sta")
     commands = parser.add_subparsers(dest="command", required=True)
-    listing = commands.add_parser("cells", help="kit cells of the routed netlist")
-    listing.add_argument("netlist", type=Path)
+    listing = commands.add_parser("cells", help="kit cells of the routed block")
+    listing.add_argument("def_file", type=Path)
     listing.add_argument("--out", type=Path, required=True)
     for name in ("check", "carry"):
         command = commands.add_parser(name)

@@ -22,3 +22,16 @@ def build(path, rules=RULES):
 @pytest.fixture(scope="session")
 def nand3_built():
     return build(NAND3)
+
+
+# ROUTED BLOCKS
+def block_def(components: list[tuple[str, str]], side: int = 40000) -> str:
+    """A routed block's DEF, as ORFS writes it, with a square die of the given side in dbu and the
+    (name, master) components placed in a row."""
+    lines = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN block ;",
+             "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {side} {side} ) ;",
+             f"COMPONENTS {len(components)} ;"]
+    lines += [f"    - {name} {master} + PLACED ( {1000 * index} 3780 ) N ;"
+              for index, (name, master) in enumerate(components)]
+    lines += ["END COMPONENTS", "END DESIGN", ""]
+    return "\n".join(lines)

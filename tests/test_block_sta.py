@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import block_def
 from rulix import sta
 from rulix.char import read
 from rulix.char.__main__ import (COARSE, KIT_FILES, corners, grid, kit_cell, kit_index, kit_library,
@@ -225,34 +226,44 @@ def test_sta_that_cannot_start_fails(tmp_path):
                     tool=str(tmp_path / "no_sta"))
 
 
-# KIT CELLS OF THE ROUTED NETLIST
-def test_kit_cells_of_a_routed_netlist_and_those_left_out():
-    kept, left_out = sta.kit_cells(CASES / "routed.v")
+# KIT CELLS OF THE ROUTED BLOCK
+ROUTED = [("first", "sg13g2_inv_1"), ("second", "sg13g2_inv_1"), ("driver", "sg13g2_buf_4"),
+          ("tie", "sg13g2_tiehi"), ("FILLER_0_0", "sg13g2_fill_2"), ("FILLER_0_2", "sg13g2_decap_4"),
+          ("ANTENNA_1", "sg13g2_antennanp"), ("ours", "ru_culg_nand3_1")]
+
+
+def routed(tmp_path, components=ROUTED):
+    path = tmp_path / "6_final.def"
+    path.write_text(block_def(components))
+    return path
+
+
+def test_kit_cells_of_a_routed_block_and_those_left_out(tmp_path):
+    kept, left_out = sta.kit_cells(routed(tmp_path))
     assert kept == ["sg13g2_buf_4", "sg13g2_inv_1"]
     assert sorted(left_out) == ["sg13g2_antennanp", "sg13g2_decap_4", "sg13g2_fill_2", "sg13g2_tiehi"]
     assert all(left_out.values())
 
 
-def test_garbled_netlist_statement_fails(tmp_path):
-    path = tmp_path / "routed.v"
-    path.write_text((CASES / "routed.v").read_text().replace("sg13g2_inv_1 first (", "sg13g2_inv_1 (first"))
-    with pytest.raises(sta.StaError, match="cannot read"):
+def test_garbled_block_fails(tmp_path):
+    path = routed(tmp_path)
+    path.write_text(path.read_text().replace("    - first", "    first"))
+    with pytest.raises(sta.StaError, match="unparsed line"):
         sta.kit_cells(path)
 
 
-def test_netlist_without_kit_cells_fails(tmp_path):
-    path = tmp_path / "routed.v"
-    path.write_text("module m (A);\n  input A;\n  ru_culg_lat_1 u (.D(A));\nendmodule\n")
+def test_block_without_kit_cells_fails(tmp_path):
     with pytest.raises(sta.StaError, match="no kit cell"):
-        sta.kit_cells(path)
+        sta.kit_cells(routed(tmp_path, [("latch", "ru_culg_lat_1"), ("FILLER_0_0", "sg13g2_fill_2")]))
 
 
 def test_cell_list_is_rewritten_only_when_it_changes(tmp_path):
     out = tmp_path / "kit_cells.txt"
-    assert sta.main(["cells", str(CASES / "routed.v"), "--out", str(out)]) == 0
+    path = routed(tmp_path)
+    assert sta.main(["cells", str(path), "--out", str(out)]) == 0
     assert out.read_text() == "sg13g2_buf_4\nsg13g2_inv_1\n"
     stamp = out.stat().st_mtime_ns
-    assert sta.main(["cells", str(CASES / "routed.v"), "--out", str(out)]) == 0
+    assert sta.main(["cells", str(path), "--out", str(out)]) == 0
     assert out.stat().st_mtime_ns == stamp
 
 

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT, block_def
 from rulix import uses
 
 LIMITS = ROOT / "signoff" / "rulix.limits.toml"
@@ -21,44 +21,41 @@ def stand_ins() -> dict[str, str]:
 
 
 # READER
-def test_components_are_counted_by_master():
-    found = uses.masters(CASES / "uses_block.def")
+COMPONENTS = [("counter_bit_0", "ru_cnt_bit_1"), ("counter_bit_1", "ru_cnt_bit_1"),
+              ("enable_gate", "ru_culg_nand3_1"), ("sync_master", "sg13g2_dlhq_1"),
+              ("FILLER_0_0", "sg13g2_fill_2")]
+TEXT = block_def(COMPONENTS)
+
+
+def written(tmp_path, text=TEXT):
+    path = tmp_path / "block.def"
+    path.write_text(text)
+    return path
+
+
+def test_components_are_counted_by_master(tmp_path):
+    # A placement may run on to the next line, as ORFS writes a filler's source
+    text = TEXT.replace("FILLER_0_0 sg13g2_fill_2 +", "FILLER_0_0 sg13g2_fill_2\n      + SOURCE DIST +")
+    found = uses.masters(written(tmp_path, text))
     assert found == {"ru_cnt_bit_1": 2, "ru_culg_nand3_1": 1, "sg13g2_dlhq_1": 1, "sg13g2_fill_2": 1}
 
 
-def test_locked_cells_without_an_instance_are_named_in_lock_order():
-    found = uses.masters(CASES / "uses_block.def")
+def test_locked_cells_without_an_instance_are_named_in_lock_order(tmp_path):
+    found = uses.masters(written(tmp_path))
     cells = ["ru_culg_lat_1", "ru_cnt_bit_1", "ru_culg_nand3_1", "ru_culg_xor3_1"]
     assert uses.unused(cells, found) == ["ru_culg_lat_1", "ru_culg_xor3_1"]
     assert uses.unused(list(reversed(cells)), found) == ["ru_culg_xor3_1", "ru_culg_lat_1"]
 
 
-def test_a_def_without_components_fails(tmp_path):
-    path = tmp_path / "empty.def"
-    path.write_text("VERSION 5.8 ;\nDESIGN empty ;\nEND DESIGN\n")
-    with pytest.raises(uses.UsesError, match="no COMPONENTS"):
-        uses.masters(path)
-
-
-def test_a_count_that_disagrees_with_the_list_fails(tmp_path):
-    path = tmp_path / "short.def"
-    path.write_text((CASES / "uses_block.def").read_text().replace("COMPONENTS 5 ;", "COMPONENTS 6 ;"))
-    with pytest.raises(uses.UsesError, match="declares 6 and lists 5"):
-        uses.masters(path)
-
-
-def test_a_garbled_component_line_fails(tmp_path):
-    path = tmp_path / "garbled.def"
-    path.write_text((CASES / "uses_block.def").read_text().replace("    - enable_gate", "    enable_gate"))
-    with pytest.raises(uses.UsesError, match="unparsed line"):
-        uses.masters(path)
-
-
-def test_an_unterminated_section_fails(tmp_path):
-    path = tmp_path / "open.def"
-    path.write_text((CASES / "uses_block.def").read_text().replace("END COMPONENTS\n", ""))
-    with pytest.raises(uses.UsesError, match="END"):
-        uses.masters(path)
+@pytest.mark.parametrize("old, new, error", [
+    ("COMPONENTS 5 ;", "", "no COMPONENTS"),
+    ("COMPONENTS 5 ;", "COMPONENTS 6 ;", "declares 6 and lists 5"),
+    ("    - enable_gate", "    enable_gate", "unparsed line"),
+    ("END COMPONENTS\nEND DESIGN\n", "", "COMPONENTS has no END"),
+])
+def test_a_garbled_def_fails(tmp_path, old, new, error):
+    with pytest.raises(uses.UsesError, match=error):
+        uses.masters(written(tmp_path, TEXT.replace(old, new)))
 
 
 def test_a_missing_def_fails(tmp_path):
@@ -69,7 +66,7 @@ def test_a_missing_def_fails(tmp_path):
 def test_the_command_fails_and_names_the_unused_cells(capsys, tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[library]\ncells = ["ru_cnt_bit_1", "ru_culg_lat_1"]\n')
-    assert uses.main([str(CASES / "uses_block.def"), "--limits", str(limits)]) == 1
+    assert uses.main([str(written(tmp_path)), "--limits", str(limits)]) == 1
     assert "no instance of ru_culg_lat_1" in capsys.readouterr().out
 
 

@@ -112,6 +112,6 @@ The kit cells get no constraint, capacitance or leakage runs, because only their
 
 ## Kit cells of the block
 
-The kit ships no Liberty at 1.08 V and -40 C, so the kit cells of the routed pixel_counter are characterised at ss_cold and sf_cold with the runs of our own cells, constraints, capacitance and leakage included, on the 3 by 3 grid. `rulix.sta cells` reads every sg13g2_ master from build/block/6_final.v. Fillers, decoupling capacitors, antenna diodes and tie cells have no logic to time, and the list names each one that it leaves out, with the reason. `signoff extract` writes their netlists and `rulix.char --kit-liberty build/block/lib` writes one file a corner, such as build/block/lib/sg13g2_rulix_ss_1p08V_m40C.lib, apart from build/lib so that the comparison of committed views does not see them. At tt and ss the block is timed with the kit's own Liberty.
+The kit ships no Liberty at 1.08 V and -40 C, so the kit cells of the routed pixel_counter are characterised at ss_cold and sf_cold with the runs of our own cells, constraints, capacitance and leakage included, on the 3 by 3 grid. `rulix.sta cells` reads every sg13g2_ master from the routed block's DEF, build/block/6_final.def, with the reader of the use check. Fillers, decoupling capacitors, antenna diodes and tie cells have no logic to time, and the list names each one that it leaves out, with the reason. `signoff extract` writes their netlists and `rulix.char --kit-liberty build/block/lib` writes one file a corner, such as build/block/lib/sg13g2_rulix_ss_1p08V_m40C.lib, apart from build/lib so that the comparison of committed views does not see them. At tt and ss the block is timed with the kit's own Liberty.
 
 In the run of `make block-sta` that set the clock period, on the block routed at the first SDC's 20 ns period, the routed block used ten kit cells, sg13g2_buf_1, buf_2, buf_4, buf_8, inv_1, nor2_1, or3_1, and3_1, mux2_1 and dlhq_1. They took 374.6 core-s of ngspice at the two corners, 306.5 core-s of it in the latch. A one-off comparison of that run's tables with the kit's slow_1p08V_125C tables, by a script that is not in the repository, put their ss_cold delays at the middle point of the grid (0.3294 ns, 64.8 fF) between 11 % below and 7 % above the kit's, and their sf_cold delays 7 % to 29 % below ss_cold. doc/results.md gives the step's time in the CI run that made it.
