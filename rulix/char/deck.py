@@ -113,13 +113,18 @@ def node(pin: str) -> str:
     return f"n_{pin.lower()}"
 
 
-def instance_lines(cell, corner: Corner, netlist: Path, models: Path, what: str, options: str = OPTIONS) -> list[str]:
-    """Title, models, temperature and the single instance on its supply."""
+def instance_lines(cell, corner: Corner, netlist: Path, models: Path | None, what: str, options: str = OPTIONS,
+                   header: str | None = None) -> list[str]:
+    """Title, models, temperature and the single instance on its supply. A header, such as
+    the one that signoff gives its benches, stands in for the models and temperature."""
     connections = ["vdd" if p == "VDD" else "0" if p == "VSS" else node(p) for p in cell.ports]
+    if header is None:
+        setting = [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}", f".temp {corner.temp:g}"]
+    else:
+        setting = [line for line in header.splitlines() if line.strip() and not line.startswith("*")]
     return [
         f"* {cell.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {what}",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".temp {corner.temp:g}",
+        *setting,
         f".include {netlist.resolve()}",
         options,
         f"x0 {' '.join(connections)} {cell.name}",
@@ -127,8 +132,8 @@ def instance_lines(cell, corner: Corner, netlist: Path, models: Path, what: str,
     ]
 
 
-def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models: Path,
-              options: str = OPTIONS) -> tuple[str, list]:
+def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models: Path | None,
+              options: str = OPTIONS, header: str | None = None) -> tuple[str, list]:
     """One instance, and one transient a run that alters the sources and loads, so that the
     models load once a deck and each run costs only its own points."""
     if not runs:
@@ -144,7 +149,7 @@ def deck_text(cell, corner: Corner, netlist: Path, runs: list, name: str, models
         if run.initial != first.initial:
             raise CharError(f"{cell.name} {name}: runs of one deck start from different stored states")
 
-    lines = instance_lines(cell, corner, netlist, models, f"{len(runs)} runs", options)
+    lines = instance_lines(cell, corner, netlist, models, f"{len(runs)} runs", options, header)
     for net, share in first.initial.items():
         lines.append(f".ic v({net})={share * corner.vdd:g}")
     for pin in cell.inputs:
@@ -305,9 +310,10 @@ def run_deck(cell, text: str, root: Path, name: str) -> tuple[str, Path, float]:
 
 
 def simulate(cell, corner: Corner, netlist: Path, runs: list, root: Path, name: str,
-             options: str = OPTIONS) -> tuple[list, float]:
+             options: str = OPTIONS, header: str | None = None) -> tuple[list, float]:
     """Results of each run and the CPU seconds that ngspice took."""
-    text, files = deck_text(cell, corner, netlist, runs, name, kit_models(), options)
+    models = kit_models() if header is None else None
+    text, files = deck_text(cell, corner, netlist, runs, name, models, options, header)
     folder = worker_folder(root)
     for index, (data, _) in enumerate(files):
         (folder / data).unlink(missing_ok=True)
