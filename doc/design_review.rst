@@ -168,10 +168,10 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Each ``tran`` computes its own DC operating point, and every latch run starts with PHI1 high, where that point is unique. Every measured output edge must start within 5 % of one rail and end within 5 % of the other, or the run stops with the point named.
      - signoff's arcs check re-simulates the PHI1 arc of ru_culg_lat_1 from its own one-point decks at the four corners and agrees in CI. The unit tests of ``deck.transition``.
    * - D2
-     - PHI2 switches as the exact complement of PHI1 in every latch run. The Liberty has no PHI2 timing, and nothing shows how long the latch keeps its level with both phases low, which the non-overlap clock makes on purpose.
-     - high
-     - None in this change. The latch is characterised over the states that its ``legal`` expression allows, and both phases low lies outside them, as it does for logic. Retention beside the non-overlap gaps comes with ru_nolap_clk_1 and its bench.
-     - Not built yet (pending ``rulix:spec:nolap_gap_rise``, ``rulix:spec:nolap_gap_fall`` and the ru_nolap_clk_1 rows).
+     - Phase arcs taken with the phases together ran up to 12 % fast with the other phase low first.
+     - medium
+     - Every run takes the phases apart, the other phase falling at the fastest slew.
+     - Bench rows ``phase_arc_*``. Retention: ``rulix:spec:nolap_gap_*``.
    * - D3
      - A complement such as A_N gets a capacitance but no arc, so in the block static timing misses the delay of the kit inverter that makes it, and a late complement is never timed.
      - high

@@ -41,8 +41,8 @@ library (t) {
 """
 
 
-def comparison(simulated, table, group="two_phase", use="u"):
-    return phases.Comparison(use, group, 0.0186, 0.001, "Q", True, "delay", simulated, table)
+def comparison(simulated, table, groups=("two_phase",), use="u"):
+    return phases.Comparison(use, groups, 0.0186, 0.001, "Q", True, "delay", simulated, table)
 
 
 # SETTINGS
@@ -102,14 +102,17 @@ def test_worst_is_the_largest_share_in_either_order(order):
 
 def test_worst_takes_only_its_group():
     inside = comparison(1.01, 1.0)
-    outside = comparison(1.5, 1.0, group="parked")
+    outside = comparison(1.5, 1.0, groups=("parked",))
     assert phases.worst([inside, outside], "two_phase") is inside
     with pytest.raises(CharError, match="slow_fall"):
         phases.worst([inside, outside], "slow_fall")
 
 
 def test_figures_give_each_group_its_share_and_signed_percent():
-    found = phases.figures([comparison(1.03, 1.0), comparison(0.94, 1.0), comparison(1.2, 1.0, group="parked")])
+    found = phases.figures([comparison(1.03, 1.0, groups=("bound", "two_phase")), comparison(0.94, 1.0),
+                            comparison(1.2, 1.0, groups=("parked",))])
+    assert found["bound_share"] == pytest.approx(0.6)
+    assert found["bound_pct"] == pytest.approx(3.0)
     assert found["two_phase_share"] == pytest.approx(1.2)
     assert found["two_phase_pct"] == pytest.approx(-6.0)
     assert found["parked_share"] == pytest.approx(4.0)
@@ -215,7 +218,7 @@ def test_the_latchs_delay_agrees_with_a_deck_written_by_hand(schematic):
     cell = logic.from_toml(LATCH, 1.0)
     cell.ports = logic.subckt_ports(path, cell.name)
     use = phases.USES[0]
-    assert (use.fall, use.gap, use.parked) == ("fastest", 0.2, False)
+    assert (use.fall, use.gap, use.parked, use.groups) == ("fastest", 0.2, False, ("bound", "two_phase"))
     slew, load, fast = 2.5074, 0.001, 0.0186
     run, opened = phases.latch_run(cell, use, slew, load, 0, fast, fast)
     (result,), _ = deck.simulate(cell, corner, path, [run], folder / "bench", "bench")

@@ -60,7 +60,8 @@ def ramp(start: float, middle: float, slew: float, rising: bool, vdd: float) -> 
 
 def second_simulation(folder: Path, path: Path, setups: list) -> list:
     """Q's and Q_N's waveforms with EN rising each given time before PHI1 falls, from a deck
-    written here apart from rulix.char, with the cleared state set on the slave's nodes by its own .ic."""
+    written here apart from rulix.char, with the cleared state set on the slave's nodes by its own .ic.
+    PHI2 rises at PHI1's slew once PHI1 is fully low."""
     corner = tt()
     models = spice_run.kit_folder() / "models"
     vdd = corner.vdd
@@ -75,7 +76,7 @@ def second_simulation(folder: Path, path: Path, setups: list) -> list:
         f"vdd vdd 0 {vdd:g}",
         "vclr clr 0 0",
         f"vphi1 phi1 0 pwl({ramp(0, CLOCK, SLEW, False, vdd)})",
-        f"vphi2 phi2 0 pwl({ramp(0, CLOCK, SLEW, True, vdd)})",
+        f"vphi2 phi2 0 pwl({ramp(0, CLOCK + SLEW / 0.6, SLEW, True, vdd)})",
         f"ven en 0 pwl({ramp(0, CLOCK - setups[0], SLEW, True, vdd)})",
         f"ven_n en_n 0 pwl({ramp(0, CLOCK - setups[0], SLEW, False, vdd)})",
     ]

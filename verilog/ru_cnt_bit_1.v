@@ -25,14 +25,14 @@ module ru_cnt_bit_1 (EN, EN_N, CLR, PHI1, PHI2, Q, Q_N, CO, CO_N);
   assign CO_N = ~(IQ & EN);
 
   specify
-    (posedge PHI2 => (Q +: master)) = (0.481, 0.648);
-    (posedge PHI2 => (Q_N -: master)) = (0.481, 0.645);
+    (posedge PHI2 => (Q +: master)) = (0.488, 0.666);
+    (posedge PHI2 => (Q_N -: master)) = (0.493, 0.657);
     (EN => CO) = (0.444, 0.515);
-    (posedge PHI2 => (CO +: master)) = (0.908, 1.017);
+    (posedge PHI2 => (CO +: master)) = (0.916, 1.029);
     (EN => CO_N) = (0.377, 0.579);
-    (posedge PHI2 => (CO_N -: master)) = (0.866, 1.041);
+    (posedge PHI2 => (CO_N -: master)) = (0.877, 1.049);
     $setuphold(negedge PHI1, EN, 0.705, -0.647);
-    $setuphold(negedge PHI1, CLR, 0.847, -0.756);
+    $setuphold(negedge PHI1, CLR, 0.847, -0.774);
   endspecify
 endmodule
 `endcelldefine

@@ -18,11 +18,11 @@ module ru_culg_lat_1 (D, D_N, PHI1, PHI2, Q, Q_N);
 
   specify
     (D => Q) = (0.458, 0.614);
-    (posedge PHI1 => (Q +: D)) = (0.448, 0.607);
+    (posedge PHI1 => (Q +: D)) = (0.456, 0.622);
     (D => Q_N) = (0.460, 0.611);
-    (posedge PHI1 => (Q_N -: D)) = (0.450, 0.603);
-    $setuphold(negedge PHI1, D, 0.520, -0.374);
-    $width(posedge PHI1, 0.502);
+    (posedge PHI1 => (Q_N -: D)) = (0.461, 0.613);
+    $setuphold(negedge PHI1, D, 0.534, -0.374);
+    $width(posedge PHI1, 0.524);
   endspecify
 endmodule
 `endcelldefine

@@ -15,8 +15,9 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLED = 0.05
 OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-12 numdgt=12"
 # A register's constraint runs only judge whether it stores a level and how late its outputs
-# move, so they take ngspice's own truncation tolerance, which needs under half the steps.
-JUDGING_OPTIONS = ".option klu method=gear reltol=1e-3 trtol=7 chgtol=1e-16 abstol=1e-12 numdgt=12"
+# move, so they take a looser truncation tolerance. ngspice's own 7 put the setup of EN 3 %
+# short at tt, where the master resolves while both phases are low.
+JUDGING_OPTIONS = ".option klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16 abstol=1e-12 numdgt=12"
 # Leakage at the cold corners is a few pA, near the transients' abstol, and an
 # operating point solved to 1 pA put a floating XOR3 node 50 nV off and its
 # leakage five times low, so operating points are solved to 0.1 fA.

@@ -72,6 +72,13 @@ def driven(cell, waves: dict) -> dict:
     return waves
 
 
+def phase_pulse(wave: Wave, after: float, before: float, fast: float, rise_slew: float) -> Wave:
+    """The other phase rises at rise_slew once the phase that it follows is fully low at after,
+    and falls at the fastest slew to be fully low when the next phase begins to rise at before."""
+    wave.edge(after + full(rise_slew) / 2, rise_slew, 1)
+    return wave.edge(before - full(fast) / 2, fast, 0)
+
+
 def side_waves(state) -> dict:
     return {pin: Wave(level) for pin, level in dict(state).items()}
 
@@ -164,9 +171,11 @@ def arc_run(job: Job) -> dict:
 # LATCH ENABLE TO OUTPUT
 def enable_run(job: Job) -> dict:
     """The latch closes, D moves, and the enable opens at the point's slew, once for each
-    output direction."""
+    output direction. A two-phase latch's other phase rises while it is closed and falls at
+    the fastest slew, to be fully low as the enable begins to rise."""
     cell, corner = job.cell, job.corner
     enable, data = cell.latch["enable"], cell.latch["data"]
+    other = cell.partner(enable)
     fast = full(job.fast)
     points = [(s, c) for s in job.slews for c in job.loads]
     runs, times = [], []
@@ -182,7 +191,12 @@ def enable_run(job: Job) -> dict:
         enable_wave = (Wave(1).edge(close_first, job.fast, 0).edge(open_first, slew, 1)
                        .edge(close_second, slew, 0).edge(open_second, slew, 1))
         data_wave = Wave(0).edge(data_first, job.fast, 1).edge(data_second, job.fast, 0)
-        runs.append(run_for(cell, {enable: enable_wave, data: data_wave}, load, stop, min(slew, job.fast)))
+        waves = {enable: enable_wave, data: data_wave}
+        if other:
+            waves[other] = Wave(0)
+            phase_pulse(waves[other], close_first + fast / 2, open_first - full(slew) / 2, job.fast, job.fast)
+            phase_pulse(waves[other], close_second + full(slew) / 2, open_second - full(slew) / 2, job.fast, job.fast)
+        runs.append(run_for(cell, waves, load, stop, min(slew, job.fast)))
         times.append(((open_first, close_second - full(slew) / 2, 1), (open_second, stop, 0)))
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
 
@@ -197,8 +211,8 @@ def enable_run(job: Job) -> dict:
 
 # REGISTER CLOCK TO OUTPUT
 def clock_run(job: Job) -> dict:
-    """The slave clock rises at the point's slew, and the master's falls, from the stored level
-    at the job's side state."""
+    """From the stored level at the job's side state, the master clock falls at the fastest slew,
+    and the slave clock rises at the point's slew once the master clock is fully low."""
     cell, corner = job.cell, job.corner
     side = dict(job.state)
     stored = cell.next_state(side, job.stored)
@@ -210,11 +224,12 @@ def clock_run(job: Job) -> dict:
     points = [(s, c) for s in job.slews for c in job.loads]
     runs, times = [], []
     for slew, load in points:
-        middle = LEAD + full(slew) / 2
+        closed = LEAD + full(job.fast) / 2
+        middle = closed + full(job.fast) / 2 + full(slew) / 2
         stop = middle + full(slew) + settle(load) + QUIET
-        clock = Wave(0).edge(middle, slew, 1)
-        runs.append(run_for(cell, {cell.register["slave"]: clock, **side_waves(job.state)}, load, stop,
-                            min(slew, job.fast), stored=job.stored))
+        waves = {cell.register["slave"]: Wave(0).edge(middle, slew, 1),
+                 cell.register["master"]: Wave(1).edge(closed, job.fast, 0), **side_waves(job.state)}
+        runs.append(run_for(cell, waves, load, stop, min(slew, job.fast), stored=job.stored))
         times.append((middle, stop))
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, job.name)
 
@@ -286,25 +301,34 @@ def setup_hold_bracket(kind: str, slowest: float) -> tuple[float, float]:
 
 def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict:
     """One run a point: the latch is judged to work when its output ends right with no
-    glitch and, where a reference delay exists, with less push-out than PUSH_OUT."""
+    glitch and, where a reference delay exists, with less push-out than PUSH_OUT. A two-phase
+    latch's other phase rises at the enable's slew once the enable is fully low, and a pulse
+    of the enable starts once the other phase, falling at the fastest slew, is fully low."""
     cell, corner = job.cell, job.corner
     enable, data = cell.latch["enable"], cell.latch["data"]
+    other = cell.partner(enable)
     load = job.loads[0]
     fast = full(job.fast)
     runs, moments = [], []
     for (d_slew, e_slew, level), value in zip(points, values):
         slowest = full(max(e_slew, d_slew or 0, job.fast))
         moment = LEAD + 2 * fast + QUIET + slowest + abs(value)
-        stop = moment + abs(value) + slowest + settle(load) + QUIET
+        stop = moment + abs(value) + slowest + full(e_slew) + settle(load) + QUIET
         if job.kind == "setup":
             new = 1 if job.rising else 0
             waves = {enable: Wave(1).edge(moment, e_slew, 0), data: Wave(1 - new).edge(moment - value, d_slew, new)}
+            other_wave = Wave(0).edge(moment + full(e_slew), e_slew, 1)
         elif job.kind == "hold":
             old = 0 if job.rising else 1
             waves = {enable: Wave(1).edge(moment, e_slew, 0), data: Wave(old).edge(moment + value, d_slew, 1 - old)}
+            other_wave = Wave(0).edge(moment + full(e_slew), e_slew, 1)
         else:
             waves = {enable: Wave(1).edge(LEAD + fast, job.fast, 0).pulse(moment, value, e_slew),
                      data: Wave(1 - level).edge(LEAD + 2 * fast + QUIET / 2, job.fast, level)}
+            other_wave = phase_pulse(Wave(0), LEAD + 1.5 * fast, moment - full(e_slew) / 2, job.fast, job.fast)
+            other_wave.edge(moment + value + full(e_slew), e_slew, 1)
+        if other:
+            waves[other] = other_wave
         runs.append(run_for(cell, waves, load, stop, min(e_slew, d_slew or e_slew, job.fast)))
         moments.append(moment)
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_{tag}")
@@ -358,23 +382,25 @@ def register_trial_run(job: Job, points: list, values: list, reference, tag: str
     """One run a point: the data pin moves before the master clock falls (setup) or after it
     (hold), and the register works when the outputs that show its state end at the level
     that the data should leave and those that stay do so with no glitch. In a setup run an
-    output that moves must also do so with less push-out than PUSH_OUT from the clock edge."""
+    output that moves must also do so with less push-out than PUSH_OUT from the clock edge.
+    The slave clock rises at the master's slew once the master clock is fully low."""
     cell, corner = job.cell, job.corner
-    master = cell.register["master"]
+    master, slave = cell.register["master"], cell.register["slave"]
     load = job.loads[0]
     fast = full(job.fast)
     runs, moments = [], []
     for ((data, kind, rising, side), d_slew, e_slew), value in zip(points, values):
         slowest = full(max(e_slew, d_slew, job.fast))
         moment = LEAD + 2 * fast + QUIET + slowest + abs(value)
-        stop = moment + abs(value) + slowest + settle(load) + QUIET
+        stop = moment + abs(value) + slowest + full(e_slew) + settle(load) + QUIET
         if kind == "setup":
             new = 1 if rising else 0
             data_wave = Wave(1 - new).edge(moment - value, d_slew, new)
         else:
             old = 0 if rising else 1
             data_wave = Wave(old).edge(moment + value, d_slew, 1 - old)
-        waves = {master: Wave(1).edge(moment, e_slew, 0), data: data_wave, **side_waves(side)}
+        waves = {master: Wave(1).edge(moment, e_slew, 0), slave: Wave(0).edge(moment + full(e_slew), e_slew, 1),
+                 data: data_wave, **side_waves(side)}
         runs.append(run_for(cell, waves, load, stop, min(e_slew, d_slew, job.fast), stored=job.stored))
         moments.append(moment)
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_{tag}", JUDGING_OPTIONS)

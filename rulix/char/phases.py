@@ -21,25 +21,28 @@ SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", 
 @dataclass(frozen=True)
 class Use:
     """How the other phase leaves the arc's phase: it falls at a slew, fully low a gap before
-    the arc's phase begins to rise, or it stays low through the latch's closed phase."""
+    the arc's phase begins to rise, or it stays low through the latch's closed phase. Each
+    use counts in the groups of uses that it names."""
     name: str
-    group: str
+    groups: tuple
     fall: str  # fastest, point or slowest
     gap: float
     parked: bool = False
 
 
+# The characterisation takes the other phase falling at the fastest slew, the bound
 USES = (
-    *(Use(f"{fall}_fall_gap{gap:g}", "two_phase", fall, gap) for fall in ("fastest", "point") for gap in GAPS),
-    Use("slowest_fall_gap0.2", "slow_fall", "slowest", GAPS[0]),
-    Use("parked", "parked", "fastest", GAPS[0], parked=True),
+    *(Use(f"fastest_fall_gap{gap:g}", ("bound", "two_phase"), "fastest", gap) for gap in GAPS),
+    *(Use(f"point_fall_gap{gap:g}", ("two_phase",), "point", gap) for gap in GAPS),
+    Use("slowest_fall_gap0.2", ("slow_fall",), "slowest", GAPS[0]),
+    Use("parked", ("parked",), "fastest", GAPS[0], parked=True),
 )
 
 
 @dataclass(frozen=True)
 class Comparison:
     use: str
-    group: str
+    groups: tuple
     slew: float
     load: float
     output: str
@@ -218,14 +221,14 @@ def compare(cell, corner: Corner, library: read.Group, header: str, netlist: Pat
     found = []
     for (use, slew, load, out, rising), values in slowest.items():
         for quantity, value in zip(("delay", "slew"), values):
-            found.append(Comparison(use.name, use.group, slew, load, out, rising, quantity, value,
+            found.append(Comparison(use.name, use.groups, slew, load, out, rising, quantity, value,
                                     table_value(tables[out], quantity, rising, slew, load)))
     return found
 
 
 # FIGURES
 def worst(comparisons: list[Comparison], group: str) -> Comparison:
-    chosen = [c for c in comparisons if c.group == group]
+    chosen = [c for c in comparisons if group in c.groups]
     if not chosen:
         raise CharError(f"no comparison in {group}")
     return max(chosen, key=lambda c: c.share)
@@ -234,7 +237,7 @@ def worst(comparisons: list[Comparison], group: str) -> Comparison:
 def figures(comparisons: list[Comparison]) -> dict:
     """The largest error of each group of uses, as a share of the table's allowance and in percent."""
     found = {}
-    for group in dict.fromkeys(c.group for c in comparisons):
+    for group in dict.fromkeys(group for c in comparisons for group in c.groups):
         chosen = worst(comparisons, group)
         found[f"{group}_share"] = chosen.share
         found[f"{group}_pct"] = chosen.percent

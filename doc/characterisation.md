@@ -32,13 +32,36 @@ The slews and loads are five of the seven index points of the kit's sg13g2_inv_1
 
 ## Arcs
 
-A pair that the cell's `legal` expression ties, such as A and A_N, switches together, and the arcs start from the pin that the function names. A_N gets a capacitance but no arc.
+A dual-rail pair that the cell's `legal` expression ties, such as A and A_N, switches together, and the arcs start from the pin that the function names. A_N gets a capacitance but no arc. The clock phases, which `legal` ties as well, are moved apart, as Phase arcs below describes.
 
 For each leading pin we list the side states of the other pins under which some output moves. Each side state gets one deck, and that deck runs one transient a point with the pin rising and then falling. The delay and slew tables hold, at each point, the slowest figure over every side state and both input edges at which the output moves that way. A non-unate arc, such as the XOR3's, takes both input edges.
 
-The latch has a transparent arc from D to each output with PHI1 high, and a rising_edge arc from PHI1, in which the latch is closed, D moves, and PHI1 opens at the point's slew. Each run covers both output directions.
+The latch has a transparent arc from D to each output with PHI1 high, and a rising_edge arc from PHI1. In a PHI1 run the latch closes, PHI2 rises and holds it, D moves, PHI2 falls, and PHI1 opens at the point's slew. Each run covers both output directions.
 
 The register ru_cnt_bit_1 has its own arcs, described under Registers below.
+
+### Phase arcs
+
+The latch's PHI1 and PHI2, and the register's, are a pair under the toml's `legal`, but in use they never overlap, and every run takes them apart.
+
+- Before an arc's phase begins to rise, the other phase has fallen at the fastest slew of the grid (18.6 ps) and is fully low. This is the PHI1 arc of the latch and the PHI2 arc of the register.
+- When a constraint run lowers the latch's PHI1 or the register's PHI1, the other phase begins to rise at the same slew as soon as PHI1 is fully low.
+- Before a PHI1 pulse of the latch, PHI2 falls at the fastest slew to be fully low as the pulse begins, and it rises again once the pulse has ended.
+
+While both phases are low, the low storage node of the latch floats. The falling edge of the other phase pulls that node a little below ground through the hold foot, and the write that follows takes longer, the more so the faster that edge falls. How long both phases stay low moves the delay by under 0.1 %. The fall at the fastest slew therefore bounds the two-phase use, and the tables take it. A kit latch with one enable has no other phase to move.
+
+The benches phases_lat and phases_cnt in signoff/rulix.toml set the committed tables beside ngspice in four uses, at the slowest and fastest slews with the least load and at the middle of the grid, at every corner. `rulix.char.phases` runs them, and its tests compare its PHI1 delay with a deck written by hand. The table below gives the largest error of each use over the four corners, from `signoff sim signoff/rulix.toml phases_lat` and `phases_cnt` on 2026-12-21 with the views committed beside this text, and signoff/pending lists the uses that miss 5 % or 2 ps.
+
+| other phase before the arc | ru_culg_lat_1 | ru_cnt_bit_1 |
+|---|---|---|
+| falls at the fastest slew, 0.2 or 2 ns before (the bound) | +2.6 % | +0.8 % |
+| falls at the fastest slew or at the arc's own slew | -6.8 % | -5.1 % |
+| falls at the slowest slew | -11.3 % | -8.0 % |
+| low through the latch's closed phase | +28.0 % | |
+
+A slower fall of the other phase makes the arcs faster than the tables, by up to 6.8 % where it matches the arc's own slew. These misses are on the side of a longer delay. With PHI2 low through the whole closed phase the latch is outside its two-phase use, which ru_nolap_clk_1 keeps by holding PHI2 high while CLK is low. The fast edge of PHI1 that closed the latch then leaves the low node below ground, and the arcs are slower than the tables.
+
+signoff drives the latch's phases apart, since its `legal` there forbids only both phases high. The register's stay a pair, which signoff moves together. With them free, signoff's logic check reads the Liberty's `clocked_on : "!PHI1"` as moving Q when PHI1 falls, where the slave moves it only when PHI2 rises, and its arcs check finds no input sequence for the PHI2 arcs. Its re-simulation of the PHI2 arcs with the phases together is up to 9.1 % faster than the tables, and those items stand in signoff/pending with the bench row phase_arc_cnt_bound in their place.
 
 Internal energy is the energy drawn from the supply over the edge, less the load's C V^2 where an output rises and less the cell's mean leakage over the window. It is shared equally among the outputs that move on that edge, so that the internal_power groups of one related pin add up to the edge's energy. An edge that moves no output is measured in the capacitance runs below, and its mean energy goes into the input pin's own internal_power.
 
@@ -63,7 +86,7 @@ The Verilog model's specify block takes the middle entry of each table of the ty
 
 ## Registers
 
-ru_cnt_bit_1 is a register built from parts. Its master latch opens while PHI1 is high and takes the next state, and its slave latch opens while PHI2 is high and passes the master's state to the outputs. The toml names the state, the next state and both clocks in a `register` table. PHI1 and PHI2 form a pair under `legal`, so they switch together, and PHI2 leads the pair because the outputs move as it rises. The Liberty cell describes the register as a flip-flop that takes its next state as PHI1 falls, the moment at which PHI2 rises, and both pins are clocks.
+ru_cnt_bit_1 is a register built from parts. Its master latch opens while PHI1 is high and takes the next state, and its slave latch opens while PHI2 is high and passes the master's state to the outputs. The toml names the state, the next state and both clocks in a `register` table. PHI1 and PHI2 form a pair under `legal`, and PHI2 leads the pair because the outputs move as it rises. The runs move the two phases apart, as Phase arcs above describes. The Liberty cell describes the register as a flip-flop that takes its next state as PHI1 falls, and both pins are clocks.
 
 ```
 ff (IQ, IQN) {
@@ -84,9 +107,9 @@ Each deck starts from one stored level. The latch that holds the state, the slav
 
 The combinational arcs from EN take only the stored level as a side state. CLR and the clocks, which no output function names, stay low, so that the master is open and follows EN. In a probe at tt on the schematic, at 0.0966 ns and 23.4 fF, the four levels of CLR and PHI2 moved the delays from EN by 0.6 % at most.
 
-A constraint run starts with PHI1 high, moves EN or CLR, and lowers PHI1 as PHI2 rises. It works when Q and Q_N, the outputs that show the state, end at the level that the data should leave and those that stay do so with no glitch beyond half the swing. In a setup run an output that moves must also do so no later than 1 % beyond its reference delay from the clock edge, taken at the upper end of the search. A hold run has no push-out bound, as for the latch. Each table holds the largest figure over the side states and stored levels.
+A constraint run starts with PHI1 high, moves EN or CLR, lowers PHI1 and then raises PHI2. It works when Q and Q_N, the outputs that show the state, end at the level that the data should leave and those that stay do so with no glitch beyond half the swing. In a setup run an output that moves must also do so no later than 1 % beyond its reference delay from the clock edge, taken at the upper end of the search. A hold run has no push-out bound, as for the latch. Each table holds the largest figure over the side states and stored levels.
 
-The constraints are searched at one point only, the middle of the constraint grid (0.3294 ns on both pins), and the Liberty holds them as 1 by 1 tables. At tt on the schematic the sixteen searches at that point took 69 core-s, so a 3 by 3 grid would take about ten core-minutes at every corner. Eight steps of bisection give 14 ps for setup and 18 ps for hold there, close to the latch's resolution. The constraint runs take ngspice's own truncation tolerance (trtol 7), which needs under half the steps. In a probe at tt, with ten steps, the four searches of EN at the middle point gave the same figures at trtol 0.15, 1 and 7. tests/test_char_register_hand.py repeats the setup of EN rising in a deck of its own at the fine tolerances, and needs the register to store at the figure and not at 70 % of it.
+The constraints are searched at one point only, the middle of the constraint grid (0.3294 ns on both pins), and the Liberty holds them as 1 by 1 tables. At tt on the schematic the sixteen searches at that point took 60 core-s in a probe, so a 3 by 3 grid would take about nine core-minutes at every corner. Eight steps of bisection give 14 ps for setup and 18 ps for hold there, close to the latch's resolution. The constraint runs take a truncation tolerance of 1, where the other runs take 0.15. In a probe at tt on the schematic, the eight-step search of EN rising at the middle point gave 0.491 ns at trtol 0.15 and at trtol 1, in 7.7 s and 5.4 s. ngspice's own trtol 7 gave 0.477 ns, at which the register did not store in the deck of tests/test_char_register_hand.py, because the master resolves while both phases are low. tests/test_char_register_hand.py repeats the setup of EN rising in a deck of its own at the fine tolerances, and needs the register to store at the figure and not at 70 % of it.
 
 Leakage is taken at every legal state of each clock phase and stored level. A short transient from the stored level writes every node, whose final voltages seed that state's operating point, and every output must show the stored level there. Capacitance runs start from each clock phase and stored level, one deck each, and PHI2 is moved up and back from low, so that its rise clocks the register.
 
