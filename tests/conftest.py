@@ -1,10 +1,12 @@
 import json
+import os
+import shutil
 from pathlib import Path
 
 import pytest
 
 from rulix.layout import build_cell
-from rulix.netlist import load
+from rulix.netlist import load, spice
 from rulix.tech import Rules, Template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,3 +37,13 @@ def block_def(components: list[tuple[str, str]], side: int = 40000) -> str:
               for index, (name, master) in enumerate(components)]
     lines += ["END COMPONENTS", "END DESIGN", ""]
     return "\n".join(lines)
+
+
+# SCHEMATICS
+def schematic_in(folder: Path, toml: Path) -> Path:
+    """The cell's netlist as rulix.netlist writes it, in a folder of its own, for a test that runs ngspice."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    path = folder / f"{toml.stem}.spice"
+    path.write_text(spice(load(toml), f"cells/{toml.name}"))
+    return path

@@ -1,11 +1,10 @@
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
+from conftest import schematic_in
 
-from rulix import netlist, spice_run
+from rulix import spice_run
 from rulix.char import __main__ as char
 from rulix.char import deck, logic, phases, read
 from rulix.char.logic import CharError
@@ -202,17 +201,14 @@ def test_the_master_clock_is_fully_low_before_the_slave_clock_rises():
 # SECOND SIMULATION
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("phases_hand")
-    path = folder / "ru_culg_lat_1.spice"
-    path.write_text(netlist.spice(netlist.load(LATCH), "cells/ru_culg_lat_1.toml"))
-    return folder, path
+    folder = tmp_path_factory.mktemp("phases_second")
+    return folder, schematic_in(folder, LATCH)
 
 
-def test_the_latchs_delay_agrees_with_a_deck_written_by_hand(schematic):
+def test_the_latchs_delay_agrees_with_a_deck_of_its_own(schematic):
     """PHI1 to Q rising at the slowest slew and least load, with PHI2 falling at the fastest
-    slew 0.2 ns before PHI1 begins to rise, from the bench and from a deck of its own."""
+    slew 0.2 ns before PHI1 begins to rise, from the bench and from a deck written here apart
+    from rulix.char."""
     folder, path = schematic
     corner = next(c for c in char.corners(ROOT / "signoff" / "rulix.limits.toml") if c.name == "tt")
     cell = logic.from_toml(LATCH, 1.0)

@@ -1,11 +1,10 @@
-import os
-import shutil
 from pathlib import Path
 
 import numpy
 import pytest
+from conftest import schematic_in
 
-from rulix import netlist, spice_run
+from rulix import spice_run
 from rulix.char import __main__ as char
 from rulix.char import deck, logic, measure
 
@@ -27,12 +26,8 @@ SHORT = 0.7
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("register_hand")
-    path = folder / "ru_cnt_bit_1.spice"
-    path.write_text(netlist.spice(netlist.load(COUNTER), "cells/ru_cnt_bit_1.toml"))
-    return folder, path
+    return folder, schematic_in(folder, COUNTER)
 
 
 def tt():

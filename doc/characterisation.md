@@ -40,6 +40,10 @@ The latch has a transparent arc from D to each output with PHI1 high, and a risi
 
 The register ru_cnt_bit_1 has its own arcs, described under Registers below.
 
+Internal energy is the energy drawn from the supply over the edge, less the load's C V^2 where an output rises and less the cell's mean leakage over the window. It is shared equally among the outputs that move on that edge, so that the internal_power groups of one related pin add up to the edge's energy. An edge that moves no output is measured in the capacitance runs below, and its mean energy goes into the input pin's own internal_power.
+
+The supply charges the output's own capacitance when the output rises, so that energy lands in rise_power. When the output falls on a fast edge, the input's coupling charge can flow back into the supply, and fall_power comes out slightly negative, as it does for sg13g2_inv_1 at the fastest slew. The kit splits the same energy about evenly between the two, and the sums agree (tests/test_char_hand.py compares ours with a hand calculation).
+
 ### Phase arcs
 
 The latch's PHI1 and PHI2, and the register's, are a pair under the toml's `legal`, but in use they never overlap, and every run takes them apart.
@@ -48,9 +52,9 @@ The latch's PHI1 and PHI2, and the register's, are a pair under the toml's `lega
 - When a constraint run lowers the latch's PHI1 or the register's PHI1, the other phase begins to rise at the same slew as soon as PHI1 is fully low.
 - Before a PHI1 pulse of the latch, PHI2 falls at the fastest slew to be fully low as the pulse begins, and it rises again once the pulse has ended.
 
-While both phases are low, the low storage node of the latch floats. The falling edge of the other phase pulls that node a little below ground through the hold foot, and the write that follows takes longer, the more so the faster that edge falls. How long both phases stay low moves the delay by under 0.1 %. The fall at the fastest slew therefore bounds the two-phase use, and the tables take it. A kit latch with one enable has no other phase to move.
+While both phases are low, the low storage node of the latch floats. The falling edge of the other phase pulls that node a little below ground through the hold foot, and the write that follows takes longer, the more so the faster that edge falls. Between 0.2 and 2 ns of both phases low, the bench below found the delays and slews within 0.7 % of each other at every corner. The fall at the fastest slew therefore bounds the two-phase use, and the tables take it. A kit latch with one enable has no other phase to move.
 
-The benches phases_lat and phases_cnt in signoff/rulix.toml set the committed tables beside ngspice in four uses, at the slowest and fastest slews with the least load and at the middle of the grid, at every corner. `rulix.char.phases` runs them, and its tests compare its PHI1 delay with a deck written by hand. The table below gives the largest error of each use over the four corners, from `signoff sim signoff/rulix.toml phases_lat` and `phases_cnt` on 2026-12-21 with the views committed beside this text, and signoff/pending lists the uses that miss 5 % or 2 ps.
+The benches phases_lat and phases_cnt in signoff/rulix.toml set the committed tables beside ngspice in four uses, at the slowest and fastest slews with the least load and at the middle of the grid, at every corner. `rulix.char.phases` runs them, and its tests compare its PHI1 delay with a deck of their own. The table below gives the largest error of each use over the four corners, from `signoff sim signoff/rulix.toml phases_lat` and `phases_cnt` on 2026-12-21 with the views committed beside this text, and signoff/pending lists the uses that miss 5 % or 2 ps.
 
 | other phase before the arc | ru_culg_lat_1 | ru_cnt_bit_1 |
 |---|---|---|
@@ -59,13 +63,9 @@ The benches phases_lat and phases_cnt in signoff/rulix.toml set the committed ta
 | falls at the slowest slew | -11.3 % | -8.0 % |
 | low through the latch's closed phase | +28.0 % | |
 
-A slower fall of the other phase makes the arcs faster than the tables, by up to 6.8 % where it matches the arc's own slew. These misses are on the side of a longer delay. With PHI2 low through the whole closed phase the latch is outside its two-phase use, which ru_nolap_clk_1 keeps by holding PHI2 high while CLK is low. The fast edge of PHI1 that closed the latch then leaves the low node below ground, and the arcs are slower than the tables.
+A slower fall of the other phase makes the arcs faster than the tables, by up to 6.8 % where it matches the arc's own slew. In these misses the tables give more delay than the cell has, which static timing gains as margin in a setup check and loses in a hold check. With PHI2 low through the whole closed phase the latch is outside its two-phase use, which ru_nolap_clk_1 keeps by holding PHI2 high while CLK is low. The fast edge of PHI1 that closed the latch then leaves the low node below ground, and the arcs are slower than the tables.
 
 signoff drives the latch's phases apart, since its `legal` there forbids only both phases high. The register's stay a pair, which signoff moves together. With them free, signoff's logic check reads the Liberty's `clocked_on : "!PHI1"` as moving Q when PHI1 falls, where the slave moves it only when PHI2 rises, and its arcs check finds no input sequence for the PHI2 arcs. Its re-simulation of the PHI2 arcs with the phases together is up to 9.1 % faster than the tables, and those items stand in signoff/pending with the bench row phase_arc_cnt_bound in their place.
-
-Internal energy is the energy drawn from the supply over the edge, less the load's C V^2 where an output rises and less the cell's mean leakage over the window. It is shared equally among the outputs that move on that edge, so that the internal_power groups of one related pin add up to the edge's energy. An edge that moves no output is measured in the capacitance runs below, and its mean energy goes into the input pin's own internal_power.
-
-The supply charges the output's own capacitance when the output rises, so that energy lands in rise_power. When the output falls on a fast edge, the input's coupling charge can flow back into the supply, and fall_power comes out slightly negative, as it does for sg13g2_inv_1 at the fastest slew. The kit splits the same energy about evenly between the two, and the sums agree (tests/test_char_hand.py compares ours with a hand calculation).
 
 ## Capacitance and leakage
 
