@@ -4,8 +4,8 @@ current_design pixel_counter
 # The period is set by the carry ripple at ss_cold, from PHI2 rising at the
 # synchroniser through the count enable and the eight EN to CO arcs of the
 # counter, to the setup of the overflow register's master latch as PHI1
-# falls. On the block of the clean-clone CI run of 582e255, make block-carry
-# gave it a least period of 4.18 ns, and 3.78 ns for the ripple from PHI2 at
+# falls. On the block of the clean-clone CI run of 4527736, make block-carry
+# gave it a least period of 4.18 ns, and 3.79 ns for the ripple from PHI2 at
 # the first counter bit. The period is 5.0 ns, 20 % above.
 set period 5.0
 create_clock -name clock -period $period [get_ports CLK]
