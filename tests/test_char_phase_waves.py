@@ -37,6 +37,15 @@ def edges(wave):
     return [(a[0], b[0], b[1]) for a, b in zip(points, points[1:]) if a[1] != b[1]]
 
 
+def assert_rises_once_low(closing_wave, rising_wave, stop: float):
+    """The other phase rises at the closing phase's slew from the moment that phase is fully low."""
+    (closing,) = edges(closing_wave)
+    (rising,) = edges(rising_wave)
+    assert rising[0] == pytest.approx(closing[1])
+    assert rising[1] - rising[0] == pytest.approx(closing[1] - closing[0])
+    assert rising[1] < stop
+
+
 def latch():
     return logic.from_toml(ROOT / "cells" / "ru_culg_lat_1.toml", 1.0)
 
@@ -96,11 +105,7 @@ def test_phi2_rises_at_phi1s_slew_once_phi1_is_fully_low(monkeypatch, kind):
     constraint = job(cell, kind, pin="D", slews=(0.3294,), related_slews=(0.3294,), loads=LOADS)
     runs = runs_of(monkeypatch, lambda j: measure.trial_run(j, [(0.3294, 0.3294, None)], [0.1], None, "t"),
                    constraint)
-    (closing,) = edges(runs[0].waves["PHI1"])
-    (rising,) = edges(runs[0].waves["PHI2"])
-    assert rising[0] == pytest.approx(closing[1])
-    assert rising[1] - rising[0] == pytest.approx(closing[1] - closing[0])
-    assert rising[1] < runs[0].stop
+    assert_rises_once_low(runs[0].waves["PHI1"], runs[0].waves["PHI2"], runs[0].stop)
 
 
 @pytest.mark.parametrize("width", [0.2, 1.0])
@@ -115,6 +120,15 @@ def test_phi2_leaves_room_for_a_pulse_of_phi1(monkeypatch, width):
     assert other[1][1] == pytest.approx(pulse_start)
     assert other[2][0] == pytest.approx(pulse_end)
     assert other[2][1] < runs[0].stop
+
+
+def test_a_single_phase_latch_gets_no_other_phase_in_its_constraint_runs(monkeypatch):
+    cell = single_phase_latch()
+    setup = job(cell, "setup", pin="D", slews=(0.3294,), related_slews=(0.3294,), loads=LOADS)
+    runs = runs_of(monkeypatch, lambda j: measure.trial_run(j, [(0.3294, 0.3294, None)], [0.1], None, "t"), setup)
+    pulse = job(cell, "pulse", pin="GATE", related_slews=(0.3294,), loads=LOADS)
+    runs += runs_of(monkeypatch, lambda j: measure.trial_run(j, [(None, 0.3294, 1)], [0.5], None, "t"), pulse)
+    assert [set(run.waves) for run in runs] == [{"D", "GATE"}, {"D", "GATE"}]
 
 
 # REGISTER
@@ -136,8 +150,5 @@ def test_register_constraint_raises_phi2_once_phi1_is_fully_low(monkeypatch):
                      stored=0, races=(race,))
     runs = runs_of(monkeypatch, lambda j: measure.register_trial_run(j, [(race, 0.3294, 0.3294)], [0.5], None, "t"),
                    constraint)
-    (closing,) = edges(runs[0].waves["PHI1"])
-    (opening,) = edges(runs[0].waves["PHI2"])
-    assert opening[0] == pytest.approx(closing[1])
-    assert opening[1] - opening[0] == pytest.approx(closing[1] - closing[0])
-    assert opening[1] < runs[0].stop
+    assert_rises_once_low(runs[0].waves["PHI1"], runs[0].waves["PHI2"], runs[0].stop)
+

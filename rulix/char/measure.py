@@ -79,6 +79,11 @@ def phase_pulse(wave: Wave, after: float, before: float, fast: float, rise_slew:
     return wave.edge(before - full(fast) / 2, fast, 0)
 
 
+def rising_after(moment: float, slew: float) -> Wave:
+    """The other phase, rising at slew once a phase that falls at slew, centred on moment, is fully low."""
+    return Wave(0).edge(moment + full(slew), slew, 1)
+
+
 def side_waves(state) -> dict:
     return {pin: Wave(level) for pin, level in dict(state).items()}
 
@@ -317,18 +322,17 @@ def trial_run(job: Job, points: list, values: list, reference, tag: str) -> dict
         if job.kind == "setup":
             new = 1 if job.rising else 0
             waves = {enable: Wave(1).edge(moment, e_slew, 0), data: Wave(1 - new).edge(moment - value, d_slew, new)}
-            other_wave = Wave(0).edge(moment + full(e_slew), e_slew, 1)
         elif job.kind == "hold":
             old = 0 if job.rising else 1
             waves = {enable: Wave(1).edge(moment, e_slew, 0), data: Wave(old).edge(moment + value, d_slew, 1 - old)}
-            other_wave = Wave(0).edge(moment + full(e_slew), e_slew, 1)
         else:
             waves = {enable: Wave(1).edge(LEAD + fast, job.fast, 0).pulse(moment, value, e_slew),
                      data: Wave(1 - level).edge(LEAD + 2 * fast + QUIET / 2, job.fast, level)}
-            other_wave = phase_pulse(Wave(0), LEAD + 1.5 * fast, moment - full(e_slew) / 2, job.fast, job.fast)
-            other_wave.edge(moment + value + full(e_slew), e_slew, 1)
-        if other:
-            waves[other] = other_wave
+        if other and job.kind == "pulse":
+            waves[other] = phase_pulse(Wave(0), LEAD + 1.5 * fast, moment - full(e_slew) / 2, job.fast, job.fast)
+            waves[other].edge(moment + value + full(e_slew), e_slew, 1)
+        elif other:
+            waves[other] = rising_after(moment, e_slew)
         runs.append(run_for(cell, waves, load, stop, min(e_slew, d_slew or e_slew, job.fast)))
         moments.append(moment)
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_{tag}")
@@ -399,8 +403,8 @@ def register_trial_run(job: Job, points: list, values: list, reference, tag: str
         else:
             old = 0 if rising else 1
             data_wave = Wave(old).edge(moment + value, d_slew, 1 - old)
-        waves = {master: Wave(1).edge(moment, e_slew, 0), slave: Wave(0).edge(moment + full(e_slew), e_slew, 1),
-                 data: data_wave, **side_waves(side)}
+        waves = {master: Wave(1).edge(moment, e_slew, 0), slave: rising_after(moment, e_slew), data: data_wave,
+                 **side_waves(side)}
         runs.append(run_for(cell, waves, load, stop, min(e_slew, d_slew, job.fast), stored=job.stored))
         moments.append(moment)
     results, seconds = simulate(cell, corner, job.netlist, runs, job.root, f"{job.name}_{tag}", JUDGING_OPTIONS)
