@@ -173,10 +173,10 @@ The plan was reviewed before design work for ordinary operation, limits and mode
      - Every run takes the phases apart, the other phase falling at the fastest slew.
      - Bench rows ``phase_arc_*``. Retention: ``rulix:spec:nolap_gap_*``.
    * - D3
-     - A complement such as A_N gets a capacitance but no arc, so in the block static timing misses the delay of the kit inverter that makes it, and a late complement is never timed.
+     - A_N gets no arc, so static timing misses a complement switching after its true pin.
      - high
-     - None in this change. signoff asks for arcs from the pins that the function names, and the three cells pass with those. The block must time its complement inverters, which comes with the block.
-     - Not built yet (pending ``rulix:routed:run``).
+     - None. The block is built, and its timing still ignores a late complement.
+     - None. Such stages ran slower than their arcs at tt.
    * - D4
      - Every side state at which an output moves gets a deck. For the LUT cells with ten single-rail inputs that is well over a thousand decks a corner, past the budget, and a `when` would be needed to state which state each table holds.
      - high

@@ -32,7 +32,7 @@ The slews and loads are five of the seven index points of the kit's sg13g2_inv_1
 
 ## Arcs
 
-A dual-rail pair that the cell's `legal` expression ties, such as A and A_N, switches together, and the arcs start from the pin that the function names. A_N gets a capacitance but no arc. The clock phases, which `legal` ties as well, are moved apart, as Phase arcs below describes.
+A dual-rail pair that the cell's `legal` expression ties, such as A and A_N, switches together, and the arcs start from the pin that the function names. A_N gets a capacitance but no arc. Static timing therefore takes no account of a complement that switches after its true pin, and such a stage is slower than its arc by up to the complement's lag. The clock phases, which `legal` ties as well, are moved apart, as Phase arcs below describes.
 
 For each leading pin we list the side states of the other pins under which some output moves. Each side state gets one deck, and that deck runs one transient a point with the pin rising and then falling. The delay and slew tables hold, at each point, the slowest figure over every side state and both input edges at which the output moves that way. A non-unate arc, such as the XOR3's, takes both input edges.
 

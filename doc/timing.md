@@ -21,6 +21,8 @@ OpenSTA gives a path into a latch that borrows time a slack of zero, and hands t
 
 The step fails on a line of OpenSTA's output that it cannot read, a missing section, a master that no Liberty holds, a missing Liberty, netlist or parasitics file, and an OpenSTA worst slack that none of the paths read holds. A negative slack fails unless signoff/pending holds a row of ours for it, keyed `block:slack:CORNER:setup` or `block:slack:CORNER:hold`. Such a row fails in turn once its slack is no longer negative.
 
+OpenSTA does not time a complement's lag behind its true pin, which several of the block's dual-rail inputs have.
+
 ## The clock period
 
 The period is set by the eight-bit carry ripple at ss_cold. The ripple leaves as PHI2 rises, at the synchroniser's slave latch or at the first counter bit, and must reach the overflow register's master latch before that latch closes as PHI1 falls, a whole period later. `make block-carry` times both paths on the routed netlist. The slack against the closing edge grows one for one with the period, so the least period is the period less that slack. constraint.sdc gives the figures and the period it takes.

@@ -4,7 +4,7 @@ pixel_counter is the eight-bit pixel counter with a hit latch that sits beside o
 
 ## Operation
 
-A discriminator pulse on HIT sets the hit latch. The synchroniser takes the latch on the next clock, and its output both clears the latch and, while SHUTTER is high and OVF is low, enables the counter for one count. The latch is held clear after that acknowledge until HIT has fallen, so a HIT pulse counts once however long it lasts. The 256th hit takes Q from FF to 00 and sets OVF, which then stops the count, so Q = 00 with OVF high reads as 256. RST clears the hit latch, the counter and OVF. It acts on the clock, so it must be held for at least one full period.
+A discriminator pulse on HIT sets the hit latch. The synchroniser takes the latch on the next clock, and its output both clears the latch and, while SHUTTER is high and OVF is low, enables the counter for one count. The latch is held clear after that acknowledge until HIT has fallen, so a HIT pulse counts once however long it lasts. A HIT that rises before the previous one has been taken at CLK falling, or before the synchroniser's output falls again a period later, merges with it. That is at most two clock periods and the synchroniser's delay after the previous HIT rose. The 256th hit takes Q from FF to 00 and sets OVF, which then stops the count, so Q = 00 with OVF high reads as 256. RST clears the hit latch, the counter and OVF. It acts on the clock, so it must be held for at least one full period.
 
 The clock generator turns CLK into two phases. PHI1 follows CLK and PHI2 follows !CLK, and neither rises until the other has fallen. Every master latch is open on PHI1 and every slave on PHI2, so Q, OVF and the synchroniser's output move just after CLK falls, and the carry ripples through the eight counter bits while PHI2 is high.
 
